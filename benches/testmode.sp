@@ -1,0 +1,30 @@
+Mirnull test mode at codes 609 and 620
+* TEST = 1, no sensor, 10 pF on TXS and SENSE; the null of the 1.5 pF Ctest is at 614.4
+.param code1=609 code2=620 tswitch=5u ratio=0 cp=10p ctxs=10p test=1 mode=0 start_code=492 tstart=1
+.include $ROOT/benches/harness.inc
+vline line_s 0 0
+
+.control
+set numdgt=10
+save v(decout) v(xfe.shp) v(xfe.shn)
+tran 5n 18.2u
+meas tran first find v(decout) at=9.2u
+meas tran second find v(decout) at=18.2u
+meas tran output_first find v(xfe.shp,xfe.shn) at=8.965u
+meas tran output_second find v(xfe.shp,xfe.shn) at=17.965u
+let half = 0.5*v(vddd)[0]
+let up = first gt half
+let down = second lt half
+let both = up * down
+let first_mv = 1e3*output_first
+let second_mv = 1e3*output_second
+echo "up_609 = $&up"
+echo "down_620 = $&down"
+echo "window_609_mv = $&first_mv"
+echo "window_620_mv = $&second_mv"
+echo code_first 609 > windows.txt
+echo code_second 620 >> windows.txt
+print output_first >> windows.txt
+print output_second >> windows.txt
+.endc
+.end

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
+specification. Each failing case below was fixed in the plan. The last column says which bench or
+test now covers the case, or why it is still open. The second group came from a later reading of the
+plan and the specification; its cases were checked against the first cut as noted.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 23 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - In TEST, TX1 still drove the tester's 10 pF on TXS, about 12 pF against a buffer sized for 3 pF.
+       The phase margin fell to 23 to 40 deg and the test-mode balance moved 4 to 9 LSB.
+     - serious
+     - A switch between TX1 and the TXS pad opens in TEST (under 300 Ohm, about 260 Ohm at ss, 125 C),
+       with the buffer's feedback taken on its own side.
+     - ``testmode`` (10 pF on TXS and SENSE) and ``txbuf_loop`` at 0.5 and 3 pF. The CI run covers
+       all three corners.
+   * - DR2
+     - From code 492 the walk reaches 152 to 832, leaving 12 to 15 codes for the offset at
+       Cs/Cf = 0.2 and 1.0, so 20 to 35% of parts would saturate.
+     - serious
+     - A start-code register (492 after reset) that a tester writes, and an offset budget of 10 LSB.
+     - ``tests/test_control.py`` shows the reach from 492 and from a written start code. The model run
+       with +-3 sigma offsets is not built yet (pending).
+   * - DR3
+     - Four corners and about 34 whole-circuit windows came to 290 to 410 CPU-minutes.
+     - serious
+     - Three CI corners, at most three windows a bench, each from its operating point, and each
+       bench's cost recorded.
+     - The README's table of CPU time from the CI run. A window costs more than planned, so the
+       stretch and interferer benches run outside CI (pending, with their cost).
+   * - DR4
+     - The 200 fF share capacitors were left out of the noise budget (0.78 LSB a window).
+     - major
+     - Csh = 1 pF per output and side; every noise term budgeted.
+     - ``share.sp`` has 1 pF per side. The noise estimate (model) is not built yet (pending).
+   * - DR5
+     - The offset budget was written at typical; at bcs the preamplifier's load and offset gave 13 to
+       16 LSB against the 16 LSB row.
+     - major
+     - Budgets at the bcs scale, preamplifier offset storage, Csh = 1 pF.
+     - ``offset`` prints each block's share. The path's share is over its budget (pending).
+   * - DR6
+     - X's DC settles with about 4.4 us, so a bench that jumps from code 0 to 714 biases its window by
+       9.9 LSB toward up.
+     - major
+     - Benches start from the operating point at their first code.
+     - The whole-circuit harness takes its operating point at the first code, with every switch in
+       its reset state (see the design notes on the co-simulated logic).
+   * - DR7
+     - A carrier written as a sine from a slot edge reads 3 dB low, so an ideal filter gives 26.06 dB.
+     - major
+     - Carrier peaks on the s = +-1 samples; the tone's magnitude from two windows at a known step.
+     - ``interferer`` (outside CI), with the phases and the formula in the deck and in
+       ``benches/figures.py``.
+   * - DR8
+     - A TEST switch in series with SENSE moves the null by up to 17.6 LSB.
+     - major
+     - Nothing in series with SENSE; Ctest joins X through a T-switch in TEST only.
+     - ``bridge.sp``; ``testmode`` and ``window``. The bridge switches at ss_cold are not run yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 23 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - DR9
+     - The INL row would be judged with perfectly matched DAC resistors. A 2R leg 0.6% high leaves
+       about +1.6 and -1.4 LSB after a two-point trim near code 512.
+     - major
+     - The model takes the DAC bit weights from fixed-seed mismatch samples at each corner and
+       reports the worst sample's INL after trim.
+     - Not built yet: the rule stands in the model's pending row.
+   * - DR10
+     - An offset trimmed on the tester (10 pF on its pins) is wrong at any other Cp, because one LSB
+       at X scales with Ctot: 10 LSB trimmed at Cp = 10 pF is 3.2 LSB at Cp = 0.
+     - major
+     - A polarity input that reverses both transmitters' taps and inverts the decision; one
+       conversion of each polarity cancels the offset at the actual Cp.
+     - Not built yet (pending).
+   * - DR11
+     - One 1.5 pF test capacitor can't separate offset from gain: a reading of 624.4 is either +10 LSB
+       of offset or +1.6% of gain.
+     - major
+     - A second test setting with 5 of Ctest's 15 units (null at 204.8), the other ten on their own
+       T-switch.
+     - Not built yet (pending).
+   * - DR12
+     - Nothing defined DEC's polarity, and no whole-circuit bench let a decision move the code, so an
+       inverted decision would pass every row and walk to the wrong end on silicon.
+     - major
+     - DEC = 1 means the code is below the balance and the walk steps up. One whole-circuit frame in
+       convert mode from 492 at Cs/Cf = 0.8743 must move the code to 556.
+     - Fixed: ``convert`` bench and the project's row ``convert_first_step``.

@@ -1,0 +1,210 @@
+`timescale 1ns / 1ps
+
+// Conversion control. A slot counter and a period counter run the 18-period frame, and every frame line
+// is decoded into its own register so that it changes only on the clock edge that starts its slot.
+// At each frame end the latch decision is registered and the code takes its next value: CODE_IN in
+// hold mode, or in convert mode a walk from the start-code register in steps of 64, 16, 4 and 1 (four
+// frames each), after which RESULT is the sum of the next eight codes.
+
+module control (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        START,
+  input  logic        MODE,
+  input  logic [9:0]  CODE_IN,
+  input  logic [9:0]  START_CODE,
+  input  logic        DEC,
+  output logic [9:0]  CODE,
+  output logic [7:0]  SLOT,
+  output logic        RUN,
+  output logic        SAMPLE,
+  output logic        EMPTY,
+  output logic        SHARE,
+  output logic        LATCH,
+  output logic        DONE,
+  output logic [12:0] RESULT,
+  output logic        DEC_OUT,
+  // switch lines, path bits in the order 1 2 3 5 6 7
+  output logic [4:0]  TAP,
+  output logic [5:0]  PATH_SAMP,
+  output logic [5:0]  PATH_BOT_N,
+  output logic [5:0]  PATH_TOP_N,
+  output logic [5:0]  PATH_XFER,
+  output logic        CMFB1_N,
+  output logic        CMFB2,
+  output logic        CLEAR_N,
+  output logic        TRACK
+);
+
+  localparam logic [9:0] START_CODE_RESET = 10'd492;
+  localparam logic [4:0] LAST_PERIOD = 5'd17;
+  localparam logic [4:0] WALK_FRAMES = 5'd16;
+  localparam logic [4:0] LAST_FRAME = 5'd23;
+
+  // frame counters
+  logic [2:0] slot;
+  logic [4:0] period;
+  logic [2:0] slot_next;
+  logic [4:0] period_next;
+  logic       frame_end;
+  logic       frame_start;
+
+  assign frame_end   = RUN && slot == 3'd7 && period == LAST_PERIOD;
+  assign frame_start = frame_end || !RUN;
+  assign slot_next   = RUN ? slot + 3'd1 : 3'd0;
+  assign period_next = frame_start ? 5'd0 : (slot == 3'd7 ? period + 5'd1 : period);
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      slot   <= 3'd0;
+      period <= 5'd0;
+      RUN    <= 1'b0;
+      SLOT   <= 8'd0;
+      SAMPLE <= 1'b0;
+      EMPTY  <= 1'b0;
+      SHARE  <= 1'b0;
+      LATCH  <= 1'b0;
+    end else begin
+      slot   <= slot_next;
+      period <= period_next;
+      RUN    <= 1'b1;
+      SLOT   <= 8'd1 << slot_next;
+      SAMPLE <= period_next >= 5'd1 && period_next <= 5'd16;
+      EMPTY  <= period_next == 5'd0;
+      SHARE  <= period_next == LAST_PERIOD && slot_next >= 3'd5;
+      LATCH  <= period_next == LAST_PERIOD && slot_next == 3'd7;
+    end
+  end
+
+  // switch lines
+  localparam logic [17:0] PATH_SLOTS = {3'd7, 3'd6, 3'd5, 3'd3, 3'd2, 3'd1};
+
+  logic [4:0] tap_next;
+  always_comb begin
+    case (slot_next)
+      3'd1, 3'd3: tap_next = 5'b01000;
+      3'd2:       tap_next = 5'b10000;
+      3'd5, 3'd7: tap_next = 5'b00010;
+      3'd6:       tap_next = 5'b00001;
+      default:    tap_next = 5'b00100;
+    endcase
+  end
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      TAP       <= 5'b00100;
+      PATH_SAMP <= 6'd0;
+      PATH_BOT_N <= 6'd0;
+      PATH_TOP_N <= 6'd0;
+      PATH_XFER  <= 6'd0;
+      CMFB1_N    <= 1'b0;
+      CMFB2      <= 1'b0;
+      CLEAR_N    <= 1'b0;
+      TRACK      <= 1'b0;
+    end else begin
+      TAP   <= tap_next;
+      CMFB1_N <= slot_next[0];
+      CMFB2   <= slot_next[0];
+      CLEAR_N <= period_next != 5'd0;
+      TRACK <= period_next != 5'd0 && !(period_next == LAST_PERIOD && slot_next >= 3'd5);
+      for (int j = 0; j < 6; j++) begin
+        logic [2:0] age;
+        age = slot_next - PATH_SLOTS[3*j +: 3];
+        PATH_SAMP[j] <= age == 3'd0 && period_next >= 5'd1 && period_next <= 5'd16;
+        PATH_BOT_N[j] <= !(age == 3'd0 || age == 3'd7);
+        PATH_TOP_N[j] <= age < 3'd2;
+        PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5;
+      end
+    end
+  end
+
+  // start requests
+  logic start_seen;
+  logic start_pending;
+  logic start_rise;
+  logic [9:0] start_code;
+
+  assign start_rise = START && !start_seen;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      start_seen <= 1'b0;
+      start_code <= START_CODE_RESET;
+    end else begin
+      start_seen <= START;
+      if (start_rise && !MODE)
+        start_code <= START_CODE;
+    end
+  end
+
+  // walk step
+  logic [4:0]  frame;
+  logic        busy;
+  logic [12:0] sum;
+  logic [9:0]  code;
+  logic [6:0]  step;
+  logic [10:0] code_up;
+  logic [9:0]  code_walked;
+
+  always_comb begin
+    if (frame < 5'd4)       step = 7'd64;
+    else if (frame < 5'd8)  step = 7'd16;
+    else if (frame < 5'd12) step = 7'd4;
+    else                    step = 7'd1;
+  end
+
+  assign code_up = {1'b0, code} + {4'd0, step};
+
+  assign code_walked = DEC ? (code_up[10] ? 10'd1023 : code_up[9:0])
+                           : (code < {3'd0, step} ? 10'd0 : code - {3'd0, step});
+
+  // code, decision and result
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      code          <= START_CODE_RESET;
+      start_pending <= 1'b0;
+      busy          <= 1'b0;
+      frame         <= 5'd0;
+      sum           <= 13'd0;
+      DONE          <= 1'b0;
+      RESULT        <= 13'd0;
+      DEC_OUT       <= 1'b0;
+    end else begin
+      if (start_rise && MODE)
+        start_pending <= 1'b1;
+
+      if (frame_end)
+        DEC_OUT <= DEC;
+
+      if (frame_start) begin
+        if (!MODE) begin
+          code <= CODE_IN;
+          busy <= 1'b0;
+        end else if (start_pending || start_rise) begin
+          code          <= start_code;
+          start_pending <= 1'b0;
+          busy          <= 1'b1;
+          frame         <= 5'd0;
+          sum           <= 13'd0;
+          DONE          <= 1'b0;
+        end else if (busy) begin
+          if (frame >= WALK_FRAMES)
+            sum <= sum + {3'd0, code};
+          if (frame == LAST_FRAME) begin
+            RESULT <= sum + {3'd0, code};
+            DONE   <= 1'b1;
+            busy   <= 1'b0;
+          end else begin
+            code  <= code_walked;
+            frame <= frame + 5'd1;
+          end
+        end
+      end
+    end
+  end
+
+  // Show CODE_IN (or the start code in convert mode) straight through while in reset, because the
+  // analog benches take their operating point at the first code before any clock edge.
+  assign CODE = RUN ? code : (MODE ? start_code : CODE_IN);
+
+endmodule

@@ -1,0 +1,321 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench of the conversion control against a behavioural balance
+
+module control_walk_tb;
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic        start = 1'b0;
+  logic        mode = 1'b0;
+  logic [9:0]  code_in = 10'd714;
+  logic [9:0]  start_code = 10'd0;
+  logic        dec;
+  logic [9:0]  code;
+  logic [7:0]  slot;
+  logic        run, sample, empty, share, latch, done, dec_out;
+  logic [12:0] result;
+  logic [4:0]  tap;
+  logic [5:0]  path_samp, path_bot_n, path_top_n, path_xfer;
+  logic        cmfb1_n, cmfb2, clear_n, track;
+
+  control dut (
+    .CLK(clk), .RST_N(rst_n), .START(start), .MODE(mode), .CODE_IN(code_in),
+    .START_CODE(start_code), .DEC(dec), .CODE(code), .SLOT(slot), .RUN(run),
+    .SAMPLE(sample), .EMPTY(empty), .SHARE(share), .LATCH(latch), .DONE(done),
+    .RESULT(result), .DEC_OUT(dec_out), .TAP(tap), .PATH_SAMP(path_samp), .PATH_BOT_N(path_bot_n),
+    .PATH_TOP_N(path_top_n), .PATH_XFER(path_xfer), .CMFB1_N(cmfb1_n), .CMFB2(cmfb2), .CLEAR_N(clear_n),
+    .TRACK(track)
+  );
+
+  // switch lines
+  // Path j samples in slot PATH_SLOT[j]; the taps run L2 L3 L4 L3 L2 L1 L0 L1 (bit k selects Lk).
+  int path_slot [6] = '{1, 2, 3, 5, 6, 7};
+  logic [4:0] tap_of_slot [8] = '{5'b00100, 5'b01000, 5'b10000, 5'b01000, 5'b00100, 5'b00010, 5'b00001, 5'b00010};
+
+  task automatic check_switch_lines(input int slot_now, input int period_now);
+    int age;
+    check(tap === tap_of_slot[slot_now], $sformatf("TAP in slot %0d", slot_now));
+    check(cmfb1_n === slot_now[0] && cmfb2 === slot_now[0], "CMFB phases alternate by slot");
+    check(clear_n === (period_now != 0), "CLEAR_N low in P0");
+    check(track === (period_now != 0 && !(period_now == 17 && slot_now >= 5)), "TRACK outside P0 and sharing");
+    for (int j = 0; j < 6; j++) begin
+      age = (slot_now - path_slot[j] + 8) % 8;
+      check(path_samp[j] === (age == 0 && period_now >= 1 && period_now <= 16), $sformatf("path %0d SAMP", j));
+      check(path_bot_n[j] === !(age == 0 || age == 7), $sformatf("path %0d BOT", j));
+      check(path_top_n[j] === (age < 2), $sformatf("path %0d TOP", j));
+      check(path_xfer[j] === (age >= 2 && age <= 5), $sformatf("path %0d XFER", j));
+    end
+  endtask
+
+  always #31.25 clk = ~clk;
+
+  // balance
+  // Twice the balance is kept so that half-code balances dither cleanly between two codes.
+  // In hold mode the decision comes from hold_dec instead.
+  int  balance_x2 = 1201;
+  logic hold_dec = 1'b0;
+  assign dec = mode ? (2 * int'(code) < balance_x2) : hold_dec;
+
+  int checks = 0;
+  int failures = 0;
+  int reset_unknowns = 0;
+
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s at %0t ns", what, $time);
+    end
+  endtask
+
+  function automatic int unknown_bits();
+    logic [73:0] outputs;
+    int count = 0;
+    outputs = {code, slot, run, sample, empty, share, latch, done, result, dec_out,
+               tap, path_samp, path_bot_n, path_top_n, path_xfer, cmfb1_n, cmfb2, clear_n, track};
+    foreach (outputs[i])
+      if ($isunknown(outputs[i])) count++;
+    return count;
+  endfunction
+
+  // reference frame counters
+  int  ref_slot = 0;
+  int  ref_period = 0;
+  bit  ref_run = 1'b0;
+  bit  frame_start = 1'b0;
+  bit  frame_end = 1'b0;
+  event frame_started;
+  logic [9:0] code_in_at_edge;
+  logic       dec_at_edge;
+  logic [9:0] code_before;
+  logic       dec_out_before;
+  logic [40:0] after_edge;
+
+  always @(posedge clk) begin
+    code_in_at_edge = code_in;
+    dec_at_edge = dec;
+    code_before = code;
+    dec_out_before = dec_out;
+
+    frame_start = 1'b0;
+    frame_end = ref_run && ref_slot == 7 && ref_period == 17;
+    if (rst_n) begin
+      if (!ref_run || (ref_slot == 7 && ref_period == 17)) begin
+        ref_slot = 0;
+        ref_period = 0;
+        frame_start = 1'b1;
+      end else if (ref_slot == 7) begin
+        ref_slot = 0;
+        ref_period++;
+      end else begin
+        ref_slot++;
+      end
+      ref_run = 1'b1;
+    end
+
+    #1;
+    reset_unknowns += unknown_bits();
+    after_edge = {code, slot, run, sample, empty, share, latch, done, result, dec_out};
+
+    if (rst_n) begin
+      check(run === 1'b1, "RUN high once running");
+      check(slot === 8'd1 << ref_slot, $sformatf("SLOT one-hot in slot %0d", ref_slot));
+      check(sample === (ref_period >= 1 && ref_period <= 16), "SAMPLE in P1..P16");
+      check(empty === (ref_period == 0), "EMPTY in P0");
+      check(share === (ref_period == 17 && ref_slot >= 5), "SHARE in P17 slots 5..7");
+      check(latch === (ref_period == 17 && ref_slot == 7), "LATCH in P17 slot 7");
+      check_switch_lines(ref_slot, ref_period);
+
+      if (frame_start) begin
+        -> frame_started;
+        if (frame_end)
+          check(dec_out === dec_at_edge, "DEC_OUT takes DEC at the frame end");
+        if (!mode)
+          check(code === code_in_at_edge, "hold: CODE takes CODE_IN at the frame start");
+      end else begin
+        check(code === code_before, "CODE only changes at a frame start");
+        check(dec_out === dec_out_before, "DEC_OUT only changes at a frame end");
+      end
+    end
+  end
+
+  // outputs hold through the slot
+  always @(negedge clk) begin
+    if (rst_n && ref_run) begin
+      reset_unknowns += unknown_bits();
+      check({code, slot, run, sample, empty, share, latch, done, result, dec_out} === after_edge,
+            "outputs hold between rising edges");
+    end
+  end
+
+  // stimulus helpers
+  task automatic wait_frame_start();
+    @(frame_started);
+    #1;
+  endtask
+
+  task automatic pulse_start();
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+  endtask
+
+  function automatic int walk_step(input int frame);
+    if (frame < 4) return 64;
+    if (frame < 8) return 16;
+    if (frame < 12) return 4;
+    return 1;
+  endfunction
+
+  // One conversion from the start-code register: checks every step of the walk and the result,
+  // and returns the code of frame 16 and the mean of the eight summed codes.
+  task automatic convert(input int expected_start, input int balance2, input string name,
+                         output int walk_end, output real mean);
+    int codes[24];
+    int sum = 0;
+    int expected;
+
+    @(negedge clk);
+    mode = 1'b1;
+    balance_x2 = balance2;
+    pulse_start();
+
+    for (int frame = 0; frame < 24; frame++) begin
+      wait_frame_start();
+      codes[frame] = code;
+      check(done === 1'b0, {name, ": DONE low during the conversion"});
+      if (frame == 0) begin
+        check(code == expected_start, $sformatf("%s: first code %0d, expected %0d", name, code, expected_start));
+      end else begin
+        expected = 2 * codes[frame - 1] < balance2 ? codes[frame - 1] + walk_step(frame - 1)
+                                                   : codes[frame - 1] - walk_step(frame - 1);
+        if (expected > 1023) expected = 1023;
+        if (expected < 0) expected = 0;
+        check(code == expected, $sformatf("%s: frame %0d code %0d, expected %0d", name, frame, code, expected));
+      end
+    end
+
+    wait_frame_start();
+    foreach (codes[i]) if (i >= 16) sum += codes[i];
+    check(done === 1'b1, {name, ": DONE after 24 frames"});
+    check(result == sum, $sformatf("%s: RESULT %0d, expected %0d", name, result, sum));
+    check(code == codes[23], {name, ": code holds after the conversion"});
+    walk_end = codes[16];
+    mean = result / 8.0;
+    $display("%s: start %0d, balance %0.1f, frame 16 code %0d, result %0d (mean %0.3f)",
+             name, expected_start, balance2 / 2.0, walk_end, result, mean);
+  endtask
+
+  task automatic write_start_code(input int value);
+    @(negedge clk);
+    mode = 1'b0;
+    start_code = value[9:0];
+    pulse_start();
+  endtask
+
+  // test sequence
+  int  walk_end;
+  real mean;
+
+  initial begin
+    // reset in hold mode
+    rst_n = 1'b0;
+    #5;
+    reset_unknowns += unknown_bits();
+    check(code === 10'd714, "hold: CODE follows CODE_IN in reset");
+    check(run === 1'b0 && slot === 8'd0, "RUN and SLOT low in reset");
+    check(path_bot_n === 6'd0 && path_top_n === 6'd0 && path_samp === 6'd0 && path_xfer === 6'd0,
+          "every Cu reset on both plates in reset");
+    check(tap === 5'b00100 && cmfb1_n === 1'b0 && cmfb2 === 1'b0 && clear_n === 1'b0 && track === 1'b0,
+          "mid tap, first CMFB phase and EMPTY in reset");
+    code_in = 10'd333;
+    #5;
+    check(code === 10'd333, "hold: CODE follows CODE_IN changes in reset");
+    code_in = 10'd714;
+    repeat (3) @(negedge clk);
+    reset_unknowns += unknown_bits();
+    rst_n = 1'b1;
+
+    @(posedge clk);
+    #1;
+    check(run === 1'b1 && empty === 1'b1 && slot === 8'd1, "P0 starts at the first edge after reset");
+
+    // hold mode windows
+    @(negedge clk);
+    code_in = 10'd719;
+    check(code === 10'd714, "hold: CODE waits for the frame start");
+    for (int window = 0; window < 3; window++) begin
+      do @(negedge clk); while (!(latch));
+      hold_dec = window[0] ? 1'b0 : 1'b1;
+      wait_frame_start();
+      check(code === 10'd719, "hold: new CODE_IN taken at the frame start");
+      check(dec_out === (window[0] ? 1'b0 : 1'b1), $sformatf("hold: DEC_OUT of window %0d", window));
+      hold_dec = ~hold_dec;
+    end
+
+    // reset again, now in convert mode
+    @(negedge clk);
+    rst_n = 1'b0;
+    mode = 1'b1;
+    #5;
+    check(code === 10'd492, "convert: CODE shows the reset start code");
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    ref_run = 1'b0;
+
+    // reach from 492
+    convert(492, 1201, "492 inside", walk_end, mean);
+    check(mean > 599.5 && mean < 601.5, "492: settles on a balance of 600.5");
+    convert(492, 2 * 832 + 1, "492 top edge", walk_end, mean);
+    check(mean > 831.5 && mean < 833.5, "492: settles on 832.5, the top of the reach");
+    convert(492, 2 * 152 - 1, "492 bottom edge", walk_end, mean);
+    check(mean > 150.5 && mean < 152.5, "492: settles on 151.5, the bottom of the reach");
+    convert(492, 1801, "492 above", walk_end, mean);
+    check(walk_end == 832, "492: a balance of 900.5 saturates at 832");
+    check(mean < 840.0, "492: mean stays at the top of the reach");
+    convert(492, 101, "492 below", walk_end, mean);
+    check(walk_end == 152, "492: a balance of 50.5 saturates at 152");
+    check(mean > 144.0, "492: mean stays at the bottom of the reach");
+
+    // reach from a written start code
+    write_start_code(400);
+    convert(400, 1401, "400 inside", walk_end, mean);
+    check(mean > 699.5 && mean < 701.5, "400: settles on a balance of 700.5");
+    convert(400, 1601, "400 above", walk_end, mean);
+    check(walk_end == 740, "400: a balance of 800.5 saturates at 740");
+    convert(400, 41, "400 below", walk_end, mean);
+    check(walk_end == 60, "400: a balance of 20.5 saturates at 60");
+    check(mean > 52.0, "400: mean stays at the bottom of the reach");
+
+    // clamps at the code ends
+    write_start_code(1000);
+    convert(1000, 4000, "clamp high", walk_end, mean);
+    check(walk_end == 1023 && result == 13'd8184, "code clamps at 1023");
+    write_start_code(20);
+    convert(20, -10, "clamp low", walk_end, mean);
+    check(walk_end == 0 && result == 13'd0, "code clamps at 0");
+
+    // reset restores 492
+    @(negedge clk);
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    ref_run = 1'b0;
+    convert(492, 1201, "492 after reset", walk_end, mean);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  end
+
+  initial begin
+    #20ms;
+    $display("FAIL timeout");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule

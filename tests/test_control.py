@@ -1,0 +1,48 @@
+"""Runs the control testbench in Icarus and holds it to zero failures and zero unknown outputs."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from logic import SOURCES, figure, run_bench  # noqa: E402
+
+
+def test_walk_and_frame(tmp_path):
+    log = run_bench(tmp_path)
+    failed = [line for line in log.splitlines() if line.startswith("FAIL")]
+    assert figure(log, "checks") > 100000, "the bench ran too few checks"
+    assert figure(log, "failures") == 0, "\n".join(failed)
+    assert figure(log, "reset_unknowns") == 0
+
+
+def test_bench_catches_a_wrong_step(tmp_path):
+    # A walk that starts with steps of 32 instead of 64 must be caught.
+    broken = tmp_path / "control_broken.sv"
+    text = SOURCES[1].read_text()
+    assert "step = 7'd64;" in text
+    broken.write_text(text.replace("step = 7'd64;", "step = 7'd32;"))
+    log = run_bench(tmp_path, [SOURCES[0], broken])
+    assert figure(log, "failures") > 0
+
+
+def test_bench_catches_a_late_bottom_plate(tmp_path):
+    # Bottom plates that stay in reset one slot into the transfer must be caught.
+    broken = tmp_path / "control_broken.sv"
+    text = SOURCES[1].read_text()
+    assert "PATH_BOT_N[j] <= !(age == 3'd0 || age == 3'd7);" in text
+    broken.write_text(text.replace("PATH_BOT_N[j] <= !(age == 3'd0 || age == 3'd7);",
+                                   "PATH_BOT_N[j] <= !(age <= 3'd1 || age == 3'd7);"))
+    log = run_bench(tmp_path, [SOURCES[0], broken])
+    assert figure(log, "failures") > 0
+
+
+def test_figure_missing_or_garbled_fails():
+    with pytest.raises(ValueError):
+        figure("checks = 5\n", "failures")
+    with pytest.raises(ValueError):
+        figure("failures = 1x\n", "failures")
+    assert figure("failures = 3\n", "failures") == 3
