@@ -7,7 +7,7 @@ Mirnull convert mode, first step of the walk
 vline line_s 0 0
 
 .control
-save v(decout) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(vddd) v(decout) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 5n 9.3u
 let high = 0.5*v(vddd)[0]
 meas tran first find v(decout) at=9.2u

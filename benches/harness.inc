@@ -60,39 +60,14 @@ ain [sc9 sc8 sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0 ci9 ci8 ci7 ci6 ci5 ci4 ci3 ci2 ci1
 * control logic in Icarus
 acontrol [dsc9 dsc8 dsc7 dsc6 dsc5 dsc4 dsc3 dsc2 dsc1 dsc0 dci9 dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 ddec dmode dstart drst dclk]
 + [dxfr7 dxfr6 dxfr5 dxfr3 dxfr2 dxfr1 dtopn7 dtopn6 dtopn5 dtopn3 dtopn2 dtopn1 dbotn7 dbotn6 dbotn5 dbotn3 dbotn2 dbotn1
-+  dsmp7 dsmp6 dsmp5 dsmp3 dsmp2 dsmp1 dts4 dts3 dts2_raw dts1 dts0 dph2 dph1n demptyn
-+  ddone ddecout dlatch dshare dtrack dc9_raw dc8_raw dc7_raw dc6_raw dc5_raw dc4_raw dc3_raw dc2_raw dc1_raw dc0_raw] control
++  dsmp7 dsmp6 dsmp5 dsmp3 dsmp2 dsmp1 dts4 dts3 dts2 dts1 dts0 dph2 dph1n demptyn
++  ddone ddecout dlatch dshare dtrack dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control_cosim.vvp"]
 
-* d_cosim reports its outputs only from the first time step on, and reads 0 at the operating point.
-* The code lines and the mid tap are ORed with a preset that holds their reset value until 0.5 ns, so
-* the operating point is taken at the first code; the other lines are active-low where needed.
-vpre pre 0 pwl(0 {vddd} 0.5n {vddd} 0.7n 0)
-vpc9 prec9 0 pwl(0 {vddd*bit(code1,9)} 0.5n {vddd*bit(code1,9)} 0.7n 0)
-vpc8 prec8 0 pwl(0 {vddd*bit(code1,8)} 0.5n {vddd*bit(code1,8)} 0.7n 0)
-vpc7 prec7 0 pwl(0 {vddd*bit(code1,7)} 0.5n {vddd*bit(code1,7)} 0.7n 0)
-vpc6 prec6 0 pwl(0 {vddd*bit(code1,6)} 0.5n {vddd*bit(code1,6)} 0.7n 0)
-vpc5 prec5 0 pwl(0 {vddd*bit(code1,5)} 0.5n {vddd*bit(code1,5)} 0.7n 0)
-vpc4 prec4 0 pwl(0 {vddd*bit(code1,4)} 0.5n {vddd*bit(code1,4)} 0.7n 0)
-vpc3 prec3 0 pwl(0 {vddd*bit(code1,3)} 0.5n {vddd*bit(code1,3)} 0.7n 0)
-vpc2 prec2 0 pwl(0 {vddd*bit(code1,2)} 0.5n {vddd*bit(code1,2)} 0.7n 0)
-vpc1 prec1 0 pwl(0 {vddd*bit(code1,1)} 0.5n {vddd*bit(code1,1)} 0.7n 0)
-vpc0 prec0 0 pwl(0 {vddd*bit(code1,0)} 0.5n {vddd*bit(code1,0)} 0.7n 0)
-apre [pre prec9 prec8 prec7 prec6 prec5 prec4 prec3 prec2 prec1 prec0] [dpre dprec9 dprec8 dprec7 dprec6 dprec5 dprec4 dprec3 dprec2 dprec1 dprec0] tologic
-aor_ts2 [dts2_raw dpre] dts2 preset
-aor_c9 [dc9_raw dprec9] dc9 preset
-aor_c8 [dc8_raw dprec8] dc8 preset
-aor_c7 [dc7_raw dprec7] dc7 preset
-aor_c6 [dc6_raw dprec6] dc6 preset
-aor_c5 [dc5_raw dprec5] dc5 preset
-aor_c4 [dc4_raw dprec4] dc4 preset
-aor_c3 [dc3_raw dprec3] dc3 preset
-aor_c2 [dc2_raw dprec2] dc2 preset
-aor_c1 [dc1_raw dprec1] dc1 preset
-aor_c0 [dc0_raw dprec0] dc0 preset
-.model preset d_or(rise_delay=1e-12 fall_delay=1e-12)
-
 * outputs through 1 kOhm with 0.2 ns edges
+* d_cosim reports its outputs only from the first time step on, and reads 0 at the operating point.
+* The code lines and the mid tap carry a series preset of their reset value until 0.5 ns, so the
+* operating point is taken at the first code in one pass; lines high in reset leave the logic active-low.
 abr [dxfr7 dxfr6 dxfr5 dxfr3 dxfr2 dxfr1 dtopn7 dtopn6 dtopn5 dtopn3 dtopn2 dtopn1 dbotn7 dbotn6 dbotn5 dbotn3 dbotn2 dbotn1
 +  dsmp7 dsmp6 dsmp5 dsmp3 dsmp2 dsmp1 dts4 dts3 dts2 dts1 dts0 dph2 dph1n demptyn
 +  ddone ddecout dlatch dshare dtrack dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
@@ -126,7 +101,8 @@ rsmp2 bsmp2 smp2 1k
 rsmp1 bsmp1 smp1 1k
 rts4 bts4 ts4 1k
 rts3 bts3 ts3 1k
-rts2 bts2 ts2 1k
+rts2 bts2 pts2 1k
+vpts2 pts2 ts2 pwl(0 {vddd} 0.5n {vddd} 0.7n 0)
 rts1 bts1 ts1 1k
 rts0 bts0 ts0 1k
 rph2 bph2 ph2 1k
@@ -135,16 +111,26 @@ remptyn bemptyn emptyn 1k
 rlatch blatch latch 1k
 rshare bshare share 1k
 rtrack btrack track 1k
-rc9 bc9 c9 1k
-rc8 bc8 c8 1k
-rc7 bc7 c7 1k
-rc6 bc6 c6 1k
-rc5 bc5 c5 1k
-rc4 bc4 c4 1k
-rc3 bc3 c3 1k
-rc2 bc2 c2 1k
-rc1 bc1 c1 1k
-rc0 bc0 c0 1k
+rc9 bc9 pc9 1k
+vpc9 pc9 c9 pwl(0 {vddd*bit(code1,9)} 0.5n {vddd*bit(code1,9)} 0.7n 0)
+rc8 bc8 pc8 1k
+vpc8 pc8 c8 pwl(0 {vddd*bit(code1,8)} 0.5n {vddd*bit(code1,8)} 0.7n 0)
+rc7 bc7 pc7 1k
+vpc7 pc7 c7 pwl(0 {vddd*bit(code1,7)} 0.5n {vddd*bit(code1,7)} 0.7n 0)
+rc6 bc6 pc6 1k
+vpc6 pc6 c6 pwl(0 {vddd*bit(code1,6)} 0.5n {vddd*bit(code1,6)} 0.7n 0)
+rc5 bc5 pc5 1k
+vpc5 pc5 c5 pwl(0 {vddd*bit(code1,5)} 0.5n {vddd*bit(code1,5)} 0.7n 0)
+rc4 bc4 pc4 1k
+vpc4 pc4 c4 pwl(0 {vddd*bit(code1,4)} 0.5n {vddd*bit(code1,4)} 0.7n 0)
+rc3 bc3 pc3 1k
+vpc3 pc3 c3 pwl(0 {vddd*bit(code1,3)} 0.5n {vddd*bit(code1,3)} 0.7n 0)
+rc2 bc2 pc2 1k
+vpc2 pc2 c2 pwl(0 {vddd*bit(code1,2)} 0.5n {vddd*bit(code1,2)} 0.7n 0)
+rc1 bc1 pc1 1k
+vpc1 pc1 c1 pwl(0 {vddd*bit(code1,1)} 0.5n {vddd*bit(code1,1)} 0.7n 0)
+rc0 bc0 pc0 1k
+vpc0 pc0 c0 pwl(0 {vddd*bit(code1,0)} 0.5n {vddd*bit(code1,0)} 0.7n 0)
 
 * the analog top
 .include $ROOT/circuits/frontend.sp

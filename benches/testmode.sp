@@ -6,7 +6,7 @@ vline line_s 0 0
 
 .control
 set numdgt=10
-save v(decout) v(xfe.shp) v(xfe.shn)
+save v(decout) v(xfe.shp) v(xfe.shn) v(vddd)
 tran 5n 18.2u
 meas tran first find v(decout) at=9.2u
 meas tran second find v(decout) at=18.2u

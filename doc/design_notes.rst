@@ -80,3 +80,14 @@ Latch output load changed with the stored bit
 ---------------------------------------------
 NAND inputs straight on the StrongARM outputs gave about 2 mV of offset, and decisions at +-2 mV came out
 inverted at tt. Inverters now buffer the StrongARM outputs.
+
+A whole-circuit window cost hours of CPU
+----------------------------------------
+The first whole-circuit run advanced about 40 ns per CPU-minute. ngspice cuts the truncation tolerance
+to 1 as soon as an XSPICE device is in the circuit (here the d_cosim logic and its bridges), and with
+reltol = 1e-4 every slot edge took a few hundred time points, each iteration evaluating some 1,100 PSP
+devices. The configuration now sets ``xtrtol=7`` and ``reltol=1e-3`` (gear), which brought a 200 ns test
+from 88 to 40 CPU-seconds after the operating point; KLU made little difference, since the device
+models dominate. A window still costs about 30 CPU-minutes at tt, four times the plan, so the stretch
+and interferer benches run outside CI (``make long``). The offset bench keeps ``reltol=1e-4`` in its own
+deck, because it resolves microvolts.
