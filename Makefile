@@ -18,8 +18,9 @@ build/rtl/control_cosim.vvp: rtl/control.sv benches/control_cosim.sv
 window: rtl
 	$(SIGNOFF) sim $(CONFIG) window --corner $(CORNER)
 
-# benches too long for CI (stretch rows and the interferer), at typical; record what they print
-LONG := window_stretch interferer interferer_4m
+# benches too long for CI (stretch rows, the interferer and the convert-mode frame), at typical;
+# record what they print
+LONG := window_stretch interferer interferer_4m convert
 long: rtl
 	$(SIGNOFF) sim benches/long.toml $(LONG) --corner $(CORNER)
 

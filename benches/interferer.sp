@@ -14,9 +14,10 @@ set numdgt=10
 save v(xfe.shp) v(xfe.shn) v(xfe.vocm) v(xfe.o1p) v(xfe.o1n) v(xfe.o2p) v(xfe.o2n) v(xfe.o3p) v(xfe.o3n)
 + v(xfe.o5p) v(xfe.o5n) v(xfe.o6p) v(xfe.o6n) v(xfe.o7p) v(xfe.o7n)
 tran 5n 27.05u
-meas tran carrier find v(xfe.shp,xfe.shn) at=8.965u
-meas tran tone_first find v(xfe.shp,xfe.shn) at=17.965u
-meas tran tone_second find v(xfe.shp,xfe.shn) at=26.965u
+let window_out = v(xfe.shp) - v(xfe.shn)
+meas tran carrier find window_out at=8.965u
+meas tran tone_first find window_out at=17.965u
+meas tran tone_second find window_out at=26.965u
 let tone = time gt 9.1u
 let peak_o1p = vecmax(tone*abs(v(xfe.o1p) - v(xfe.vocm)))
 let peak_o1n = vecmax(tone*abs(v(xfe.o1n) - v(xfe.vocm)))

@@ -12,9 +12,10 @@ bline line_s 0 v = time < tbound ? 0.2*cos(2*pi*2e6*(time - tpeak)) :
 set numdgt=10
 save v(xfe.shp) v(xfe.shn)
 tran 5n 27.05u
-meas tran carrier find v(xfe.shp,xfe.shn) at=8.965u
-meas tran tone_first find v(xfe.shp,xfe.shn) at=17.965u
-meas tran tone_second find v(xfe.shp,xfe.shn) at=26.965u
+let window_out = v(xfe.shp) - v(xfe.shn)
+meas tran carrier find window_out at=8.965u
+meas tran tone_first find window_out at=17.965u
+meas tran tone_second find window_out at=26.965u
 echo carrier_scale 4 > windows.txt
 print carrier tone_first tone_second >> windows.txt
 .endc

@@ -8,10 +8,11 @@ vline line_s 0 0
 set numdgt=10
 save v(decout) v(xfe.shp) v(xfe.shn) v(vddd)
 tran 5n 18.2u
+let window_out = v(xfe.shp) - v(xfe.shn)
 meas tran first find v(decout) at=9.2u
 meas tran second find v(decout) at=18.2u
-meas tran output_first find v(xfe.shp,xfe.shn) at=8.965u
-meas tran output_second find v(xfe.shp,xfe.shn) at=17.965u
+meas tran output_first find window_out at=8.965u
+meas tran output_second find window_out at=17.965u
 let half = 0.5*v(vddd)[0]
 let up = first gt half
 let down = second lt half

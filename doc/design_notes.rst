@@ -91,3 +91,24 @@ from 88 to 40 CPU-seconds after the operating point; KLU made little difference,
 models dominate. A window still costs about 30 CPU-minutes at tt, four times the plan, so the stretch
 and interferer benches run outside CI (``make long``). The offset bench keeps ``reltol=1e-4`` in its own
 deck, because it resolves microvolts.
+
+A measure on v(a,b) voided the window runs
+------------------------------------------
+``meas tran ... find v(xfe.shp,xfe.shn)`` is not a vector in ngspice's measure, so the window outputs
+were never measured, and an ngspice error voids the whole run. The decks now form
+``window_out = v(xfe.shp) - v(xfe.shn)`` with ``let`` and measure that. The decisions of the same runs
+were read from DEC_OUT and stand.
+
+Every window decides down (open)
+--------------------------------
+In the verification run the window at code 714 decided down at tt and at ss_hot, as did the test-mode
+window at 609 at ss_hot; the windows at 719 and 620 decided down as they should. So the chain leans
+down by more than 2.2 LSB, or the decision is stuck low. The window outputs of those runs were lost
+to the measure above, so the cause is not found yet. The next runs print them (window_714_mv and
+window_719_mv), which tells an offset from a stuck decision.
+
+Two-window benches at their time limit
+--------------------------------------
+With 6 whole-circuit runs and 2 offset samples on 8 cores, the two-window benches took 80 to 90
+CPU-minutes, and the ff_cold window run and two test-mode runs stopped at their 90-minute limit. The
+limit stays, so that CI ends within its time; the rows they measure are on the pending list.

@@ -109,4 +109,6 @@ Second review
      - major
      - DEC = 1 means the code is below the balance and the walk steps up. One whole-circuit frame in
        convert mode from 492 at Cs/Cf = 0.8743 must move the code to 556.
-     - Fixed: ``convert`` bench and the project's row ``convert_first_step``.
+     - Partly fixed: DEC = 1 steps up in ``control.sv`` and in the whole chain. The ``convert`` bench
+       (one frame in convert mode, ``make long``) prints the next code; it runs outside CI for its
+       cost and is on the pending list until its row is in CI.

@@ -32,7 +32,42 @@ Every figure below is from the schematic (no block is drawn yet), simulated in n
 kit's models through `signoff sim`. Corners: tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, wcs R and C),
 ff_cold (ff, 3.6 V, -40 C, bcs R and C).
 
-RESULTS_TABLE
+The first cut does not work yet: at typical and at ss_hot every window decides down, at code 714
+as well as at 719, so the main row is not met. The cause is not found yet; the open items are in
+`signoff/pending`.
+
+Runs: **V** is the verification run of `.ci/run` on a clean clone of commit c3ac553 (2026-12-20,
+8 cores), in which the window and test-mode measures of the window outputs failed (fixed since) and
+the ff_cold window run and the tt and ff_cold test-mode runs stopped at their 90-minute limit. **B** is `signoff sim` of the
+block benches at tt on the same circuits; the ss_hot and ff_cold block figures come from the same
+benches run at those corners while the blocks were designed.
+
+| row | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| main_tt: windows at 714 and 719 decide toward the balance | 1 | 0 (not met) | | | V |
+| up_714 | 1 | 0 | 0 | time-out | V |
+| down_719 | 1 | 1 | 1 | time-out | V |
+| test_up_609 | 1 | time-out | 0 | time-out | V |
+| test_down_620 | 1 | time-out | 1 | time-out | V |
+| threshold_offset, sigma over 30 seeds | <= 16 LSB | 22.5 LSB | | | V |
+| supply_current at 3.3 V, 27 C | <= 5.5 mA | 2.90 mA | 3.29 mA | 3.79 mA | V |
+| pm_txbuf, 0.5 pF / 3 pF | >= 60 deg | 105.0 / 81.6 | 103.1 / 81.3 | 104.9 / 79.9 | B |
+| pm_dacbuf, code 100 / 900 | >= 60 deg | 97.5 / 112.8 | 96.5 / 110.1 | 97.2 / 113.9 | B |
+| pm_ota | >= 60 deg | 105.8 | 104.5 | 106.2 | B |
+| pm_ota_cm | >= 45 deg | 100.1 | 99.4 | 100.7 | B |
+| bias_startup | <= 20 us | 5.40 us | 6.22 us | 5.36 us | B |
+| logic_reset | 0 | 0 | | | B |
+
+Not run in CI, and not run to the end in this session: the interferer benches (rejection_2m6, no_clip,
+rejection_4m), the stretch windows (up_715, down_717) and the convert-mode frame (`make long`).
+Not built yet: the real-number model (inl, code_noise, model_agreement), the logic bench around it and
+the OpenROAD flow (setup_slack, hold_slack, route_clean), and the drawn path.
+
+CPU time per bench and corner in run V, one thread each on a shared machine: the two-window window
+and test-mode benches took about 80 to 90 CPU-minutes at tt and ss_hot and over 90 at ff_cold; a
+supply run about 14, an offset sample about 1.5, the convert frame over 40. The planned figure was
+6 to 10 CPU-minutes a window, and the whole run was to stay under 300 CPU-minutes; run V used about
+600.
 
 ## Tools
 
