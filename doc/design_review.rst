@@ -24,8 +24,9 @@ First review
      - serious
      - A switch between TX1 and the TXS pad opens in TEST (under 300 Ohm, about 260 Ohm at ss, 125 C),
        with the buffer's feedback taken on its own side.
-     - ``testmode`` (10 pF on TXS and SENSE) and ``txbuf_loop`` at 0.5 and 3 pF. The CI run covers
-       all three corners.
+     - ``testmode`` (10 pF on TXS and SENSE) and ``txbuf_loop`` at 0.5 and 3 pF, both at all three
+       corners in CI. In the verification run only the ss_hot test-mode run finished, and it missed
+       test_up_609 (pending).
    * - DR2
      - From code 492 the walk reaches 152 to 832, leaving 12 to 15 codes for the offset at
        Cs/Cf = 0.2 and 1.0, so 20 to 35% of parts would saturate.
@@ -38,8 +39,8 @@ First review
      - serious
      - Three CI corners, at most three windows a bench, each from its operating point, and each
        bench's cost recorded.
-     - The README's table of CPU time from the CI run. A window costs more than planned, so the
-       stretch and interferer benches run outside CI (pending, with their cost).
+     - The README's CPU figures from the verification run. A window costs four to five times the
+       plan, so the stretch, interferer and convert benches run outside CI (pending, with their cost).
    * - DR4
      - The 200 fF share capacitors were left out of the noise budget (0.78 LSB a window).
      - major
