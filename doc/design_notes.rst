@@ -105,7 +105,11 @@ In the verification run the window at code 714 decided down at tt and at ss_hot,
 window at 609 at ss_hot; the windows at 719 and 620 decided down as they should. So the chain leans
 down by more than 2.2 LSB, or the decision is stuck low. The window outputs of those runs were lost
 to the measure above, so the cause is not found yet. The next runs print them (window_714_mv and
-window_719_mv), which tells an offset from a stuck decision.
+window_719_mv), which tells an offset from a stuck decision. A reading of the wiring (tap order of both
+transmitters, path crossing, integrator, share, preamplifier and latch polarities, DEC into the logic)
+found nothing wrong. Two candidates are left to test: the looser reltol of 1e-3, which allows charge
+errors near the 180 uV that 2.2 LSB make at X, and a systematic offset of the chain that the
+single-path offset bench does not show.
 
 Two-window benches at their time limit
 --------------------------------------
