@@ -107,7 +107,8 @@ down by more than 2.2 LSB, or the decision is stuck low. The window outputs of t
 to the measure above, so the cause is not found yet. The next runs print them (window_714_mv and
 window_719_mv), which tells an offset from a stuck decision. A reading of the wiring (tap order of both
 transmitters, path crossing, integrator, share, preamplifier and latch polarities, DEC into the logic)
-found nothing wrong. Two candidates are left to test: the looser reltol of 1e-3, which allows charge
+found nothing wrong, and the convert-mode frame from 492 decided up and stepped to 556, so the sign is
+right and the decision is not stuck. Two candidates are left to test: the looser reltol of 1e-3, which allows charge
 errors near the 180 uV that 2.2 LSB make at X, and a systematic offset of the chain that the
 single-path offset bench does not show.
 

@@ -110,6 +110,7 @@ Second review
      - major
      - DEC = 1 means the code is below the balance and the walk steps up. One whole-circuit frame in
        convert mode from 492 at Cs/Cf = 0.8743 must move the code to 556.
-     - Partly fixed: DEC = 1 steps up in ``control.sv`` and in the whole chain. The ``convert`` bench
-       (one frame in convert mode, ``make long``) prints the next code; it runs outside CI for its
-       cost and is on the pending list until its row is in CI.
+     - Fixed: DEC = 1 steps up in ``control.sv`` and in the whole chain. The ``convert`` bench (one
+       frame in convert mode, ``make long``) gave first_decision 1 and next_code 556 at tt in the
+       verification run. It runs outside CI for its cost, so it is on the pending list until a CI row
+       holds it.

@@ -50,6 +50,7 @@ benches run at those corners while the blocks were designed.
 | test_up_609 | 1 | time-out | 0 | time-out | V |
 | test_down_620 | 1 | time-out | 1 | time-out | V |
 | threshold_offset, sigma over 30 seeds | <= 16 LSB | 22.5 LSB | | | V |
+| convert_first_step (project's row, outside CI) | 556 | 556 | | | V |
 | supply_current at 3.3 V, 27 C | <= 5.5 mA | 2.90 mA | 3.29 mA | 3.79 mA | V |
 | pm_txbuf, 0.5 pF / 3 pF | >= 60 deg | 105.0 / 81.6 | 103.1 / 81.3 | 104.9 / 79.9 | B |
 | pm_dacbuf, code 100 / 900 | >= 60 deg | 97.5 / 112.8 | 96.5 / 110.1 | 97.2 / 113.9 | B |
@@ -58,14 +59,18 @@ benches run at those corners while the blocks were designed.
 | bias_startup | <= 20 us | 5.40 us | 6.22 us | 5.36 us | B |
 | logic_reset | 0 | 0 | | | B |
 
-Not run in CI, and not run to the end in this session: the interferer benches (rejection_2m6, no_clip,
-rejection_4m), the stretch windows (up_715, down_717) and the convert-mode frame (`make long`).
+The convert-mode frame from 492 (`make long`, run in V before it left CI) decided up and moved the
+code to 556 at tt, so the decision's sign is right through the whole chain, and the down decisions at
+714 come from an offset of more than 2.2 LSB. Not run in CI, and not run to the end in this session:
+the interferer benches (rejection_2m6, no_clip, rejection_4m) and the stretch windows (up_715,
+down_717).
 Not built yet: the real-number model (inl, code_noise, model_agreement), the logic bench around it and
 the OpenROAD flow (setup_slack, hold_slack, route_clean), and the drawn path.
 
 CPU time per bench and corner in run V, one thread each on a shared machine: the two-window window
 and test-mode benches took about 80 to 90 CPU-minutes at tt and ss_hot and over 90 at ff_cold; a
-supply run about 14, an offset sample about 1.5, the convert frame over 40. The planned figure was
+supply run about 14, an offset sample about 1.5, the convert frame about 45. Run V took 104 minutes
+of wall time. The planned figure was
 6 to 10 CPU-minutes a window, and the whole run was to stay under 300 CPU-minutes; run V used about
 600.
 
