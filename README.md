@@ -50,7 +50,7 @@ benches run at those corners while the blocks were designed.
 | test_up_609 | 1 | time-out | 0 | time-out | V |
 | test_down_620 | 1 | time-out | 1 | time-out | V |
 | threshold_offset, sigma over 30 seeds | <= 16 LSB | 22.5 LSB | | | V |
-| convert_first_step (project's row, outside CI) | 556 | 556 | | | V |
+| convert frame from 492, next code (outside CI) | 556 | 556 | | | V |
 | supply_current at 3.3 V, 27 C | <= 5.5 mA | 2.90 mA | 3.29 mA | 3.79 mA | V |
 | pm_txbuf, 0.5 pF / 3 pF | >= 60 deg | 105.0 / 81.6 | 103.1 / 81.3 | 104.9 / 79.9 | B |
 | pm_dacbuf, code 100 / 900 | >= 60 deg | 97.5 / 112.8 | 96.5 / 110.1 | 97.2 / 113.9 | B |
