@@ -86,10 +86,10 @@ A whole-circuit window cost hours of CPU
 The first whole-circuit run advanced about 40 ns per CPU-minute. ngspice cuts the truncation tolerance
 to 1 as soon as an XSPICE device is in the circuit (here the d_cosim logic and its bridges), and with
 reltol = 1e-4 every slot edge took a few hundred time points, each iteration evaluating some 1,100 PSP
-devices. The configuration now sets ``xtrtol=7`` and ``reltol=1e-3`` (gear), which brought a 200 ns test
-from 88 to 40 CPU-seconds after the operating point; KLU made little difference, since the device
-models dominate. A window still costs about 30 CPU-minutes at tt, four times the plan, so the stretch
-and interferer benches run outside CI (``make long``). The offset bench keeps ``reltol=1e-4`` in its own
+devices. The configuration now sets ``xtrtol=7`` and ``reltol=1e-3`` (gear), which brought a 200 ns scratch run of
+the window harness at tt from 88 to 40 CPU-seconds after the operating point; KLU made little difference, since the device
+models dominate. A window still costs about 40 to 45 CPU-minutes (verification run V in the README), four to five
+times the plan, so the stretch, interferer and convert benches run outside CI (``make long``). The offset bench keeps ``reltol=1e-4`` in its own
 deck, because it resolves microvolts.
 
 A measure on v(a,b) voided the window runs
