@@ -1,10 +1,18 @@
 dacbuf loop gain with the transmitter ladder as its load
 
 VDD vdd 0 {vdd}
+
+* references, one pair for each case
+* An open loop swings volts at low frequency, and through a shared REFN it would move the other
+* cases' DACs and ladders, so no two cases share a reference.
 VREFP refpd 0 1.75
-RREFP refpd refp 10
 VREFN refnd 0 0.5
-RREFN refnd refn 10
+RREFPL refpd refpl 10
+RREFNL refnd refnl 10
+RREFPH refpd refph 10
+RREFNH refnd refnh 10
+RREFPC refpd refpc 10
+RREFNC refnd refnc 10
 
 * a 10 uA sink stands in for each bias output
 IBL ibl 0 10u
@@ -53,34 +61,35 @@ VhD8 hd8 0 {vdd}
 VhB8 hb8 0 0
 VhD9 hd9 0 {vdd}
 VhB9 hb9 0 0
-XDL vdd 0 refp refn ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0 lb9 lb8 lb7 lb6 lb5 lb4 lb3 lb2 lb1 lb0 vdl dac
-XDH vdd 0 refp refn hd9 hd8 hd7 hd6 hd5 hd4 hd3 hd2 hd1 hd0 hb9 hb8 hb7 hb6 hb5 hb4 hb3 hb2 hb1 hb0 vdh dac
+XDL vdd 0 refpl refnl ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0 lb9 lb8 lb7 lb6 lb5 lb4 lb3 lb2 lb1 lb0 vdl dac
+XDH vdd 0 refph refnh hd9 hd8 hd7 hd6 hd5 hd4 hd3 hd2 hd1 hd0 hb9 hb8 hb7 hb6 hb5 hb4 hb3 hb2 hb1 hb0 vdh dac
+XDC vdd 0 refpc refnc hd9 hd8 hd7 hd6 hd5 hd4 hd3 hd2 hd1 hd0 hb9 hb8 hb7 hb6 hb5 hb4 hb3 hb2 hb1 hb0 vdc dac
 
 * Each loop is broken at the inverting input by 1 GH, which passes the DC point and blocks AC,
-* and the test signal enters through 1 F. dacbuf is a txbuf, so its core is the amplifier here.
-XBL vdd 0 ibl vdl fbl outl txbuf_core
+* and the test signal enters through 1 F.
+XBL vdd 0 ibl vdl fbl outl dacbuf_core
 LBL outl fbl 1G
 CBL fbl injl 1
 VAL injl 0 DC 0 AC 1
-XLL vdd 0 outl refn tl0 tl1 tl2 tl3 tl4 tx2ladder
+XLL vdd 0 outl refnl tl0 tl1 tl2 tl3 tl4 tx2ladder
 XML vdd 0 tl0 tl1 tl2 tl3 tl4 0 0 0 0 vdd vdd vdd vdd vdd 0 muxl txmux
 XTL vdd 0 ibt muxl tx2l txbuf
 CTL tx2l 0 3p
 
-XBH vdd 0 ibh vdh fbh outh txbuf_core
+XBH vdd 0 ibh vdh fbh outh dacbuf_core
 LBH outh fbh 1G
 CBH fbh injh 1
 VAH injh 0 DC 0 AC 1
-XLH vdd 0 outh refn th0 th1 th2 th3 th4 tx2ladder
+XLH vdd 0 outh refnh th0 th1 th2 th3 th4 tx2ladder
 XMH vdd 0 th0 th1 th2 th3 th4 0 0 0 0 vdd vdd vdd vdd vdd 0 muxh txmux
 
 * TX2 on the top tap of the heavy case, the real cell closed for its peaking
 IBX ibx 0 10u
 XTH vdd 0 ibx muxh tx2h txbuf
 CTH tx2h 0 3p
-XCL vdd 0 ibc vdh2 outc dacbuf
-VAC vdh2 vdh DC 0 AC 1
-XLC vdd 0 outc refn tc0 tc1 tc2 tc3 tc4 tx2ladder
+XCL vdd 0 ibc vdc2 outc dacbuf
+VAC vdc2 vdc DC 0 AC 1
+XLC vdd 0 outc refnc tc0 tc1 tc2 tc3 tc4 tx2ladder
 
 .control
 ac dec 40 1k 2G

@@ -1,5 +1,12 @@
 * whole-circuit harness: supplies, references, clock, control logic and sensor
 
+* solver for the whole circuit
+* KLU, because with the sparse solver the operating point fails and silently becomes a transient one.
+* rshunt (1 pA per volt on every node) keeps most runs from stopping with 'timestep too small' while
+* the taps change; a looser chgtol brings those stops back. Trapezoidal integration costs half of gear
+* here.
+.option klu method=trap reltol=1e-3 rshunt=1e12
+
 * supplies and references through their source impedances
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
@@ -18,7 +25,7 @@ rtest test_s test 1k
 
 * sensor, pins and line; Cs is the ratio times Cf as the kit gives it at this corner
 .param cf_kit = {20*(cap_carea*8.1*8.1 + 40e-18*2*(8.1+8.1))}
-cs txs sense {ratio*cf_kit + 1e-18}
+cs txs sense {ratio*cf_kit + 1e-18} tc1=3.6e-6 tc2=2e-9   $ the kit's MIM coefficients, as Cf has
 ctxs txs 0 {ctxs + 1e-18}
 cp sense line {cp}
 rline line_s line 50
@@ -102,7 +109,7 @@ rsmp1 bsmp1 smp1 1k
 rts4 bts4 ts4 1k
 rts3 bts3 ts3 1k
 rts2 bts2 pts2 1k
-vpts2 pts2 ts2 pwl(0 {vddd} 0.5n {vddd} 0.7n 0)
+vpts2 ts2 pts2 pwl(0 {vddd} 0.5n {vddd} 0.7n 0)
 rts1 bts1 ts1 1k
 rts0 bts0 ts0 1k
 rph2 bph2 ph2 1k
@@ -112,25 +119,25 @@ rlatch blatch latch 1k
 rshare bshare share 1k
 rtrack btrack track 1k
 rc9 bc9 pc9 1k
-vpc9 pc9 c9 pwl(0 {vddd*bit(code1,9)} 0.5n {vddd*bit(code1,9)} 0.7n 0)
+vpc9 c9 pc9 pwl(0 {vddd*bit(code1,9)} 0.5n {vddd*bit(code1,9)} 0.7n 0)
 rc8 bc8 pc8 1k
-vpc8 pc8 c8 pwl(0 {vddd*bit(code1,8)} 0.5n {vddd*bit(code1,8)} 0.7n 0)
+vpc8 c8 pc8 pwl(0 {vddd*bit(code1,8)} 0.5n {vddd*bit(code1,8)} 0.7n 0)
 rc7 bc7 pc7 1k
-vpc7 pc7 c7 pwl(0 {vddd*bit(code1,7)} 0.5n {vddd*bit(code1,7)} 0.7n 0)
+vpc7 c7 pc7 pwl(0 {vddd*bit(code1,7)} 0.5n {vddd*bit(code1,7)} 0.7n 0)
 rc6 bc6 pc6 1k
-vpc6 pc6 c6 pwl(0 {vddd*bit(code1,6)} 0.5n {vddd*bit(code1,6)} 0.7n 0)
+vpc6 c6 pc6 pwl(0 {vddd*bit(code1,6)} 0.5n {vddd*bit(code1,6)} 0.7n 0)
 rc5 bc5 pc5 1k
-vpc5 pc5 c5 pwl(0 {vddd*bit(code1,5)} 0.5n {vddd*bit(code1,5)} 0.7n 0)
+vpc5 c5 pc5 pwl(0 {vddd*bit(code1,5)} 0.5n {vddd*bit(code1,5)} 0.7n 0)
 rc4 bc4 pc4 1k
-vpc4 pc4 c4 pwl(0 {vddd*bit(code1,4)} 0.5n {vddd*bit(code1,4)} 0.7n 0)
+vpc4 c4 pc4 pwl(0 {vddd*bit(code1,4)} 0.5n {vddd*bit(code1,4)} 0.7n 0)
 rc3 bc3 pc3 1k
-vpc3 pc3 c3 pwl(0 {vddd*bit(code1,3)} 0.5n {vddd*bit(code1,3)} 0.7n 0)
+vpc3 c3 pc3 pwl(0 {vddd*bit(code1,3)} 0.5n {vddd*bit(code1,3)} 0.7n 0)
 rc2 bc2 pc2 1k
-vpc2 pc2 c2 pwl(0 {vddd*bit(code1,2)} 0.5n {vddd*bit(code1,2)} 0.7n 0)
+vpc2 c2 pc2 pwl(0 {vddd*bit(code1,2)} 0.5n {vddd*bit(code1,2)} 0.7n 0)
 rc1 bc1 pc1 1k
-vpc1 pc1 c1 pwl(0 {vddd*bit(code1,1)} 0.5n {vddd*bit(code1,1)} 0.7n 0)
+vpc1 c1 pc1 pwl(0 {vddd*bit(code1,1)} 0.5n {vddd*bit(code1,1)} 0.7n 0)
 rc0 bc0 pc0 1k
-vpc0 pc0 c0 pwl(0 {vddd*bit(code1,0)} 0.5n {vddd*bit(code1,0)} 0.7n 0)
+vpc0 c0 pc0 pwl(0 {vddd*bit(code1,0)} 0.5n {vddd*bit(code1,0)} 0.7n 0)
 
 * the analog top
 .include $ROOT/circuits/frontend.sp

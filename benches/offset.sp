@@ -1,27 +1,48 @@
 Threshold offset of one path, the preamplifier and the latch
 
-.param dv=0 step=0
+* Each block runs alone: part 1 is the latch, 2 the preamplifier, 3 the DAC buffer and 4 the path.
+* ngspice draws the mismatch of every device in every .if branch, taken or not, so each device keeps
+* its draw whichever part runs.
+.param part=4 step=0 periods=1
 
 vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
 vvss vss 0 0
 vmids vmids 0 1.0
 vmidr vmidr 0 1.0
 vx x 0 1.0
 vocm vocm 0 1.5
 
+* LSB at this corner
+* Cs is the ratio times Cf as the kit gives it here, with Cf's temperature coefficients, and X also
+* carries Cp, the sense pad and the wiring. Six paths average through the share capacitors, which the
+* preamplifier's input loads.
+.param ratio=0.8743 cp=10p cpad=1p cwire=0.3p cpre=0.3p
+.param cf_kit = {20*(cap_carea*8.1*8.1 + 40e-18*4*8.1)}
+.param csh_kit = {6*(cap_carea*25.77*25.77 + 40e-18*4*25.77)}
+.param gain_mean = {(4*16/10*0.7 + 2*16/7)/6}
+.param path_share = {sqrt(4*(16/10)**2 + 2*(16/7)**2)/(6*gain_mean)}
+bcf cf 0 v = {cf_kit}*(1 + 3.6e-6*(temper - 27) + 2e-9*(temper - 27)**2)
+blsbx lsbx 0 v = {0.5*1.25/1024}*v(cf)/((1 + {ratio})*v(cf) + {cp + cpad + cwire})
+blsbp lsbp 0 v = v(lsbx)*{gain_mean*csh_kit/(csh_kit + cpre)}
+bshare share 0 v = {path_share}
+
 * latch alone
-* Its threshold is searched with short transients; both latches start from Q low, because a
-* symmetric latch at a failed operating point would start metastable.
-vlp lp 0 {1.5+dv/2}
-vln ln 0 {1.5-dv/2}
+* Both latches start from Q low, because a symmetric latch at a failed operating point would start
+* metastable.
+.if (part == 1)
+vlp lp 0 1.5
+vln ln 0 1.5
 vlclk lclks 0 pulse(0 {vdd} 5n 0.5n 0.5n 40n 100n)
 rlclk lclks lclk 100
 xlatch vdd vss lp ln lclk lq lqb latch
-.ic v(lq)=0 v(plq)=0
+.ic v(lq)=0
+.endif
 
 * preamplifier with zero or stepped input
 * The share node (6 pF behind the switch resistance) drives each input, and the step lands 2 ns
 * after AZ falls.
+.if (part == 2)
 ipb ibp vss 10u
 vpin pins 0 pwl(0 1.5 1002n 1.5 1002.5n {1.5+step/2})
 vnin nins 0 pwl(0 1.5 1002n 1.5 1002.5n {1.5-step/2})
@@ -31,73 +52,101 @@ cpin pin vss 6p
 cnin nin vss 6p
 vaz azs 0 pwl(0 {vdd} 1000n {vdd} 1000.5n 0)
 vazb azbs 0 pwl(0 0 1000n 0 1000.5n {vdd})
-raz azs az 100
-razb azbs azb 100
-xpre vdd vss ibp vocm pin nin pop pon az azb preamp
+raz azs paz 100
+razb azbs pazb 100
+xpre vdd vss ibp vocm pin nin pop pon paz pazb preamp
 xpload vdd vss pop pon vss plq plqb latch
+.ic v(plq)=0
+.endif
 
-* one path with zero input
-* Path 1 timing from the start of P0: SAMP in slot 1 from P1, BOT in slots 7, 0, 1, TOP in slots 3 to 0,
-* XFER in slots 3 to 6 from P1, EMPTY through P0. BOT opens 1.5 ns before SAMP, SAMP closes 2 ns after
-* TOP opens and XFER opens 2 ns before BOT closes. TOP, BOT and PH1 start high so that every plate has
-* a DC path at the operating point.
+* DAC buffer at code 716, loaded by the TX2 ladder
+.if (part == 3)
+idb ibd vss 10u
+vrefn refns 0 0.5
+rrefn refns refn 10
+vdac vds 0 {0.5 + 716*1.25/1024}
+rdac vds vd 1k
+xdbuf vdd vss ibd vd vdb dacbuf
+xlad vdd vss vdb refn t0 t1 t2 t3 t4 tx2ladder
+.endif
+
+* one path with zero input, driven as path 1
+* The run starts in slot 0 of P0, jumps to slot 7 and starts P1 at t1; the integrator is empty at the
+* operating point, so the rest of P0 adds nothing. XFER runs for a few periods.
+.if (part == 4)
+.param s=62.5n e=0.2n t1={2*s}
+vsamp samps 0 pulse(0 {vddd} {t1+s} {e} {e} {s-e} {8*s})
+vbotn botns 0 pwl(0 0 {s} 0 {s+e} {vddd} {2*s} {vddd} {2*s+e} 0 {4*s} 0 {4*s+e} {vddd} {10*s} {vddd} r={2*s})
+vtopn topns 0 pulse(0 {vddd} {t1+s} {e} {e} {2*s-e} {8*s})
+vxfer xfers 0 pulse(0 {vddd} {t1+3*s} {e} {e} {4*s-e} {8*s} {periods})
+vemptyn emptyns 0 pwl(0 0 {t1} 0 {t1+e} {vddd})
+vph1n ph1ns 0 pulse(0 {vddd} {s} {e} {e} {s-e} {2*s})
+vph2 ph2s 0 pulse(0 {vddd} {s} {e} {e} {s-e} {2*s})
+rsamp samps samp 1k
+rbotn botns botn 1k
+rtopn topns topn 1k
+rxfer xfers xfer 1k
+remptyn emptyns emptyn 1k
+rph1n ph1ns ph1n 1k
+rph2 ph2s ph2 1k
+
+* level shifters and drivers
+* phases_path and phases_drive sit in the phases cell's file, which comes in only where that cell is
+* used, so the deck reads the file itself.
+.include $ROOT/circuits/phases.sp
+xlssamp vddd vdd vss samp hsamp lsup
+xlsbotn vddd vdd vss botn hbotn lsup
+xlstopn vddd vdd vss topn htopn lsup
+xlsxfer vddd vdd vss xfer hxfer lsup
+xlsempty vddd vdd vss emptyn hemptyn lsup
+xlsph1n vddd vdd vss ph1n hph1n lsup
+xlsph2 vddd vdd vss ph2 hph2 lsup
+xdrive vdd vss hsamp hbotn htopn hxfer sd sdb bot botb top topb xf xfb phases_path
+xdempty hemptyn emp empb vdd vss phases_drive
+xdcm1 hph1n cm1 cm1b vdd vss phases_drive
+xdcm2 hph2 cm2b cm2 vdd vss phases_drive
+
+* gates of the other five paths and the share block on the shared lines
+xgemp vss emp vss vss sg13_hv_nmos w=16u l=0.45u m=5
+xgemps vss emp vss vss sg13_hv_nmos w=24u l=0.45u
+xgempb vdd empb vdd vdd sg13_hv_pmos w=28u l=0.4u m=5
+xgcm1 vss cm1 vss vss sg13_hv_nmos w=2u l=0.45u m=5
+xgcm1b vdd cm1b vdd vdd sg13_hv_pmos w=2u l=0.4u m=5
+xgcm2 vss cm2 vss vss sg13_hv_nmos w=2u l=0.45u m=5
+xgcm2b vdd cm2b vdd vdd sg13_hv_pmos w=2u l=0.4u m=5
+
 iab iba vss 10u
-vsamp samps 0 pulse(0 {vdd} 564.5n 0.5n 0.5n 60n 500n)
-vbot bots 0 pulse({vdd} 0 123.5n 0.5n 0.5n 314n 500n)
-vtop tops 0 pulse({vdd} 0 62.5n 0.5n 0.5n 124.5n 500n)
-vxfer xfers 0 pulse(0 {vdd} 687.5n 0.5n 0.5n 247.5n 500n)
-vempty emptys 0 pwl(0 {vdd} 499.5n {vdd} 500n 0)
-vsampb sampbs 0 pulse({vdd} 0 564.5n 0.5n 0.5n 60n 500n)
-vbotb botbs 0 pulse(0 {vdd} 123.5n 0.5n 0.5n 314n 500n)
-vtopb topbs 0 pulse(0 {vdd} 62.5n 0.5n 0.5n 124.5n 500n)
-vxferb xferbs 0 pulse({vdd} 0 687.5n 0.5n 0.5n 247.5n 500n)
-vemptyb emptybs 0 pwl(0 0 499.5n 0 500n {vdd})
-vph1 ph1s 0 pulse({vdd} 0 60n 0.5n 0.5n 64.5n 125n)
-vph2 ph2s 0 pulse(0 {vdd} 62.5n 0.5n 0.5n 60n 125n)
-vph1b ph1bs 0 pulse(0 {vdd} 60n 0.5n 0.5n 64.5n 125n)
-vph2b ph2bs 0 pulse({vdd} 0 62.5n 0.5n 0.5n 60n 125n)
-rsamp samps samp 100
-rbot bots bot 100
-rtop tops top 100
-rxfer xfers xfer 100
-rempty emptys empty 100
-rsampb sampbs sampb 100
-rbotb botbs botb 100
-rtopb topbs topb 100
-rxferb xferbs xferb 100
-remptyb emptybs emptyb 100
-rph1 ph1s ph1 100
-rph2 ph2s ph2 100
-rph1b ph1bs ph1b 100
-rph2b ph2bs ph2b 100
-xpath vdd vss iba x vmids vmidr vocm aop aon aop aon samp sampb bot botb top topb
-+ xfer xferb empty emptyb ph1 ph1b ph2 ph2b path
-xshp aop vss cap_cmim w=25.8u l=25.8u
-xshn aon vss cap_cmim w=25.8u l=25.8u
-
-.save v(vdd) v(lq) v(pop) v(pon) v(aop) v(aon)
+xpath vdd vss iba x vmids vmidr vocm aop aon aop aon sd sdb bot botb top topb xf xfb emp empb
++ cm1 cm1b cm2 cm2b path
+xshp aop vss cap_cmim w=25.77u l=25.77u
+xshn aon vss cap_cmim w=25.77u l=25.77u
+.endif
 
 .option reltol=1e-4
 .control
 set num_threads=1
 
 * latch threshold by bisection
-* Results go into shell variables, because every tran opens a new plot and vectors stay behind.
+* Results go into shell variables, because every tran opens a new plot and vectors stay behind. The
+* inputs move by alter, which keeps the circuit and its draws without parsing the deck again.
+alterparam part = 1
+reset
+save v(lq) v(vdd)
 set low = -0.06
 set high = 0.06
-alterparam dv = -0.06
-reset
+set low_wrong = 0
+set high_wrong = 0
+alter vlp dc = 1.47
+alter vln dc = 1.53
 tran 0.2n 25n
 meas tran q_low find v(lq) at=24n
-set low_wrong = 0
 if q_low > v(vdd)[0]/2
   set low_wrong = 1
 end
-alterparam dv = 0.06
-reset
+alter vlp dc = 1.53
+alter vln dc = 1.47
 tran 0.2n 25n
 meas tran q_high find v(lq) at=24n
-set high_wrong = 0
 if q_high < v(vdd)[0]/2
   set high_wrong = 1
 end
@@ -107,8 +156,10 @@ set count = 0
 while $count < 10
   let mid = ($low + $high)/2
   set mid = "$&mid"
-  alterparam dv = $mid
-  reset
+  let inp = 1.5 + mid/2
+  let inn = 1.5 - mid/2
+  alter vlp dc = $&inp
+  alter vln dc = $&inn
   tran 0.2n 25n
   meas tran q_mid find v(lq) at=24n
   if q_mid > v(vdd)[0]/2
@@ -124,48 +175,84 @@ set latch_threshold = "$&threshold"
 
 * preamplifier gain and residual from steps of +1 mV and -1 mV
 * Both runs use the same time steps, so the numerical part of the AZ release cancels in the sum.
-alterparam dv = 0
+alterparam part = 2
 alterparam step = 1m
 reset
+save v(pop) v(pon)
 tran 2n 1126n
 let pre_out = v(pop) - v(pon)
 meas tran out_up find pre_out at=1124n
 set out_up = "$&out_up"
 alterparam step = -1m
 reset
+save v(pop) v(pon)
 tran 2n 1126n
 let pre_out = v(pop) - v(pon)
 meas tran out_down find pre_out at=1124n
 set out_down = "$&out_down"
 
-* path output, zero input
+* DAC buffer offset and the LSB, from the operating point
+alterparam part = 3
 alterparam step = 0
 reset
-tran 5n 8470n
+op
+let dacbuf_offset = v(vdb) - v(vd)
+set dacbuf_offset = "$&dacbuf_offset"
+set lsb_x = "$&v(lsbx)"
+set lsb_pre = "$&v(lsbp)"
+set path_share = "$&v(share)"
+
+* path output, zero input
+* The output is read at the end of slot 1 of the last sampled period and at the end of its slot 7,
+* both in the same CMFB phase; P17 transfers nothing. The step is steady within about 1% from P1 on,
+* so the periods after the sampled ones add the last step. Between edges 20 ns steps do.
+set periods = 1
+alterparam part = 4
+alterparam periods = $periods
+reset
+save v(aop) v(aon)
+let tstop = (2 + $periods*8)*62.5n
+tran 5n $&tstop 0 20n
+let s = 62.5n
+let tprev = (2 + ($periods - 1)*8 + 2)*s - 1n
+let tend = (2 + $periods*8)*s - 1n
 let path_out = v(aop) - v(aon)
-meas tran path_end find path_out at=8465n
+meas tran out_prev find path_out at=$&tprev
+meas tran out_end find path_out at=$&tend
+let path_step = out_end - out_prev
+let path_window = out_end + (16 - $periods)*path_step
 
 let preamp_gain = ($out_up - $out_down)/2m
 let preamp_offset = ($out_up + $out_down)/2/preamp_gain
-let path_offset = path_end/1.6
+let path_offset = path_window/1.6
 let latch_offset = -$latch_threshold
 
-* shares at X, typical scale
-let path_lsb = 0.5*path_offset/81u
-let preamp_lsb = preamp_offset/117u
-let latch_lsb = latch_offset/preamp_gain/117u
+* shares at X, scale of this corner
+let path_lsb = $path_share*path_offset/$lsb_x
+let preamp_lsb = preamp_offset/$lsb_pre
+let latch_lsb = latch_offset/preamp_gain/$lsb_pre
 let offset_lsb = path_lsb + preamp_lsb + latch_lsb
+let dacbuf_lsb = $dacbuf_offset/(1.25/1024)
 
 let latch_mv = latch_offset*1e3
 let preamp_uv = preamp_offset*1e6
 let path_uv = path_offset*1e6
+let dacbuf_mv = $dacbuf_offset*1e3
+let lsb_x_uv = $lsb_x*1e6
+let lsb_pre_uv = $lsb_pre*1e6
+let step_uv = path_step*1e6
+echo "lsb_x_uv = $&lsb_x_uv"
+echo "lsb_pre_uv = $&lsb_pre_uv"
 echo "latch_offset_mv = $&latch_mv"
 echo "preamp_gain = $&preamp_gain"
 echo "preamp_offset_uv = $&preamp_uv"
 echo "path_offset_uv = $&path_uv"
+echo "path_step_uv = $&step_uv"
+echo "dacbuf_offset_mv = $&dacbuf_mv"
 echo "path_lsb = $&path_lsb"
 echo "preamp_lsb = $&preamp_lsb"
 echo "latch_lsb = $&latch_lsb"
+echo "dacbuf_lsb = $&dacbuf_lsb"
 let wrong = $low_wrong + $high_wrong
 if wrong = 0
   echo "offset_lsb = $&offset_lsb"

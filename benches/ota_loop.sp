@@ -45,6 +45,9 @@ LVGP VGP VMID 1e12
 LVGN VGN VMID 1e12
 .ends intload
 
+* KLU: at ss, -40 C, 3.0 V the sparse solver's operating point fails on this deck
+.option klu
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vmid vmid 0 1.0

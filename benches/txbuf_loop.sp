@@ -27,14 +27,15 @@ XBH vdd 0 ibh inh fbh outh txbuf_core
 LBH outh fbh 1G
 CBH fbh injh 1
 VAH injh 0 DC 0 AC 1
-CLH outh 0 3p
+* TX1's heaviest normal-mode load: Cs up to 2 pF in series with X, the 1 pF TXS pad, the TXS switch and wiring
+CLH outh 0 4.2p
 
 * the closed cell at the heavy load, for its peaking
 IBC ibc 0 10u
 XMC vdd 0 l0 l1 l2 l3 l4 0 0 vdd 0 0 vdd vdd 0 vdd vdd inc txmux
 VAC inc2 inc DC 0 AC 1
 XBC vdd 0 ibc inc2 outc txbuf
-CLC outc 0 3p
+CLC outc 0 4.2p
 
 .control
 

@@ -49,8 +49,10 @@ xsbn M TEST X VSS sg13_hv_nmos w=8u l=0.45u               $ as the first
 xsbp M TESTB X VDD sg13_hv_pmos w=16u l=0.4u
 xshn M TESTB VMID_X VSS sg13_hv_nmos w=2u l=0.45u         $ shunt carries only leakage
 xshp M TEST VMID_X VDD sg13_hv_pmos w=4u l=0.4u
-xctn CT TESTB VMID_X VSS sg13_hv_nmos w=1u l=0.45u        $ keeps CT from floating in normal mode
-xctp CT TEST VMID_X VDD sg13_hv_pmos w=2u l=0.4u
+* In normal mode CT is tied to TX1, so Ctest holds no charge and pumps nothing into VMID_X; held to
+* VMID_X instead, its 1.5 pF moved that tap by 0.4 LSB.
+xctn CT TESTB TX1 VSS sg13_hv_nmos w=1u l=0.45u           $ carries only Ctest's parasitic charge
+xctp CT TEST TX1 VDD sg13_hv_pmos w=2u l=0.4u
 
 * sensor drive, open in TEST; TX1 keeps its feedback on the buffer side
 xtxn TX1 TESTB TXS VSS sg13_hv_nmos w=20u l=0.45u ng=2     $ under 300 Ohm from 0.5 to 1.5 V at ss, 125 C

@@ -63,9 +63,10 @@ xph VDD VSS hsmp1 hsmp2 hsmp3 hsmp5 hsmp6 hsmp7
 + hxfr1 hxfr2 hxfr3 hxfr5 hxfr6 hxfr7 hts0 hts1 hts2 hts3 hts4 hph1n hph2 hemptyn htrack hshare hlatch
 + hc9 hc8 hc7 hc6 hc5 hc4 hc3 hc2 hc1 hc0 TEST
 + samp1 sampb1 samp2 sampb2 samp3 sampb3 samp5 sampb5 samp6 sampb6 samp7 sampb7
-+ bot1 bot2 bot3 bot5 bot6 bot7 top1 top2 top3 top5 top6 top7
-+ xferb1 xferb2 xferb3 xferb5 xferb6 xferb7
-+ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb az azb lat
++ bot1 bot2 bot3 bot5 bot6 bot7 botb1 botb2 botb3 botb5 botb6 botb7
++ top1 top2 top3 top5 top6 top7 topb1 topb2 topb3 topb5 topb6 topb7
++ xf1 xf2 xf3 xf5 xf6 xf7 xferb1 xferb2 xferb3 xferb5 xferb6 xferb7
++ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat
 + db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 testo testb phases
 
 * bias and references
@@ -87,16 +88,17 @@ xbuf2 VDD VSS ib1 tx2in tx2 txbuf
 xbr VDD VSS tx1 tx2 SENSE TXS testo testb vmid_x bridge
 
 * paths; the negative weights cross their inputs, the 0.7 weights add EXT to the integrator
-xpath1 VDD VSS ib4 SENSE vmid_s vmid_r vocm o1p o1n o1p o1n samp1 sampb1 bot1 hbotn1 top1 htopn1 hxfr1 xferb1 emp empb cm1 cm1b cm2 cm2b path
-xpath2 VDD VSS ib5 SENSE vmid_s vmid_r vocm o2p o2n vocm vocm samp2 sampb2 bot2 hbotn2 top2 htopn2 hxfr2 xferb2 emp empb cm1 cm1b cm2 cm2b path
-xpath3 VDD VSS ib6 SENSE vmid_s vmid_r vocm o3p o3n o3p o3n samp3 sampb3 bot3 hbotn3 top3 htopn3 hxfr3 xferb3 emp empb cm1 cm1b cm2 cm2b path
-xpath5 VDD VSS ib7 vmid_s SENSE vmid_r vocm o5p o5n o5p o5n samp5 sampb5 bot5 hbotn5 top5 htopn5 hxfr5 xferb5 emp empb cm1 cm1b cm2 cm2b path
-xpath6 VDD VSS ib8 vmid_s SENSE vmid_r vocm o6p o6n vocm vocm samp6 sampb6 bot6 hbotn6 top6 htopn6 hxfr6 xferb6 emp empb cm1 cm1b cm2 cm2b path
-xpath7 VDD VSS ib9 vmid_s SENSE vmid_r vocm o7p o7n o7p o7n samp7 sampb7 bot7 hbotn7 top7 htopn7 hxfr7 xferb7 emp empb cm1 cm1b cm2 cm2b path
+xpath1 VDD VSS ib4 SENSE vmid_s vmid_r vocm o1p o1n o1p o1n samp1 sampb1 bot1 botb1 top1 topb1 xf1 xferb1 emp empb cm1 cm1b cm2 cm2b path
+xpath2 VDD VSS ib5 SENSE vmid_s vmid_r vocm o2p o2n vocm vocm samp2 sampb2 bot2 botb2 top2 topb2 xf2 xferb2 emp empb cm1 cm1b cm2 cm2b path
+xpath3 VDD VSS ib6 SENSE vmid_s vmid_r vocm o3p o3n o3p o3n samp3 sampb3 bot3 botb3 top3 topb3 xf3 xferb3 emp empb cm1 cm1b cm2 cm2b path
+xpath5 VDD VSS ib7 vmid_s SENSE vmid_r vocm o5p o5n o5p o5n samp5 sampb5 bot5 botb5 top5 topb5 xf5 xferb5 emp empb cm1 cm1b cm2 cm2b path
+xpath6 VDD VSS ib8 vmid_s SENSE vmid_r vocm o6p o6n vocm vocm samp6 sampb6 bot6 botb6 top6 topb6 xf6 xferb6 emp empb cm1 cm1b cm2 cm2b path
+xpath7 VDD VSS ib9 vmid_s SENSE vmid_r vocm o7p o7n o7p o7n samp7 sampb7 bot7 botb7 top7 topb7 xf7 xferb7 emp empb cm1 cm1b cm2 cm2b path
 
 * decision
 xshare VDD VSS vocm o1p o1n o2p o2n o3p o3n o5p o5n o6p o6n o7p o7n trk trkb shr shrb emp empb shp shn share
-xpre VDD VSS ib3 vocm shp shn pop pon az azb preamp
+* the preamplifier stores its offset while the share capacitors track
+xpre VDD VSS ib3 vocm shp shn pop pon shrb shr preamp
 xlatch VDD VSS pop pon lat q qb latch
 xlsd VDD VDDD VSS q DEC lsdown
 

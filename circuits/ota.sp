@@ -7,26 +7,28 @@ XMPB  IB  IB  VDD VDD sg13_hv_pmos w=8u  l=2u ng=1    $ diode unit for the 10 uA
 XMPCN VCN IB  VDD VDD sg13_hv_pmos w=8u  l=2u ng=1    $ one unit, 10 uA into the NMOS cascode diode
 XMPBN VBN IB  VDD VDD sg13_hv_pmos w=8u  l=2u ng=1    $ one unit, 10 uA into the sink reference
 XMNCN VCN VCN VSS VSS sg13_hv_nmos w=1u  l=4u ng=1    $ weak diode puts VCN near 1.4 V, keeping the sinks out of triode
-XMNBN VBN VBN VSS VSS sg13_hv_nmos w=2u  l=3u ng=1    $ 1/11 of a sink, so VBN is the gate voltage the sinks want
-XMNCP VCP VBN VSS VSS sg13_hv_nmos w=2u  l=3u ng=1    $ copies 10 uA from the sink reference
+XMNBN VBN VBN VSS VSS sg13_hv_nmos w=4u  l=6u ng=1    $ 1/11 of a sink at its length, so VBN is the gate voltage the sinks want
+XMNCP VCP VBN VSS VSS sg13_hv_nmos w=4u  l=6u ng=1    $ copies 10 uA from the sink reference
 XMPCP VCP VCP VDD VDD sg13_hv_pmos w=2u  l=2u ng=1    $ weak diode puts VCP about 1.4 V below VDD
 
 * tail and input pair
 XMPT  TAIL IB  VDD  VDD  sg13_hv_pmos w=128u l=2u ng=16 $ 16 units, 160 uA
-XMPIP FOLDN INP TAIL TAIL sg13_hv_pmos w=96u l=1u ng=12 $ WL 96 um2 for 0.46 mV sigma; source-tied well lowers the tail node
-XMPIN FOLDP INN TAIL TAIL sg13_hv_pmos w=96u l=1u ng=12 $ matches XMPIP
+XMPIP FOLDN INP TAIL TAIL sg13_hv_pmos w=192u l=2u ng=24 $ L=2 halves the length mismatch's share; Cin about 1.2 pF; source-tied well
+XMPIN FOLDP INN TAIL TAIL sg13_hv_pmos w=192u l=2u ng=24 $ matches XMPIP
 
 * folding sinks on the CMFB node
-XMNSP FOLDP CMN VSS VSS sg13_hv_nmos w=22u l=3u ng=2  $ 110 uA at about 0.5 V overdrive, low gm keeps its offset share small
-XMNSN FOLDN CMN VSS VSS sg13_hv_nmos w=22u l=3u ng=2  $ matches XMNSP
+* Their current mismatch reaches the input through gm_sink/gm_in of about 0.7, so they are long and
+* large.
+XMNSP FOLDP CMN VSS VSS sg13_hv_nmos w=44u l=6u ng=4  $ 110 uA at about 0.45 V overdrive, 264 um2
+XMNSN FOLDN CMN VSS VSS sg13_hv_nmos w=44u l=6u ng=4  $ matches XMNSP
 
 * cascodes and tops
 XMNKP OUTP VCN FOLDP VSS sg13_hv_nmos w=20u l=0.5u ng=4 $ 30 uA at low overdrive for the 0.9 V output low end
 XMNKN OUTN VCN FOLDN VSS sg13_hv_nmos w=20u l=0.5u ng=4 $ matches XMNKP
 XMPKP OUTP VCP TOPP VDD sg13_hv_pmos w=16u l=0.5u ng=4 $ 30 uA at low overdrive for the 2.1 V output high end at 3.0 V
 XMPKN OUTN VCP TOPN VDD sg13_hv_pmos w=16u l=0.5u ng=4 $ matches XMPKP
-XMPUP TOPP IB VDD VDD sg13_hv_pmos w=24u l=2u ng=3     $ three units, 30 uA
-XMPUN TOPN IB VDD VDD sg13_hv_pmos w=24u l=2u ng=3     $ matches XMPUP
+XMPUP TOPP IB VDD VDD sg13_hv_pmos w=48u l=4u ng=6     $ 30 uA at the unit's W/L, long for matching
+XMPUN TOPN IB VDD VDD sg13_hv_pmos w=48u l=4u ng=6     $ matches XMPUP
 
 * CMFB sense capacitors
 XCCP OUTP CMN cap_cmim w=8.1u l=8.1u                   $ 100 fF, holds VOCM - VBN between refreshes

@@ -64,6 +64,10 @@ XSEPN OUTP EMPTY  VOCM VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ outputs up to 2.1 V
 XSEPP OUTP EMPTYB VOCM VDD sg13_hv_pmos w=4u l=0.4u  ng=1  $ carries the top of the output range
 XSENN OUTN EMPTY  VOCM VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ copy of the P side
 XSENP OUTN EMPTYB VOCM VDD sg13_hv_pmos w=4u l=0.4u  ng=1  $ copy of the P side
+* The OTA's offset current flows through the output switches while EMPTY holds the outputs, and the
+* integrator keeps that voltage when EMPTY opens; a wide gate across the outputs makes it small.
+XSEDN OUTP EMPTY  OUTN VSS sg13_hv_nmos w=10u l=0.45u ng=2 $ about 130 ohm with XSEDP, against 1/gm of 1.6 kohm
+XSEDP OUTP EMPTYB OUTN VDD sg13_hv_pmos w=20u l=0.4u  ng=4 $ carries the top of the output range
 
 * wiring estimate
 CWGP VGP VSS 20f                                           $ wire estimate, virtual ground

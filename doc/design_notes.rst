@@ -81,39 +81,90 @@ Latch output load changed with the stored bit
 NAND inputs straight on the StrongARM outputs gave about 2 mV of offset, and decisions at +-2 mV came out
 inverted at tt. Inverters now buffer the StrongARM outputs.
 
-A whole-circuit window cost hours of CPU
-----------------------------------------
-The first whole-circuit run advanced about 40 ns per CPU-minute. ngspice cuts the truncation tolerance
-to 1 as soon as an XSPICE device is in the circuit (here the d_cosim logic and its bridges), and with
-reltol = 1e-4 every slot edge took a few hundred time points, each iteration evaluating some 1,100 PSP
-devices. The configuration now sets ``xtrtol=7`` and ``reltol=1e-3`` (gear), which brought a 200 ns scratch run of
-the window harness at tt from 88 to 40 CPU-seconds after the operating point; KLU made little difference, since the device
-models dominate. A window still costs about 40 to 45 CPU-minutes (verification run V in the README), four to five
-times the plan, so the stretch, interferer and convert benches run outside CI (``make long``). The offset bench keeps ``reltol=1e-4`` in its own
-deck, because it resolves microvolts.
+Whole-circuit runs were too slow for CI
+---------------------------------------
+A two-window run of the first cut cost 35 CPU-minutes with KLU and trapezoidal integration, 600
+CPU-minutes for the whole CI. Probes of 1.5 us from the operating point at tt showed where it went:
+with ideal level shifters the transient took 20% less, and with ideal level shifters and an ideal
+phases block 66% less, with a third fewer Newton iterations. The chains of long-channel delay gates
+(four stages before each sample line, eight before each tap) switched one after another after every
+clock edge. They are now one RC delay (rppd and cap_cmim) and two inverters per sample line, and two
+RC delays and a NOR per tap, and SHARE and the preamplifier's AZ share one drive. Looser abstol,
+vntol and chgtol, a 20 ns maximum step, 2 ns clock edges, a smooth clock and a skewed level-shifter
+output were also tried on 1.1 us probes; none cut the Newton iterations by more than 2%, and the
+looser tolerances made the runs fail (below). The README records the cost per bench.
+
+The operating point failed with KLU once the presets were right
+---------------------------------------------------------------
+With the code and mid-tap presets wired the right way round, gmin and source stepping failed and the
+run fell back to a transient operating point (75 CPU-seconds, and no true DC start). Ideal level
+shifters or short-channel delay gates made it converge, so the long-channel lag cells were the
+cause. With the RC delays gmin stepping converges again.
+
+A tap cell came out inverted
+----------------------------
+The first RC tap cell took its active-high output from the inverter after the NOR, so four taps were
+on at once. The drive bench (``benches/drive.sp``) found it: its tap edges never came. The NOR now
+drives S. The same bench showed that with bcs passives the make followed the break by only 0.91 ns
+at ff, -40 C, 3.0 V, so the break resistor went from 50 to 40 kOhm.
+
+Runs stopped with 'timestep too small'
+--------------------------------------
+With the new switch drive, trapezoidal integration stopped within the first 1.5 us, and gear stopped
+at a different place for each tolerance setting (0.35 to 3.7 us, mostly 7 to 15 ns after a clock
+edge, while the taps change), with 'cause unrecorded' or 'trouble with node vdda'. The sparse solver
+stopped at the same time as KLU, so the solver was not the cause, and neither was the new DAC buffer
+(the old one stopped too). ``rshunt=1e12`` (1 pA per volt on every node) let the same runs through
+at tt, but only with the default chgtol, so the looser tolerances were dropped. Gear then cost 70
+CPU-minutes for the two windows at tt, so the harness uses trapezoidal integration with reltol 1e-3,
+rshunt 1e12 and KLU. At ff_cold both methods still stopped in some runs (gear at 2.8 us, trapezoidal
+at 9.3 us); the README says which CI runs finished.
 
 A measure on v(a,b) voided the window runs
 ------------------------------------------
 ``meas tran ... find v(xfe.shp,xfe.shn)`` is not a vector in ngspice's measure, so the window outputs
 were never measured, and an ngspice error voids the whole run. The decks now form
-``window_out = v(xfe.shp) - v(xfe.shn)`` with ``let`` and measure that. The decisions of the same runs
-were read from DEC_OUT and stand.
+``window_out = v(xfe.shp) - v(xfe.shn)`` with ``let`` and measure that.
 
-Every window decides down (open)
---------------------------------
-In the verification run the window at code 714 decided down at tt and at ss_hot, as did the test-mode
-window at 609 at ss_hot; the windows at 719 and 620 decided down as they should. So the chain leans
-down by more than 2.2 LSB, or the decision is stuck low. The window outputs of those runs were lost
-to the measure above, so the cause is not found yet. The next runs print them (window_714_mv and
-window_719_mv), which tells an offset from a stuck decision. A reading of the wiring (tap order of both
-transmitters, path crossing, integrator, share, preamplifier and latch polarities, DEC into the logic)
-found nothing wrong, and the convert-mode frame from 492 decided up and stepped to 556, so the sign is
-right and the decision is not stuck. Two candidates are left to test: the looser reltol of 1e-3, which allows charge
-errors near the 180 uV that 2.2 LSB make at X, and a systematic offset of the chain that the
-single-path offset bench does not show.
+Every window decided down
+-------------------------
+In the first verification run the window at code 714 decided down at tt and at ss_hot. The cause was
+the harness: its code and mid-tap presets had their nodes reversed, so the operating point was taken
+at code 0 with no tap selected and X started 133 mV below its DC. With the presets in the right order
+the window at tt decides up at 714 and down at 719.
 
-Two-window benches at their time limit
---------------------------------------
-With 6 whole-circuit runs and 2 offset samples on 8 cores, the two-window benches took 80 to 90
-CPU-minutes, and the ff_cold window run and two test-mode runs stopped at their 90-minute limit. The
-limit stays, so that CI ends within its time; the rows they measure are on the pending list.
+X drifted with the frame phase
+------------------------------
+X's DC followed whether the paths were sampling (P1 to P16) or not (P0 and P17), and Ctest's TX1 plate,
+held at VMID_X in normal mode, pumped that tap. Every path now samples in every period and only the
+window's samples are transferred, and CT is tied to TX1 in normal mode. X still falls by about 3 mV
+over each window at tt (the window bench prints ``x_drift_<code>_mv``), so part of the drift has another
+cause that is not found yet.
+
+The offset came from the OTA, not from switch injection
+-------------------------------------------------------
+With only the switches and capacitors mismatched the path gave about 0.2 mV, and with only the OTA
+mismatched about 1.5 mV. The OTA's offset current also flowed through the output switches while EMPTY
+held the outputs, and the integrator kept 0.84 of its offset when EMPTY opened. A wide gate across the
+outputs brings that to 0.07, and a larger input pair (192 um by 2 um), longer folding sinks and top
+sources bring the OTA to about 0.59 mV sigma. The kit adds 3 nm of absolute W and L mismatch to every
+device, which on a 1 um long pair matched its threshold term, so the pair went to L = 2 um. Sinks split
+into a fixed part and a CMFB part matched no better and drifted over the first periods, so they were
+reverted.
+
+The offset bench needed reltol 1e-4
+-----------------------------------
+At reltol 1e-3 the step a period adds to the path output was 2 to 8% off, and the bench multiplies it
+by 15 to stand for a window. reltol 1e-4 agrees with 1e-5 within 0.2%.
+
+The DAC buffer lost margin with a long mirror
+---------------------------------------------
+The first cut of the new DAC buffer had 62 to 64 deg, because the 6 um long mirror leaves a low pole.
+A zero resistor of 5.2 kOhm puts the zero near the crossover (79 to 87 deg). In its loop bench the open
+loops had shared REFN, so the ladders of one case moved another's; each case now has its own
+references.
+
+The OTA loop bench had no operating point at ss, -40 C, 3.0 V
+-------------------------------------------------------------
+With the sparse solver gmin and source stepping failed at that crossing and the transient fallback
+stopped. The deck now uses KLU, which converges at every corner and crossing.

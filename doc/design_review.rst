@@ -114,3 +114,87 @@ Second review
        frame in convert mode, ``make long``) gave first_decision 1 and next_code 556 at tt in the
        verification run. It runs outside CI for its cost, so it is on the pending list until a CI row
        holds it.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as netlists and run at tt, whole and block by block. Its findings and
+what covers each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 23 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The harness's code and mid-tap presets were wired with their nodes reversed, so the operating
+       point was taken at code 0 with no tap selected, and X started 133 mV below its DC when both
+       jumped at 0.7 ns. The window at 714 read -12.9 mV (down) for that reason alone.
+     - serious
+     - Presets in the right order; every window bench prints X's drift over each window.
+     - ``window`` and ``testmode`` (``x_drift_<code>_mv``), at every corner where they run.
+   * - RV2
+     - With the sparse solver the whole-circuit operating point failed and became a transient one
+       (4 CPU-minutes, TX1 at 2.64 V, X at 0.60 V), so no bench started from its operating point.
+     - serious
+     - ``.option klu`` in the harness, which every whole-circuit deck includes.
+     - Each whole-circuit log is checked for 'Transient op started' (README). With the new switch
+       drive, gmin stepping converges in KLU.
+   * - RV3
+     - The down rows read DEC_OUT alone, which resets to 0, so a latch that never fired passed them.
+     - serious
+     - A decision counts only if exactly one StrongARM output fell in that window's latch slot, the
+       decision is the expected one and the window output has the matching sign.
+     - ``benches/figures.py`` (``window``) and its tests, which include a latch that never fired and
+       a sign that disagrees, in both window orders.
+   * - RV4
+     - A window cost 17 to 42 CPU-minutes, so CI took 600 CPU-minutes.
+     - serious
+     - Switch drive redesigned (RC delays in place of chains of long-channel gates, one drive for
+       SHARE and AZ), solver settings chosen by an accuracy comparison; benches that do not fit in
+       200 CPU-minutes run outside CI.
+     - CI's CPU per bench and corner in the README. A window still costs more than the 4 CPU-minutes
+       planned (pending, with the attempts).
+   * - RV5
+     - The DAC buffer's offset (8.5 mV sigma) added 6.9 LSB sigma to the balance, unseen by any bench.
+     - major
+     - DAC buffer as its own cell with a 160 um2 input pair and a 6 um long mirror.
+     - ``offset`` prints ``dacbuf_lsb``; 0.78 mV sigma over 30 seeds at every corner in its design runs.
+   * - RV6
+     - The threshold sat 1.3 LSB above 716.2 at tt. Ctest's TX1 plate pumped VMID_X, X's DC
+       followed whether the paths sampled, and the first window after the operating point leaned up.
+     - major
+     - Ctest's plate tied to TX1 in normal mode; every path samples X in every period and only
+       samples from P1 to P16 reach the integrators, so X carries the same load in every period.
+     - ``window`` and ``testmode`` print the interpolated threshold code and X's drift per window;
+       ``tests/test_control.py`` catches a transfer of a sample taken outside the window.
+   * - RV7
+     - The offset bench used the typical LSB at every corner and ideal simultaneous switch edges.
+     - major
+     - LSB of the corner; the path driven through level shifters and the phases block's own cells.
+     - ``offset`` at all three corners (30 seeds each).
+   * - RV8
+     - The interferer's tone estimate took in the window's own DC output (25.2 to 26.9 dB for 26.0).
+     - major
+     - Three tone windows at known phase steps give the DC, which is taken off the carrier too.
+     - ``benches/figures.py`` (``interferer``, ``quadrature``) tested with a known tone plus DC.
+   * - RV9
+     - The bench's Cs had no temperature coefficient while Cf has the kit's (0.27 LSB at 125 C).
+     - minor
+     - Cs carries the kit's MIM coefficients.
+     - ``benches/harness.inc``; ``window`` at ss_hot and ff_cold.
+   * - RV10
+     - ``.ci/run`` installed pytest with pip, which the system Python refuses.
+     - major
+     - pytest from Debian's package, or a virtual environment for another Python; tool versions
+       checked first.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - RV11
+     - TX1's real load is about 4.2 pF, above the 3 pF of txbuf_loop.
+     - minor
+     - txbuf_loop's heavy load is 4.2 pF.
+     - ``txbuf_loop`` (72 to 74 deg at the three corners in its design runs).

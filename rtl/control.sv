@@ -80,6 +80,8 @@ module control (
   localparam logic [17:0] PATH_SLOTS = {3'd7, 3'd6, 3'd5, 3'd3, 3'd2, 3'd1};
 
   logic [4:0] tap_next;
+  logic [5:0] path_counts;
+
   always_comb begin
     case (slot_next)
       3'd1, 3'd3: tap_next = 5'b01000;
@@ -97,6 +99,7 @@ module control (
       PATH_BOT_N <= 6'd0;
       PATH_TOP_N <= 6'd0;
       PATH_XFER  <= 6'd0;
+      path_counts <= 6'd0;
       CMFB1_N    <= 1'b0;
       CMFB2      <= 1'b0;
       CLEAR_N    <= 1'b0;
@@ -107,13 +110,17 @@ module control (
       CMFB2   <= slot_next[0];
       CLEAR_N <= period_next != 5'd0;
       TRACK <= period_next != 5'd0 && !(period_next == LAST_PERIOD && slot_next >= 3'd5);
+      // Every path samples X in every period, so X carries the same load through P0 and P17 as
+      // through the window; only samples taken in P1..P16 are transferred to the integrators.
       for (int j = 0; j < 6; j++) begin
         logic [2:0] age;
         age = slot_next - PATH_SLOTS[3*j +: 3];
-        PATH_SAMP[j] <= age == 3'd0 && period_next >= 5'd1 && period_next <= 5'd16;
+        if (age == 3'd0)
+          path_counts[j] <= period_next >= 5'd1 && period_next <= 5'd16;
+        PATH_SAMP[j] <= age == 3'd0;
         PATH_BOT_N[j] <= !(age == 3'd0 || age == 3'd7);
         PATH_TOP_N[j] <= age < 3'd2;
-        PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5;
+        PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5 && path_counts[j];
       end
     end
   end

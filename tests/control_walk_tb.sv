@@ -35,16 +35,19 @@ module control_walk_tb;
 
   task automatic check_switch_lines(input int slot_now, input int period_now);
     int age;
+    int sampled_in;
     check(tap === tap_of_slot[slot_now], $sformatf("TAP in slot %0d", slot_now));
     check(cmfb1_n === slot_now[0] && cmfb2 === slot_now[0], "CMFB phases alternate by slot");
     check(clear_n === (period_now != 0), "CLEAR_N low in P0");
     check(track === (period_now != 0 && !(period_now == 17 && slot_now >= 5)), "TRACK outside P0 and sharing");
     for (int j = 0; j < 6; j++) begin
       age = (slot_now - path_slot[j] + 8) % 8;
-      check(path_samp[j] === (age == 0 && period_now >= 1 && period_now <= 16), $sformatf("path %0d SAMP", j));
+      sampled_in = slot_now >= path_slot[j] ? period_now : (period_now == 0 ? 17 : period_now - 1);
+      check(path_samp[j] === (age == 0), $sformatf("path %0d SAMP", j));
       check(path_bot_n[j] === !(age == 0 || age == 7), $sformatf("path %0d BOT", j));
       check(path_top_n[j] === (age < 2), $sformatf("path %0d TOP", j));
-      check(path_xfer[j] === (age >= 2 && age <= 5), $sformatf("path %0d XFER", j));
+      check(path_xfer[j] === (age >= 2 && age <= 5 && sampled_in >= 1 && sampled_in <= 16),
+            $sformatf("path %0d XFER", j));
     end
   endtask
 

@@ -46,3 +46,14 @@ def test_figure_missing_or_garbled_fails():
     with pytest.raises(ValueError):
         figure("failures = 1x\n", "failures")
     assert figure("failures = 3\n", "failures") == 3
+
+
+def test_bench_catches_a_transfer_outside_the_window(tmp_path):
+    # Paths sample in every period; a sample from P0 or P17 that reaches the integrator must be caught.
+    broken = tmp_path / "control_broken.sv"
+    text = SOURCES[1].read_text()
+    good = "PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5 && path_counts[j];"
+    assert good in text
+    broken.write_text(text.replace(good, "PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5;"))
+    log = run_bench(tmp_path, [SOURCES[0], broken])
+    assert figure(log, "failures") > 0

@@ -1,0 +1,106 @@
+switch drive timing: one path and two transmitter taps behind their level shifters
+
+.param tedge1=10n tedge2=72.5n tr=0.2n
+
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+vmid mid 0 1.0
+
+* control lines
+* Edge 1 takes the path from age 7 to age 0, edge 2 from age 0 to age 1 while tap 3 hands over
+* to tap 4 (slots 1 and 2 of path 1).
+vsmp smps 0 pwl(0 0 {tedge1} 0 {tedge1+tr} {vddd} {tedge2} {vddd} {tedge2+tr} 0)
+vtopn topns 0 pwl(0 0 {tedge1} 0 {tedge1+tr} {vddd})
+vbotn botns 0 pwl(0 0 {tedge2} 0 {tedge2+tr} {vddd})
+vxfr xfrs 0 0
+vts3 ts3s 0 pwl(0 {vddd} {tedge2} {vddd} {tedge2+tr} 0)
+vts4 ts4s 0 pwl(0 0 {tedge2} 0 {tedge2+tr} {vddd})
+rsmp smps smp 1k
+rtopn topns topn 1k
+rbotn botns botn 1k
+rxfr xfrs xfr 1k
+rts3 ts3s ts3 1k
+rts4 ts4s ts4 1k
+
+* level shifters
+xls_smp vddd vdd 0 smp hsmp lsup
+xls_topn vddd vdd 0 topn htopn lsup
+xls_botn vddd vdd 0 botn hbotn lsup
+xls_xfr vddd vdd 0 xfr hxfr lsup
+xls_ts3 vddd vdd 0 ts3 hts3 lsup
+xls_ts4 vddd vdd 0 ts4 hts4 lsup
+
+* switch drives
+* The whole phases cell is placed, because signoff supplies only the cells that a deck instantiates;
+* the other paths, taps and lines rest low.
+xph vdd 0 hsmp 0 0 0 0 0 hbotn 0 0 0 0 0 htopn 0 0 0 0 0 hxfr 0 0 0 0 0
++ 0 0 0 hts3 hts4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ sd sdb sd2 sdb2 sd3 sdb3 sd5 sdb5 sd6 sdb6 sd7 sdb7
++ bot bot2 bot3 bot5 bot6 bot7 botb botb2 botb3 botb5 botb6 botb7
++ top top2 top3 top5 top6 top7 topb topb2 topb3 topb5 topb6 topb7
++ xf xf2 xf3 xf5 xf6 xf7 xfb xfb2 xfb3 xfb5 xfb6 xfb7
++ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat
++ db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 testo testb phases
+
+* gate load of one path's switches
+xgsn1 mid sd mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xgsn2 mid sd mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xgsp1 mid sdb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xgsp2 mid sdb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xgtn1 mid top mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xgtn2 mid top mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xgtp1 mid topb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xgtp2 mid topb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xgbn1 mid bot mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xgbn2 mid bot mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xgbp1 mid botb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xgbp2 mid botb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xgxn1 mid xf mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xgxn2 mid xf mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xgxp1 mid xfb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xgxp2 mid xfb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
+
+* both transmitter muxes
+vl0 l0 0 0.5
+vl1 l1 0 0.65
+vl2 l2 0 1.0
+vl3 l3 0 1.35
+vl4 l4 0 1.5
+xmux1 vdd 0 l0 l1 l2 l3 l4 s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 tx1in txmux
+xmux2 vdd 0 l4 l3 l2 l1 l0 s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 tx2in txmux
+ctx1 tx1in 0 0.2p                $ txbuf input, estimate
+ctx2 tx2in 0 0.2p                $ txbuf input, estimate
+
+.save v(sd) v(top) v(bot) v(s3) v(s4)
+
+.csparam vdd_c={vdd} tedge2_c={tedge2}
+
+.control
+* ngspice takes the print step as its largest step: 0.2 ns keeps a corner near 10 CPU-seconds and
+* moves the margins by less than 0.05 ns against 0.02 ns.
+tran 0.2n 95n
+
+let half = vdd_c/2
+let high = 0.9*vdd_c
+meas tran top_fall when v(top)=half fall=1
+meas tran sd_rise when v(sd)=half rise=1
+meas tran bot_fall when v(bot)=half fall=1
+meas tran sd_fall when v(sd)=half fall=1
+meas tran s3_fall when v(s3)=half fall=1
+meas tran s4_rise when v(s4)=half rise=1
+meas tran s4_high when v(s4)=high rise=1
+
+* Times count from the start of the control line's edge, so the logic's clock-to-output delay
+* comes on top of tap_done.
+let samp_make = (sd_rise - top_fall)*1e9
+let samp_break = (sd_fall - bot_fall)*1e9
+let tap_after_sample = (s3_fall - sd_fall)*1e9
+let tap_overlap = (s4_rise - s3_fall)*1e9
+let tap_done = (s4_high - tedge2_c)*1e9
+echo "samp_make_ns = $&samp_make"
+echo "samp_break_ns = $&samp_break"
+echo "tap_after_sample_ns = $&tap_after_sample"
+echo "tap_overlap_ns = $&tap_overlap"
+echo "tap_done_ns = $&tap_done"
+.endc
+.end

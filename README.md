@@ -24,7 +24,9 @@ TX2 drives Cf with the same steps in opposite phase, scaled by the DAC code, so 
 819.2 Cs/Cf (716.2 at Cs/Cf = 0.8743). Paths 1, 2, 3, 5, 6 and 7 sample X in their slot with weights
 sin(45 deg k); the negative ones cross their inputs. A frame is 18 periods (9 us): P0 empties the
 integrators, P1 to P16 integrate, and P17 shares the six outputs onto the preamplifier and fires the
-latch. DEC = 1 means the code is below the balance, and the walk steps up.
+latch. Every path samples X in every period, so X carries the same load in P0 and P17 as in the
+window, but only the samples of P1 to P16 reach the integrators. DEC = 1 means the code is below the
+balance, and the walk steps up.
 
 ## Results
 
