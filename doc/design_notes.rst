@@ -81,18 +81,30 @@ Latch output load changed with the stored bit
 NAND inputs straight on the StrongARM outputs gave about 2 mV of offset, and decisions at +-2 mV came out
 inverted at tt. Inverters now buffer the StrongARM outputs.
 
-Whole-circuit runs were too slow for CI
----------------------------------------
-A two-window run of the first cut cost 35 CPU-minutes with KLU and trapezoidal integration, 600
-CPU-minutes for the whole CI. Probes of 1.5 us from the operating point at tt showed where it went:
-with ideal level shifters the transient took 20% less, and with ideal level shifters and an ideal
-phases block 66% less, with a third fewer Newton iterations. The chains of long-channel delay gates
-(four stages before each sample line, eight before each tap) switched one after another after every
-clock edge. They are now one RC delay (rppd and cap_cmim) and two inverters per sample line, and two
-RC delays and a NOR per tap, and SHARE and the preamplifier's AZ share one drive. Looser abstol,
-vntol and chgtol, a 20 ns maximum step, 2 ns clock edges, a smooth clock and a skewed level-shifter
-output were also tried on 1.1 us probes; none cut the Newton iterations by more than 2%, and the
-looser tolerances made the runs fail (below). The README records the cost per bench.
+Whole-circuit runs are still too slow for CI (open)
+---------------------------------------------------
+A two-window run of the first cut cost 35 CPU-minutes at tt with KLU and trapezoidal integration, as
+measured in the review of the first cut, and 600 CPU-minutes for the whole CI. Three attempts were
+made and recorded, each on probes of 1.1 to 1.5 us from the operating point at tt:
+
+1. Switch drive. With ideal level shifters the transient took 20% less, and with an ideal phases
+   block as well 66% less, with a third fewer Newton iterations, so the drive is where the cost is.
+   The chains of long-channel delay gates (four stages before each sample line, eight before each
+   tap) were replaced by one RC delay (rppd and cap_cmim) and two inverters per sample line and two RC
+   delays and a NOR per tap, and SHARE and AZ share one drive. With gear and reltol 1e-3 this did not
+   reduce the Newton iterations (19,900 for 1.5 us with KLU and rshunt, against 17,000 for the old
+   drive with the sparse solver); the CPU fell with KLU, not with the drive.
+2. Solver tolerances. abstol 1e-10, vntol 1e-5 and chgtol 1e-13 halved the iterations, but the runs
+   then stopped with 'timestep too small' (below); abstol or vntol alone saved nothing.
+3. Time step and edges. A 20 ns maximum step, 2 ns clock edges, a smooth clock with a pad
+   capacitance and a skewed level-shifter output changed the iterations by -2% to +29%.
+
+With the settings that finish (trapezoidal, reltol 1e-3, rshunt 1e12), the two windows cost 34
+CPU-minutes at tt and 32 at ss_hot in CI (run C in the README), against 8 planned. The
+level shifters (44 of 8 devices) and the phases block hold half of the 1,100 PSP devices, and each
+Newton iteration costs about 15 ms. The next step is fewer and faster level shifters (both polarities
+from the logic, so the input inverters go), NMOS-only switches where a node sits near 1 V, and
+fewer CMFB switches. Until then the window bench is the only two-window bench in CI.
 
 The operating point failed with KLU once the presets were right
 ---------------------------------------------------------------
@@ -137,9 +149,10 @@ X drifted with the frame phase
 ------------------------------
 X's DC followed whether the paths were sampling (P1 to P16) or not (P0 and P17), and Ctest's TX1 plate,
 held at VMID_X in normal mode, pumped that tap. Every path now samples in every period and only the
-window's samples are transferred, and CT is tied to TX1 in normal mode. X still falls by about 3 mV
-over each window at tt (the window bench prints ``x_drift_<code>_mv``), so part of the drift has another
-cause that is not found yet.
+window's samples are transferred, and CT is tied to TX1 in normal mode. X still moves by about 3 mV
+over each window (+3.3 mV over the first window at tt and -3.4 mV over the second, where the code has
+stepped from 714 to 719; the window bench prints ``x_drift_<code>_mv``), so part of the drift has another
+cause that is not found yet. The threshold still comes out within 0.2 LSB of 716.2 at tt and ss_hot.
 
 The offset came from the OTA, not from switch injection
 -------------------------------------------------------

@@ -31,50 +31,76 @@ balance, and the walk steps up.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the
-kit's models through `signoff sim`. Corners: tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, wcs R and C),
+kit's models through `signoff`. Corners: tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, wcs R and C),
 ff_cold (ff, 3.6 V, -40 C, bcs R and C).
 
-The first cut does not work yet: at typical and at ss_hot every window decides down, at code 714
-as well as at 719, so the main row is not met. The cause is not found yet; the open items are in
-`signoff/pending`.
+At typical and at ss_hot the whole loop decides toward the balance in one window at 714 and at 719, and
+its threshold sits within 0.2 LSB of 716.2. At ff_cold the two-window run stops with 'timestep too
+small' 0.25 us into the second frame, so its rows have no figure there (pending). The threshold offset
+under mismatch is 8 to 9 LSB sigma at the three corners, against 16. A two-window whole-circuit run
+still costs 32 to 34 CPU-minutes against 8 planned, so only the window bench runs in CI among the
+whole-circuit benches; the test-mode, stretch, interferer and convert benches are run by `make long`.
 
-Runs: **V** is the verification run of `.ci/run` on a clean clone of commit c3ac553 (2026-12-20,
-8 cores), in which the window and test-mode measures of the window outputs failed (fixed since) and
-the ff_cold window run and the tt and ff_cold test-mode runs stopped at their 90-minute limit. **B** is `signoff sim` of the
-block benches at tt on the same circuits; the ss_hot and ff_cold block figures come from the same
-benches run at those corners while the blocks were designed.
+Runs: **C** is `.ci/run` on a clean clone of commit d0c3ad5 (2026-12-21, 8 cores shared with two
+scratch runs). **L** is `make long` for testmode at tt on the same circuits. **X** is `make crossings`
+(see `doc/crossings.rst`). The design runs of the blocks gave the dacbuf offset and the OTA figures
+quoted in the design notes.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| main_tt: windows at 714 and 719 decide toward the balance | 1 | 0 (not met) | | | V |
-| up_714 | 1 | 0 | 0 | time-out | V |
-| down_719 | 1 | 1 | 1 | time-out | V |
-| test_up_609 | 1 | time-out | 0 | time-out | V |
-| test_down_620 | 1 | time-out | 1 | time-out | V |
-| threshold_offset, sigma over 30 seeds | <= 16 LSB | 22.5 LSB | | | V |
-| convert frame from 492, next code (outside CI) | 556 | 556 | | | V |
-| supply_current at 3.3 V, 27 C | <= 5.5 mA | 2.90 mA | 3.29 mA | 3.79 mA | V |
-| pm_txbuf, 0.5 pF / 3 pF | >= 60 deg | 105.0 / 81.6 | 103.1 / 81.3 | 104.9 / 79.9 | B |
-| pm_dacbuf, code 100 / 900 | >= 60 deg | 97.5 / 112.8 | 96.5 / 110.1 | 97.2 / 113.9 | B |
-| pm_ota | >= 60 deg | 105.8 | 104.5 | 106.2 | B |
-| pm_ota_cm | >= 45 deg | 100.1 | 99.4 | 100.7 | B |
-| bias_startup | <= 20 us | 5.40 us | 6.22 us | 5.36 us | B |
-| logic_reset | 0 | 0 | | | B |
+| main_tt: windows at 714 and 719 decide toward the balance | 1 | 1 | | | C |
+| up_714 (latch fired, decision and sign agree) | 1 | 1 | 1 | no figure (run stops) | C |
+| down_719 | 1 | 1 | 1 | no figure (run stops) | C |
+| window output at 714 / 719, mV | | +0.215 / -0.293 | +0.255 / -0.283 | | C |
+| threshold code by interpolation (ideal 716.2) | | 716.12 | 716.37 | | C |
+| X's drift over the window at 714 / 719, mV | | +3.3 / -3.4 | +3.7 / -3.8 | | C |
+| test_up_609, test_down_620 (outside CI) | 1 | 1, 1 | not run | not run | L |
+| test-mode threshold code (ideal 614.4) | | 614.39 | | | L |
+| threshold_offset, sigma over 30 seeds | <= 16 LSB | 8.37 | 8.04 | 9.16 | C |
+| of which path / latch / preamplifier, sigma | | 8.41 / 1.50 / 0.05 | 8.05 / 1.78 / 0.02 | 9.19 / 1.51 / 0.10 | C |
+| dacbuf_lsb, sigma (not part of the row) | | 0.63 | 0.66 | 0.61 | C |
+| LSB at X, uV | | 80.9 | 86.8 | 74.8 | C |
+| supply_current at 3.3 V, 27 C (process of the corner) | <= 5.5 mA | 3.09 | 2.73 | 3.54 | C |
+| pm_txbuf, 0.5 pF / 4.2 pF | >= 60 deg | 105.2 / 74.2 | 103.2 / 74.1 | 105.2 / 72.3 | C |
+| pm_dacbuf, code 100 / 900 | >= 60 deg | 84.7 / 83.7 | 87.6 / 86.8 | 80.2 / 79.0 | C |
+| pm_ota | >= 60 deg | 92.0 | 91.6 | 91.6 | C |
+| pm_ota_cm | >= 45 deg | 96.4 | 96.3 | 96.9 | C |
+| bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C |
+| logic_reset | 0 | 0 | | | C |
 
-The convert-mode frame from 492 (`make long`, run in V before it left CI) decided up and moved the
-code to 556 at tt, so the decision's sign is right through the whole chain, and the down decisions at
-714 come from an offset of more than 2.2 LSB. Not run in CI, and not run to the end in this session:
-the interferer benches (rejection_2m6, no_clip, rejection_4m) and the stretch windows (up_715,
-down_717).
-Not built yet: the real-number model (inl, code_noise, model_agreement), the logic bench around it and
-the OpenROAD flow (setup_slack, hold_slack, route_clean), and the drawn path.
+The whole-circuit decks use trapezoidal integration, reltol 1e-3, rshunt 1e12 and KLU. With reltol
+halved to 5e-4 the two window outputs at tt moved by 0.0074 and 0.0059 mV, 0.07 and 0.06 LSB at the
+window's 0.102 mV per code (threshold 716.19 against 716.12), in two runs of the same window deck outside
+CI (the tighter one cost 49 CPU-minutes). Every whole-circuit log of run C was searched for
+'Transient op started' and none has it. The drive bench (switch-drive margins) has no row, so
+`signoff run` skips it. Run by `signoff sim` on the committed circuits it gave, at tt, ss_hot and
+ff_cold, a sample that closes 1.50, 2.04 and 1.20 ns after the top plate opens and opens 2.92, 4.23
+and 2.14 ns after the bottom plate (at least 1 ns each), taps that break 5.52, 6.79 and 4.41 ns after
+the sample opens (at least 3), make 3.47, 4.74 and 2.79 ns after the old tap breaks (at least 1), and
+are done 12.5, 16.6 and 9.9 ns after the clock edge (at most 17.5). `doc/crossings.rst` has the same
+margins at the six crossings.
 
-CPU time per bench and corner in run V, one thread each on a shared machine: the two-window window
-and test-mode benches took about 80 to 90 CPU-minutes at tt and ss_hot and over 90 at ff_cold; a
-supply run about 14, an offset sample about 1.5, the convert frame about 45. Run V took 104 minutes
-of wall time. The planned figure was
-6 to 10 CPU-minutes a window, and the whole run was to stay under 300 CPU-minutes; run V used about
-600.
+CPU per bench and corner in run C, one thread each, sampled every 5 s from the processes (the offset
+figure is the sum over its 30 samples):
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| window (two windows) | 34.1 | 32.0 | 17.9 (stopped at 9.3 us) |
+| offset (30 samples) | about 8 | about 8 | 7.6 |
+| supply | 3.2 | 3.4 | 3.4 |
+| txbuf_loop, dacbuf_loop, ota_loop, bias_startup | under 0.2 each | under 0.2 each | under 0.2 each |
+| logic and pytest (Icarus), once | about 3 | | |
+
+Run C used about 120 CPU-minutes and 42 minutes of wall time; a window run at ff_cold that finished
+would add about 20. The sampler started after the tt and part of the ss_hot offset samples had run, so
+those two figures are estimated from ff_cold. The window bench decides the total. On a 2-core machine
+its three runs take about 35 minutes each, two at a time.
+
+Not run in CI and not run in this round: the interferer benches (rejection_2m6, no_clip,
+rejection_4m), the stretch windows (up_715, down_717) and the convert-mode frame. Not built yet: the
+real-number model (inl, code_noise, model_agreement), the logic bench around it and the OpenROAD flow
+(setup_slack, hold_slack, route_clean), and the drawn path (`signoff/path.toml`). Each stands in
+`signoff/pending` with its reason.
 
 ## Tools
 
@@ -83,7 +109,8 @@ IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list
 of open items in `signoff/pending`.
 
-Run one whole-circuit window at typical (codes 714 and 719), which prints the two decisions:
+Run one whole-circuit window bench at typical (codes 714 and 719), which prints both decisions, the
+window outputs, X's drift and the interpolated threshold:
 
     make window
 
@@ -91,8 +118,10 @@ Run the tests, the whole sign-off and the list of open items, as CI does:
 
     make check
 
-`make long` runs the benches that are too long for CI (the stretch windows and both interferer
-benches) at typical.
+`make long` runs the whole-circuit benches that CI has no CPU time for (testmode, the stretch windows,
+both interferer benches and the convert-mode frame), at typical unless `CORNER` names others.
+`make crossings` runs each block's short bench at the crossings of the corner ranges, which
+`doc/crossings.rst` tables.
 
 ## Layout of the repository
 
@@ -103,4 +132,4 @@ benches) at typical.
 | `benches/` | ngspice decks, the whole-circuit harness, the d_cosim wrapper and `figures.py` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | the logic testbench, tests of `figures.py`, planted faults and test inputs |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the crossings table |
