@@ -132,6 +132,20 @@ CPU-minutes for the two windows at tt, so the harness uses trapezoidal integrati
 rshunt 1e12 and KLU. At ff_cold both methods still stopped in some runs (gear at 2.8 us, trapezoidal
 at 9.3 us); the README says which CI runs finished.
 
+The long benches stopped at the same instant (open)
+--------------------------------------------------
+At tt the interferer, interferer_4m and convert benches all stopped with 'timestep too small' at
+3.22125 us (``make long`` after run C), although they run different codes, modes and line sources. That
+instant is 2.5 ns after a clock edge, where the ramps of the d_cosim output bridges end, and the
+window deck before the tap fix stopped at such an instant too (1.97125 us, with three different
+tolerance settings). The stop follows the digital schedule rather than the analog state, so an
+XSPICE bridge breakpoint that the analog step lands just short of is the suspect. Other stops, such
+as the one at ff_cold in run C (9.28471 us, 3.5 ns after an edge), came later in the edge. Neither is
+mended yet. One clue for the next attempt: the same decks with ``save all`` in place of the benches'
+short save lists ran past the instants where they had stopped at tt (1.97 and 1.23 us), which points
+at the event-driven side rather than at the circuit; at ff_cold the run with ``save all`` stopped at the
+same 9.28471 us, so that stop has another cause.
+
 A measure on v(a,b) voided the window runs
 ------------------------------------------
 ``meas tran ... find v(xfe.shp,xfe.shn)`` is not a vector in ngspice's measure, so the window outputs

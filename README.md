@@ -40,11 +40,14 @@ small' 0.25 us into the second frame, so its rows have no figure there (pending)
 under mismatch is 8 to 9 LSB sigma at the three corners, against 16. A two-window whole-circuit run
 still costs 32 to 34 CPU-minutes against 8 planned, so only the window bench runs in CI among the
 whole-circuit benches; the test-mode, stretch, interferer and convert benches are run by `make long`.
+Outside CI the test-mode windows decide toward their balance at all three corners and the stretch
+windows at tt.
 
-Runs: **C** is `.ci/run` on a clean clone of commit d0c3ad5 (2026-12-21, 8 cores shared with two
-scratch runs). **L** is `make long` for testmode at tt on the same circuits. **X** is `make crossings`
-(see `doc/crossings.rst`). The design runs of the blocks gave the dacbuf offset and the OTA figures
-quoted in the design notes.
+Runs: **C** is `.ci/run` on a clean clone of commit d0c3ad5 (2026-12-21, 8 cores shared with two scratch
+runs). **L** is `make long`'s testmode and window_stretch benches on the same circuits, run outside CI
+(testmode at all three corners, the stretch windows at tt). **X** is `make crossings` (see
+`doc/crossings.rst`). The design runs of the blocks gave the dacbuf offset and the OTA figures quoted in
+the design notes.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -54,8 +57,10 @@ quoted in the design notes.
 | window output at 714 / 719, mV | | +0.215 / -0.293 | +0.255 / -0.283 | | C |
 | threshold code by interpolation (ideal 716.2) | | 716.12 | 716.37 | | C |
 | X's drift over the window at 714 / 719, mV | | +3.3 / -3.4 | +3.7 / -3.8 | | C |
-| test_up_609, test_down_620 (outside CI) | 1 | 1, 1 | not run | not run | L |
-| test-mode threshold code (ideal 614.4) | | 614.39 | | | L |
+| test_up_609, test_down_620 (outside CI) | 1 | 1, 1 | 1, 1 | 1, 1 | L |
+| test-mode threshold code (ideal 614.4) | | 614.39 | 614.74 | 614.43 | L |
+| up_715, down_717 (stretch, outside CI) | 1 | 1, 1 | | | L |
+| threshold code from 715 and 717 | | 716.17 | | | L |
 | threshold_offset, sigma over 30 seeds | <= 16 LSB | 8.37 | 8.04 | 9.16 | C |
 | of which path / latch / preamplifier, sigma | | 8.41 / 1.50 / 0.05 | 8.05 / 1.78 / 0.02 | 9.19 / 1.51 / 0.10 | C |
 | dacbuf_lsb, sigma (not part of the row) | | 0.63 | 0.66 | 0.61 | C |
@@ -91,16 +96,20 @@ figure is the sum over its 30 samples):
 | txbuf_loop, dacbuf_loop, ota_loop, bias_startup | under 0.2 each | under 0.2 each | under 0.2 each |
 | logic and pytest (Icarus), once | about 3 | | |
 
+Outside CI the testmode and stretch runs (L) took 38 to 39 CPU-minutes each at tt and ff_cold on the same
+shared machine.
+
 Run C used about 120 CPU-minutes and 42 minutes of wall time; a window run at ff_cold that finished
 would add about 20. The sampler started after the tt and part of the ss_hot offset samples had run, so
 those two figures are estimated from ff_cold. The window bench decides the total. On a 2-core machine
 its three runs take about 35 minutes each, two at a time.
 
-Not run in CI and not run in this round: the interferer benches (rejection_2m6, no_clip,
-rejection_4m), the stretch windows (up_715, down_717) and the convert-mode frame. Not built yet: the
-real-number model (inl, code_noise, model_agreement), the logic bench around it and the OpenROAD flow
-(setup_slack, hold_slack, route_clean), and the drawn path (`signoff/path.toml`). Each stands in
-`signoff/pending` with its reason.
+Outside CI, `make long` at tt after run C: the interferer benches (rejection_2m6, no_clip, rejection_4m)
+and the convert-mode frame all stopped with 'timestep too small' at 3.22 us, in their first window, so
+they have no figure (design notes). Not built yet: the real-number model (inl, code_noise,
+model_agreement), the logic bench around it and the OpenROAD flow (setup_slack, hold_slack,
+route_clean), and the drawn path (`signoff/path.toml`). Each stands in `signoff/pending` with its
+reason.
 
 ## Tools
 
