@@ -96,7 +96,7 @@ figure is the sum over its 30 samples):
 | txbuf_loop, dacbuf_loop, ota_loop, bias_startup | under 0.2 each | under 0.2 each | under 0.2 each |
 | logic and pytest (Icarus), once | about 3 | | |
 
-Outside CI the testmode and stretch runs (L) took 38 to 39 CPU-minutes each at tt and ff_cold on the same
+Outside CI the testmode and stretch runs (L) took 33 to 39 CPU-minutes each on the same
 shared machine.
 
 Run C used about 120 CPU-minutes and 42 minutes of wall time; a window run at ff_cold that finished
