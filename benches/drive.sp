@@ -15,12 +15,16 @@ vbotn botns 0 pwl(0 0 {tedge2} 0 {tedge2+tr} {vddd})
 vxfr xfrs 0 0
 vts3 ts3s 0 pwl(0 {vddd} {tedge2} {vddd} {tedge2+tr} 0)
 vts4 ts4s 0 pwl(0 0 {tedge2} 0 {tedge2+tr} {vddd})
+vph1n ph1ns 0 pwl(0 0 {tedge1} 0 {tedge1+tr} {vddd} {tedge2} {vddd} {tedge2+tr} 0)
+vph2 ph2s 0 pwl(0 0 {tedge1} 0 {tedge1+tr} {vddd} {tedge2} {vddd} {tedge2+tr} 0)
 rsmp smps smp 1k
 rtopn topns topn 1k
 rbotn botns botn 1k
 rxfr xfrs xfr 1k
 rts3 ts3s ts3 1k
 rts4 ts4s ts4 1k
+rph1n ph1ns ph1n 1k
+rph2 ph2s ph2 1k
 
 * level shifters
 xls_smp vddd vdd 0 smp hsmp lsup
@@ -29,12 +33,14 @@ xls_botn vddd vdd 0 botn hbotn lsup
 xls_xfr vddd vdd 0 xfr hxfr lsup
 xls_ts3 vddd vdd 0 ts3 hts3 lsup
 xls_ts4 vddd vdd 0 ts4 hts4 lsup
+xls_ph1n vddd vdd 0 ph1n hph1n lsup
+xls_ph2 vddd vdd 0 ph2 hph2 lsup
 
 * switch drives
 * The whole phases cell is placed, because signoff supplies only the cells that a deck instantiates;
 * the other paths, taps and lines rest low.
 xph vdd 0 hsmp 0 0 0 0 0 hbotn 0 0 0 0 0 htopn 0 0 0 0 0 hxfr 0 0 0 0 0
-+ 0 0 0 hts3 hts4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 hts3 hts4 hph1n hph2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + sd sdb sd2 sdb2 sd3 sdb3 sd5 sdb5 sd6 sdb6 sd7 sdb7
 + bot bot2 bot3 bot5 bot6 bot7 botb botb2 botb3 botb5 botb6 botb7
 + top top2 top3 top5 top6 top7 topb topb2 topb3 topb5 topb6 topb7
@@ -60,6 +66,12 @@ xgxn2 mid xf mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
 xgxp1 mid xfb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xgxp2 mid xfb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
 
+* CMFB switch gates of the six integrators
+xgc1 mid cm1 mid 0 sg13_hv_nmos w=2u l=0.45u m=6
+xgc1b mid cm1b mid vdd sg13_hv_pmos w=2u l=0.4u m=6
+xgc2 mid cm2 mid 0 sg13_hv_nmos w=2u l=0.45u m=6
+xgc2b mid cm2b mid vdd sg13_hv_pmos w=2u l=0.4u m=6
+
 * both transmitter muxes
 vl0 l0 0 0.5
 vl1 l1 0 0.65
@@ -71,7 +83,7 @@ xmux2 vdd 0 l4 l3 l2 l1 l0 s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 tx2in txmux
 ctx1 tx1in 0 0.2p                $ txbuf input, estimate
 ctx2 tx2in 0 0.2p                $ txbuf input, estimate
 
-.save v(sd) v(top) v(bot) v(s3) v(s4)
+.save v(sd) v(top) v(bot) v(s3) v(s4) v(cm1) v(cm1b) v(cm2) v(cm2b)
 
 .csparam vdd_c={vdd} tedge2_c={tedge2}
 
@@ -89,6 +101,14 @@ meas tran sd_fall when v(sd)=half fall=1
 meas tran s3_fall when v(s3)=half fall=1
 meas tran s4_rise when v(s4)=half rise=1
 meas tran s4_high when v(s4)=high rise=1
+meas tran cm1_fall when v(cm1)=half fall=1
+meas tran cm1b_rise when v(cm1b)=half rise=1
+meas tran cm2_rise when v(cm2)=half rise=1
+meas tran cm2b_fall when v(cm2b)=half fall=1
+meas tran cm2_fall when v(cm2)=half fall=1
+meas tran cm2b_rise when v(cm2b)=half rise=1
+meas tran cm1_rise when v(cm1)=half rise=1
+meas tran cm1b_fall when v(cm1b)=half fall=1
 
 * Times count from the start of the control line's edge, so the logic's clock-to-output delay
 * comes on top of tap_done.
@@ -97,10 +117,18 @@ let samp_break = (sd_fall - bot_fall)*1e9
 let tap_after_sample = (s3_fall - sd_fall)*1e9
 let tap_overlap = (s4_rise - s3_fall)*1e9
 let tap_done = (s4_high - tedge2_c)*1e9
+let cm2_make_n = (cm2_rise - cm1_fall)*1e9
+let cm2_make_p = (cm2b_fall - cm1b_rise)*1e9
+let cm1_make_n = (cm1_rise - cm2_fall)*1e9
+let cm1_make_p = (cm1b_fall - cm2b_rise)*1e9
 echo "samp_make_ns = $&samp_make"
 echo "samp_break_ns = $&samp_break"
 echo "tap_after_sample_ns = $&tap_after_sample"
 echo "tap_overlap_ns = $&tap_overlap"
 echo "tap_done_ns = $&tap_done"
+echo "cm2_make_n_ns = $&cm2_make_n"
+echo "cm2_make_p_ns = $&cm2_make_p"
+echo "cm1_make_n_ns = $&cm1_make_n"
+echo "cm1_make_p_ns = $&cm1_make_p"
 .endc
 .end

@@ -103,8 +103,7 @@ xlsph1n vddd vdd vss ph1n hph1n lsup
 xlsph2 vddd vdd vss ph2 hph2 lsup
 xdrive vdd vss hsamp hbotn htopn hxfer sd sdb bot botb top topb xf xfb phases_path
 xdempty hemptyn emp empb vdd vss phases_drive
-xdcm1 hph1n cm1 cm1b vdd vss phases_drive
-xdcm2 hph2 cm2b cm2 vdd vss phases_drive
+xdcm hph1n hph2 cm1 cm1b cm2 cm2b vdd vss phases_cmfb
 
 * gates of the other five paths and the share block on the shared lines
 xgemp vss emp vss vss sg13_hv_nmos w=16u l=0.45u m=5
@@ -122,7 +121,8 @@ xshp aop vss cap_cmim w=25.77u l=25.77u
 xshn aon vss cap_cmim w=25.77u l=25.77u
 .endif
 
-.option reltol=1e-4
+* KLU, because with the sparse solver the path's operating point fails behind the CMFB phase pair
+.option reltol=1e-4 klu
 .control
 set num_threads=1
 

@@ -38,6 +38,17 @@ xxfb XFER XFB VDD VSS phases_inv
 xxf XFB XF VDD VSS phases_inv
 .ends
 
+* CMFB phase pair
+* Each phase makes only once the other's drive has fallen below the NOR's trip, because both lines
+* change on the same clock edge and the level shifters fall 1.1 to 2.7 ns after they rise.
+.subckt phases_cmfb PH1N PH2 CM1 CM1B CM2 CM2B VDD VSS
+xi PH2 ph2n VDD VSS phases_inv
+xg1 PH1N CM2 g1 VDD VSS phases_nor
+xg2 ph2n CM1 g2 VDD VSS phases_nor
+xd1 g1 CM1B CM1 VDD VSS phases_drive
+xd2 g2 CM2B CM2 VDD VSS phases_drive
+.ends
+
 * transmitter tap: breaks behind the short delay and makes behind the long one
 * The break must come at least 3 ns after every sample has opened (5.7 ns after the clock edge at
 * ss, 125 C), and the make must follow the break by more than the level shifter's 2.4 ns skew.
@@ -79,8 +90,7 @@ xt3 TS3 S3 SB3 VDD VSS phases_tap
 xt4 TS4 S4 SB4 VDD VSS phases_tap
 
 * lines with fan-out to every path
-xc1 PH1N CM1 CM1B VDD VSS phases_drive
-xc2 PH2 CM2B CM2 VDD VSS phases_drive
+xcm PH1N PH2 CM1 CM1B CM2 CM2B VDD VSS phases_cmfb
 xf1 EMPTYN EMP EMPB VDD VSS phases_drive
 xf2 TRACK TRKB TRK VDD VSS phases_drive
 xf3 SHARE SHRB SHR VDD VSS phases_drive

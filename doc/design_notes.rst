@@ -195,3 +195,17 @@ The OTA loop bench had no operating point at ss, -40 C, 3.0 V
 -------------------------------------------------------------
 With the sparse solver gmin and source stepping failed at that crossing and the transient fallback
 stopped. The deck now uses KLU, which converges at every corner and crossing.
+
+The two CMFB phases overlapped
+------------------------------
+PH1N and PH2 change on the same clock edge, and each went through its own level shifter and driver,
+so for 0.02 to 0.08 ns both refresh phases were on and the refresh capacitors joined VOCM to the
+outputs (the drive bench's ``cm1_make_*`` and ``cm2_make_*`` came out -0.04 to -0.08 ns at the three
+corners). The phases block now makes each phase behind a NOR that waits for the other phase's drive to
+fall (``phases_cmfb``), which gives 0.21 to 0.41 ns at the three corners and 0.24 to 0.36 ns at the six
+crossings. The sparse solver then lost the operating point of the offset bench's path, so that bench
+uses KLU like the whole-circuit decks (with the old drive, KLU gave the same 8.37 LSB as the sparse
+solver at tt). threshold_offset rose from 8.37, 8.04 and 9.16 LSB sigma to 10.38, 10.01 and 11.17 LSB
+at tt, ss_hot and ff_cold, all from the path's term, in 30-sample runs of the offset bench outside
+CI. We think the overlap joined each output to VOCM for a moment in every period, so the integrator
+leaked some of its offset away, but that was not measured.
