@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/mirnull.toml
 CORNER  ?= tt
 
-.PHONY: all rtl test window long crossings signoff check pending clean
+.PHONY: all rtl layout test window long crossings signoff check pending clean
 
 all: rtl
 
@@ -13,6 +13,30 @@ rtl: build/rtl/control_cosim.vvp
 build/rtl/control_cosim.vvp: rtl/control.sv benches/control_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# one drawn path: the kit's PCells from KLayout, placed and wired by gdstk
+# gdstk lives in a virtual environment under build/, because the system Python refuses pip.
+VENV    := build/layout/venv
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/path.gds doc/path_layout.png
+
+$(VENV)/.gdstk:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check gdstk==1.0.2
+	touch $@
+
+build/layout/variants.json: layout/path.py $(VENV)/.gdstk
+	$(VENV)/bin/python3 layout/path.py --variants $@
+
+build/layout/devices.gds: layout/devices.py build/layout/variants.json
+	$(KLAYOUT) -r layout/devices.py -rd spec=build/layout/variants.json -rd out=$@
+
+build/layout/path.gds: layout/path.py build/layout/devices.gds
+	$(VENV)/bin/python3 layout/path.py --devices build/layout/devices.gds --out $@
+
+doc/path_layout.png: layout/snapshot.py build/layout/path.gds
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=build/layout/path.gds -rd png=$@
 
 # one whole-circuit window at a corner, printing the decisions
 window: rtl
@@ -37,18 +61,20 @@ crossings:
 test: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/path.toml
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# everything CI runs: build, own tests, the whole sign-off, and the open items
-check: rtl
+# everything CI runs: build, own tests, the whole sign-off, the drawn path's, and the open items
+check: rtl layout
 	python3 -m pytest -q tests
 	@$(MAKE) -s pending
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/path.toml
 
 clean:
 	rm -rf build

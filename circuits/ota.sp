@@ -13,8 +13,16 @@ XMPCP VCP VCP VDD VDD sg13_hv_pmos w=2u  l=2u ng=1    $ weak diode puts VCP abou
 
 * tail and input pair
 XMPT  TAIL IB  VDD  VDD  sg13_hv_pmos w=128u l=2u ng=16 $ 16 units, 160 uA
-XMPIP FOLDN INP TAIL TAIL sg13_hv_pmos w=192u l=2u ng=24 $ L=2 halves the length mismatch's share; Cin about 1.2 pF; source-tied well
-XMPIN FOLDP INN TAIL TAIL sg13_hv_pmos w=192u l=2u ng=24 $ matches XMPIP
+* Each side is drawn as four parts of six fingers in the order A B B A A B B A, for one centroid;
+* together they keep the single device's W = 192u, L = 2u and 24 fingers.
+XMPIP0 FOLDN INP TAIL TAIL sg13_hv_pmos w=48u l=2u ng=6 $ L=2 halves the length mismatch's share; Cin about 1.2 pF; source-tied well
+XMPIP1 FOLDN INP TAIL TAIL sg13_hv_pmos w=48u l=2u ng=6
+XMPIP2 FOLDN INP TAIL TAIL sg13_hv_pmos w=48u l=2u ng=6
+XMPIP3 FOLDN INP TAIL TAIL sg13_hv_pmos w=48u l=2u ng=6
+XMPIN0 FOLDP INN TAIL TAIL sg13_hv_pmos w=48u l=2u ng=6 $ matches XMPIP
+XMPIN1 FOLDP INN TAIL TAIL sg13_hv_pmos w=48u l=2u ng=6
+XMPIN2 FOLDP INN TAIL TAIL sg13_hv_pmos w=48u l=2u ng=6
+XMPIN3 FOLDP INN TAIL TAIL sg13_hv_pmos w=48u l=2u ng=6
 
 * folding sinks on the CMFB node
 * Their current mismatch reaches the input through gm_sink/gm_in of about 0.7, so they are long and

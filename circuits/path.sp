@@ -69,10 +69,6 @@ XSENP OUTN EMPTYB VOCM VDD sg13_hv_pmos w=4u l=0.4u  ng=1  $ copy of the P side
 XSEDN OUTP EMPTY  OUTN VSS sg13_hv_nmos w=10u l=0.45u ng=2 $ about 130 ohm with XSEDP, against 1/gm of 1.6 kohm
 XSEDP OUTP EMPTYB OUTN VDD sg13_hv_pmos w=20u l=0.4u  ng=4 $ carries the top of the output range
 
-* wiring estimate
-CWGP VGP VSS 20f                                           $ wire estimate, virtual ground
-CWGN VGN VSS 20f                                           $ wire estimate, virtual ground
-
 XOTA VDD VSS IB VGN VGP OUTP OUTN VOCM PH1 PH1B PH2 PH2B ota
 
 .ends path
