@@ -5,14 +5,17 @@
 //   SW:   [31:26] PATH_XFER  [25:20] PATH_TOP_N  [19:14] PATH_BOT_N  [13:8] PATH_SAMP (paths 7 6 5 3 2 1)
 //         [7:3] TAP  [2] CMFB2  [1] CMFB1_N  [0] CLEAR_N
 //   OUT:  [14] DONE  [13] DEC_OUT  [12] LATCH  [11] SHARE  [10] TRACK  [9:0] CODE
-// ivlng hangs at the first time step when a port is wider than 32 bits, so the outputs are two ports
-// (one list in the deck, SW first),
+//   SW_N, OUT_N:  the complements of SW and of OUT[12:0], bit for bit
+// ivlng hangs at the first time step when a port is wider than 32 bits, so the outputs are four ports
+// (one list in the deck, in the order below),
 // and RESULT, SLOT and the frame lines that the analog side does not use are left out.
 
 module control_cosim (
   input  logic [24:0] IN,
   output logic [31:0] SW,
-  output logic [14:0] OUT
+  output logic [14:0] OUT,
+  output logic [31:0] SW_N,
+  output logic [12:0] OUT_N
 );
 
   logic [12:0] result;
@@ -45,7 +48,19 @@ module control_cosim (
     .CMFB1_N    (SW[1]),
     .CMFB2      (SW[2]),
     .CLEAR_N    (SW[0]),
-    .TRACK      (OUT[10])
+    .TRACK      (OUT[10]),
+    .CODE_N     (OUT_N[9:0]),
+    .TRACK_N    (OUT_N[10]),
+    .SHARE_N    (OUT_N[11]),
+    .LATCH_N    (OUT_N[12]),
+    .TAP_N      (SW_N[7:3]),
+    .PATH_SAMP_N(SW_N[13:8]),
+    .PATH_BOT   (SW_N[19:14]),
+    .PATH_TOP   (SW_N[25:20]),
+    .PATH_XFER_N(SW_N[31:26]),
+    .CMFB1      (SW_N[1]),
+    .CMFB2_N    (SW_N[2]),
+    .CLEAR      (SW_N[0])
   );
 
 endmodule

@@ -22,25 +22,36 @@ rxfr xfrs xfr 1k
 rts3 ts3s ts3 1k
 rts4 ts4s ts4 1k
 
+* complements, as the logic's inverted outputs
+bsmpb smpbs 0 v=v(vddd)-v(smps)
+rsmpb smpbs smpb 1k
+btopnb topnbs 0 v=v(vddd)-v(topns)
+rtopnb topnbs topnb 1k
+bbotnb botnbs 0 v=v(vddd)-v(botns)
+rbotnb botnbs botnb 1k
+bxfrb xfrbs 0 v=v(vddd)-v(xfrs)
+rxfrb xfrbs xfrb 1k
+bts3b ts3bs 0 v=v(vddd)-v(ts3s)
+rts3b ts3bs ts3b 1k
+bts4b ts4bs 0 v=v(vddd)-v(ts4s)
+rts4b ts4bs ts4b 1k
+
 * level shifters
-xls_smp vddd vdd 0 smp hsmp lsup
-xls_topn vddd vdd 0 topn htopn lsup
-xls_botn vddd vdd 0 botn hbotn lsup
-xls_xfr vddd vdd 0 xfr hxfr lsup
-xls_ts3 vddd vdd 0 ts3 hts3 lsup
-xls_ts4 vddd vdd 0 ts4 hts4 lsup
+xls_smp vdd 0 smp smpb hsmp lsup
+xls_topn vdd 0 topn topnb htopn top lsup_bare
+xls_botn vdd 0 botn botnb hbotn bot lsup_bare
+xls_xfr vdd 0 xfr xfrb hxfr hxfrb lsup_bare
+xls_ts3 vdd 0 ts3 ts3b hts3 lsup
+xls_ts4 vdd 0 ts4 ts4b hts4 lsup
 
 * switch drives
 * The whole phases cell is placed, because signoff supplies only the cells that a deck instantiates;
-* the other paths, taps and lines rest low.
-xph vdd 0 hsmp 0 0 0 0 0 hbotn 0 0 0 0 0 htopn 0 0 0 0 0 hxfr 0 0 0 0 0
-+ 0 0 0 hts3 hts4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ sd sdb sd2 sdb2 sd3 sdb3 sd5 sdb5 sd6 sdb6 sd7 sdb7
-+ bot bot2 bot3 bot5 bot6 bot7 botb botb2 botb3 botb5 botb6 botb7
-+ top top2 top3 top5 top6 top7 topb topb2 topb3 topb5 topb6 topb7
-+ xf xf2 xf3 xf5 xf6 xf7 xfb xfb2 xfb3 xfb5 xfb6 xfb7
-+ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat
-+ db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 testo testb phases
+* the other paths, taps and lines rest idle.
+xph vdd 0 hsmp 0 0 0 0 0 hxfrb vdd vdd vdd vdd vdd top 0 0 0 0 0 bot 0 0 0 0 0
++ 0 0 0 hts3 hts4 0 0 0 0 0 0 0
++ sd sdb sd2 sdb2 sd3 sdb3 sd5 sdb5 sd6 sdb6 sd7 sdb7 xf xf2 xf3 xf5 xf6 xf7
++ topb topb2 topb3 topb5 topb6 topb7 botb botb2 botb3 botb5 botb6 botb7
++ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
 
 * gate load of one path's switches
 xgsn1 mid sd mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
@@ -57,8 +68,6 @@ xgbp1 mid botb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xgbp2 mid botb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xgxn1 mid xf mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
 xgxn2 mid xf mid 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xgxp1 mid xfb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
-xgxp2 mid xfb mid vdd sg13_hv_pmos w=4u l=0.4u ng=1
 
 * both transmitter muxes
 vl0 l0 0 0.5

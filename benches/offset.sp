@@ -90,18 +90,34 @@ remptyn emptyns emptyn 1k
 rph1n ph1ns ph1n 1k
 rph2 ph2s ph2 1k
 
+* complements, as the logic's inverted outputs
+bsampb sampbs 0 v=v(vddd)-v(samps)
+rsampb sampbs sampb 1k
+bbotnb botnbs 0 v=v(vddd)-v(botns)
+rbotnb botnbs botnb 1k
+btopnb topnbs 0 v=v(vddd)-v(topns)
+rtopnb topnbs topnb 1k
+bxferb xferbs 0 v=v(vddd)-v(xfers)
+rxferb xferbs xferb 1k
+bemptynb emptynbs 0 v=v(vddd)-v(emptyns)
+remptynb emptynbs emptynb 1k
+bph1nb ph1nbs 0 v=v(vddd)-v(ph1ns)
+rph1nb ph1nbs ph1nb 1k
+bph2b ph2bs 0 v=v(vddd)-v(ph2s)
+rph2b ph2bs ph2b 1k
+
 * level shifters and drivers
 * phases_path and phases_drive sit in the phases cell's file, which comes in only where that cell is
 * used, so the deck reads the file itself.
 .include $ROOT/circuits/phases.sp
-xlssamp vddd vdd vss samp hsamp lsup
-xlsbotn vddd vdd vss botn hbotn lsup
-xlstopn vddd vdd vss topn htopn lsup
-xlsxfer vddd vdd vss xfer hxfer lsup
-xlsempty vddd vdd vss emptyn hemptyn lsup
-xlsph1n vddd vdd vss ph1n hph1n lsup
-xlsph2 vddd vdd vss ph2 hph2 lsup
-xdrive vdd vss hsamp hbotn htopn hxfer sd sdb bot botb top topb xf xfb phases_path
+xlssamp vdd vss samp sampb hsamp lsup
+xlsbotn vdd vss botn botnb hbotn bot lsup_bare
+xlstopn vdd vss topn topnb htopn top lsup_bare
+xlsxfer vdd vss xfer xferb hxfer hxferb lsup_bare
+xlsempty vdd vss emptyn emptynb hemptyn lsup
+xlsph1n vdd vss ph1n ph1nb hph1n lsup
+xlsph2 vdd vss ph2 ph2b hph2 lsup
+xdrive vdd vss hsamp hxferb top bot sd sdb xf topb botb phases_path
 xdempty hemptyn emp empb vdd vss phases_drive
 xdcm1 hph1n cm1 cm1b vdd vss phases_drive
 xdcm2 hph2 cm2b cm2 vdd vss phases_drive
@@ -116,7 +132,7 @@ xgcm2 vss cm2 vss vss sg13_hv_nmos w=2u l=0.45u m=5
 xgcm2b vdd cm2b vdd vdd sg13_hv_pmos w=2u l=0.4u m=5
 
 iab iba vss 10u
-xpath vdd vss iba x vmids vmidr vocm aop aon aop aon sd sdb bot botb top topb xf xfb emp empb
+xpath vdd vss iba x vmids vmidr vocm aop aon aop aon sd sdb bot botb top topb xf emp empb
 + cm1 cm1b cm2 cm2b path
 xshp aop vss cap_cmim w=25.77u l=25.77u
 xshn aon vss cap_cmim w=25.77u l=25.77u

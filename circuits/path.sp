@@ -1,7 +1,7 @@
 * One switched-capacitor path: sampling pair, integrator, OTA
 
 .subckt path VDD VSS IB X VMID_S VMID_R VOCM OUTP OUTN EXTP EXTN SAMP SAMPB BOT BOTB TOP TOPB
-+ XFER XFERB EMPTY EMPTYB PH1 PH1B PH2 PH2B
++ XFER EMPTY EMPTYB PH1 PH1B PH2 PH2B
 
 * sampling capacitors, plates TP/TN on the sample side, BP/BN on the integrator side
 XCUP TP BP cap_cmim w=11.5u l=11.5u                        $ Cu 200 fF
@@ -26,10 +26,11 @@ XSBNN VMID_R BOT  BN VSS sg13_hv_nmos w=2u l=0.45u ng=1    $ copy of the P side
 XSBNP VMID_R BOTB BN VDD sg13_hv_pmos w=4u l=0.4u  ng=1    $ copy of the P side
 
 * XFER, P-side Cu to the input whose capacitor goes to OUTP
+* NMOS only: the virtual grounds sit near 1.0 V, so the gate has at least 2 V of drive, and the charge
+* the switch leaves as it opens goes to both sides alike. TOP and BOT keep their PMOS halves, whose gate
+* edges cancel part of the charge that SAMP would otherwise pass on to X.
 XSXPN VGP XFER  BP VSS sg13_hv_nmos w=2u l=0.45u ng=1      $ as BOT
-XSXPP VGP XFERB BP VDD sg13_hv_pmos w=4u l=0.4u  ng=1      $ as BOT
 XSXNN VGN XFER  BN VSS sg13_hv_nmos w=2u l=0.45u ng=1      $ copy of the P side
-XSXNP VGN XFERB BN VDD sg13_hv_pmos w=4u l=0.4u  ng=1      $ copy of the P side
 
 * integrating capacitors, 7 units to the outputs
 XCIP0 VGP OUTP cap_cmim w=11.5u l=11.5u                    $ unit 200 fF

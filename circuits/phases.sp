@@ -1,4 +1,4 @@
-* phases: level-shifted control lines to complementary switch drives
+* phases: level-shifted control lines to delayed and complementary switch drives
 
 * gate library
 .subckt phases_inv A Y VDD VSS
@@ -22,20 +22,17 @@ xn3 AN AP VSS VSS sg13_hv_nmos w=4u l=0.45u
 xp3 AN AP VDD VDD sg13_hv_pmos w=10u l=0.4u
 .ends
 
-* one path's switch drives from its level-shifted lines
+* one path's sample and transfer drives
 * The sample closes after the top-plate reset opens and opens after the bottom plate, on both edges
 * behind an RC delay of about 2 ns: the level shifters rise in 0.3 ns but fall 1.1 to 2.7 ns late.
-.subckt phases_path VDD VSS SAMP BOTN TOPN XFER SD SDB BOT BOTB TOP TOPB XF XFB
+.subckt phases_path VDD VSS SAMP XFERB TOP BOT SD SDB XF TOPB BOTB
 xrs SAMP sr VSS rppd w=0.5u l=58u b=0          $ 60 kOhm
 xcs sr VSS cap_cmim w=5.7u l=5.7u              $ 50 fF: tau 3 ns, at least 2.4 ns at ff, -40 C
 xsb sr SDB VDD VSS phases_inv
 xsa SDB SD VDD VSS phases_inv
-xbot BOTN BOT VDD VSS phases_inv
-xbotb BOT BOTB VDD VSS phases_inv
-xtop TOPN TOP VDD VSS phases_inv
+xxf XFERB XF VDD VSS phases_inv
 xtopb TOP TOPB VDD VSS phases_inv
-xxfb XFER XFB VDD VSS phases_inv
-xxf XFB XF VDD VSS phases_inv
+xbotb BOT BOTB VDD VSS phases_inv
 .ends
 
 * transmitter tap: breaks behind the short delay and makes behind the long one
@@ -53,23 +50,19 @@ xo S SB VDD VSS phases_inv
 .ends
 
 .subckt phases VDD VSS SAMP1 SAMP2 SAMP3 SAMP5 SAMP6 SAMP7
-+ BOTN1 BOTN2 BOTN3 BOTN5 BOTN6 BOTN7 TOPN1 TOPN2 TOPN3 TOPN5 TOPN6 TOPN7
-+ XFER1 XFER2 XFER3 XFER5 XFER6 XFER7 TS0 TS1 TS2 TS3 TS4 PH1N PH2 EMPTYN TRACK SHARE LATCH
-+ C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 TEST
-+ SD1 SDB1 SD2 SDB2 SD3 SDB3 SD5 SDB5 SD6 SDB6 SD7 SDB7
-+ BOT1 BOT2 BOT3 BOT5 BOT6 BOT7 BOTB1 BOTB2 BOTB3 BOTB5 BOTB6 BOTB7
-+ TOP1 TOP2 TOP3 TOP5 TOP6 TOP7 TOPB1 TOPB2 TOPB3 TOPB5 TOPB6 TOPB7
-+ XF1 XF2 XF3 XF5 XF6 XF7 XFERB1 XFERB2 XFERB3 XFERB5 XFERB6 XFERB7
-+ S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4 CM1 CM1B CM2 CM2B EMP EMPB TRK TRKB SHR SHRB LAT
-+ DB9 DB8 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0 TESTO TESTB
++ XFERB1 XFERB2 XFERB3 XFERB5 XFERB6 XFERB7 TOP1 TOP2 TOP3 TOP5 TOP6 TOP7 BOT1 BOT2 BOT3 BOT5 BOT6 BOT7
++ TS0 TS1 TS2 TS3 TS4 PH1N PH2 EMPTYN TRACK SHARE LATCH TEST
++ SD1 SDB1 SD2 SDB2 SD3 SDB3 SD5 SDB5 SD6 SDB6 SD7 SDB7 XF1 XF2 XF3 XF5 XF6 XF7
++ TOPB1 TOPB2 TOPB3 TOPB5 TOPB6 TOPB7 BOTB1 BOTB2 BOTB3 BOTB5 BOTB6 BOTB7
++ S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4 CM1 CM1B CM2 CM2B EMP EMPB TRK TRKB SHR SHRB LAT TESTO TESTB
 
 * per-path drives
-xp1 VDD VSS SAMP1 BOTN1 TOPN1 XFER1 SD1 SDB1 BOT1 BOTB1 TOP1 TOPB1 XF1 XFERB1 phases_path
-xp2 VDD VSS SAMP2 BOTN2 TOPN2 XFER2 SD2 SDB2 BOT2 BOTB2 TOP2 TOPB2 XF2 XFERB2 phases_path
-xp3 VDD VSS SAMP3 BOTN3 TOPN3 XFER3 SD3 SDB3 BOT3 BOTB3 TOP3 TOPB3 XF3 XFERB3 phases_path
-xp5 VDD VSS SAMP5 BOTN5 TOPN5 XFER5 SD5 SDB5 BOT5 BOTB5 TOP5 TOPB5 XF5 XFERB5 phases_path
-xp6 VDD VSS SAMP6 BOTN6 TOPN6 XFER6 SD6 SDB6 BOT6 BOTB6 TOP6 TOPB6 XF6 XFERB6 phases_path
-xp7 VDD VSS SAMP7 BOTN7 TOPN7 XFER7 SD7 SDB7 BOT7 BOTB7 TOP7 TOPB7 XF7 XFERB7 phases_path
+xp1 VDD VSS SAMP1 XFERB1 TOP1 BOT1 SD1 SDB1 XF1 TOPB1 BOTB1 phases_path
+xp2 VDD VSS SAMP2 XFERB2 TOP2 BOT2 SD2 SDB2 XF2 TOPB2 BOTB2 phases_path
+xp3 VDD VSS SAMP3 XFERB3 TOP3 BOT3 SD3 SDB3 XF3 TOPB3 BOTB3 phases_path
+xp5 VDD VSS SAMP5 XFERB5 TOP5 BOT5 SD5 SDB5 XF5 TOPB5 BOTB5 phases_path
+xp6 VDD VSS SAMP6 XFERB6 TOP6 BOT6 SD6 SDB6 XF6 TOPB6 BOTB6 phases_path
+xp7 VDD VSS SAMP7 XFERB7 TOP7 BOT7 SD7 SDB7 XF7 TOPB7 BOTB7 phases_path
 
 * transmitter taps, well after the samples open, break before make
 xt0 TS0 S0 SB0 VDD VSS phases_tap
@@ -87,17 +80,7 @@ xf3 SHARE SHRB SHR VDD VSS phases_drive
 xf5 LATCH latb VDD VSS phases_inv
 xf6 latb LAT VDD VSS phases_inv
 
-* code complements and test select
-xdb9 C9 DB9 VDD VSS phases_inv
-xdb8 C8 DB8 VDD VSS phases_inv
-xdb7 C7 DB7 VDD VSS phases_inv
-xdb6 C6 DB6 VDD VSS phases_inv
-xdb5 C5 DB5 VDD VSS phases_inv
-xdb4 C4 DB4 VDD VSS phases_inv
-xdb3 C3 DB3 VDD VSS phases_inv
-xdb2 C2 DB2 VDD VSS phases_inv
-xdb1 C1 DB1 VDD VSS phases_inv
-xdb0 C0 DB0 VDD VSS phases_inv
+* test select
 xe1 TEST TESTB VDD VSS phases_inv
 xe2 TESTB TESTO VDD VSS phases_inv
 .ends phases

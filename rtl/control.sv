@@ -33,7 +33,20 @@ module control (
   output logic        CMFB1_N,
   output logic        CMFB2,
   output logic        CLEAR_N,
-  output logic        TRACK
+  output logic        TRACK,
+  // complements of the lines that cross into the analog supply, one for each level shifter
+  output logic [9:0]  CODE_N,
+  output logic        SHARE_N,
+  output logic        LATCH_N,
+  output logic [4:0]  TAP_N,
+  output logic [5:0]  PATH_SAMP_N,
+  output logic [5:0]  PATH_BOT,
+  output logic [5:0]  PATH_TOP,
+  output logic [5:0]  PATH_XFER_N,
+  output logic        CMFB1,
+  output logic        CMFB2_N,
+  output logic        CLEAR,
+  output logic        TRACK_N
 );
 
   localparam logic [9:0] START_CODE_RESET = 10'd492;
@@ -209,6 +222,22 @@ module control (
       end
     end
   end
+
+  // level shifter complements
+  // The level shifters take both polarities, so they need no input inverter of their own. Every
+  // complement but CODE_N comes from a register and can be its inverted output.
+  assign CODE_N      = ~CODE;
+  assign SHARE_N     = ~SHARE;
+  assign LATCH_N     = ~LATCH;
+  assign TAP_N       = ~TAP;
+  assign PATH_SAMP_N = ~PATH_SAMP;
+  assign PATH_BOT    = ~PATH_BOT_N;
+  assign PATH_TOP    = ~PATH_TOP_N;
+  assign PATH_XFER_N = ~PATH_XFER;
+  assign CMFB1       = ~CMFB1_N;
+  assign CMFB2_N     = ~CMFB2;
+  assign CLEAR       = ~CLEAR_N;
+  assign TRACK_N     = ~TRACK;
 
   // Show CODE_IN (or the start code in convert mode) straight through while in reset, because the
   // analog benches take their operating point at the first code before any clock edge.
