@@ -52,8 +52,6 @@ SWITCHES_P = [
     ("XSTNP", "pmosHV", "4u", "0.4u", 1, "VMID_R", "TOPB", "TN"),
     ("XSBPP", "pmosHV", "4u", "0.4u", 1, "VMID_R", "BOTB", "BP"),
     ("XSBNP", "pmosHV", "4u", "0.4u", 1, "VMID_R", "BOTB", "BN"),
-    ("XSXPP", "pmosHV", "4u", "0.4u", 1, "VGP", "XFERB", "BP"),
-    ("XSXNP", "pmosHV", "4u", "0.4u", 1, "VGN", "XFERB", "BN"),
     ("XSEPP", "pmosHV", "4u", "0.4u", 1, "OUTP", "EMPTYB", "VOCM"),
     ("XSENP", "pmosHV", "4u", "0.4u", 1, "OUTN", "EMPTYB", "VOCM"),
     ("XSEDP", "pmosHV", "20u", "0.4u", 4, "OUTP", "EMPTYB", "OUTN"),
@@ -144,12 +142,12 @@ DUMMY_SIDE = {-1: "right", 0: "right", 1: "right", 2: "left", 3: "right", 4: "le
 # neighbours as its N partner, and the switch lines sit behind a shield of their own.
 PAIRS = [("X", "VMID_S"), ("TP", "TN"), ("BP", "BN"), ("EXTP", "EXTN"), ("OUTP", "OUTN"),
          ("SAP", "SAN"), ("SBP", "SBN"), ("TOPP", "TOPN"), ("FOLDP", "FOLDN"), ("VGP", "VGN")]
-SWITCH_LINES = ["SAMP", "SAMPB", "BOT", "BOTB", "TOP", "TOPB", "XFER", "XFERB", "EMPTY", "EMPTYB",
+SWITCH_LINES = ["SAMP", "SAMPB", "BOT", "BOTB", "TOP", "TOPB", "XFER", "EMPTY", "EMPTYB",
                 "PH1", "PH1B", "PH2", "PH2B"]
 SHIELD = "VSS"
 
 PORTS = ["VDD", "VSS", "IB", "X", "VMID_S", "VMID_R", "VOCM", "OUTP", "OUTN", "EXTP", "EXTN",
-         "SAMP", "SAMPB", "BOT", "BOTB", "TOP", "TOPB", "XFER", "XFERB", "EMPTY", "EMPTYB",
+         "SAMP", "SAMPB", "BOT", "BOTB", "TOP", "TOPB", "XFER", "EMPTY", "EMPTYB",
          "PH1", "PH1B", "PH2", "PH2B"]
 
 
