@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/mirnull.toml
 CORNER  ?= tt
 
-.PHONY: all rtl layout test window long crossings signoff check pending clean
+.PHONY: all rtl layout extract test window long crossings signoff check pending clean
 
 all: rtl
 
@@ -38,6 +38,13 @@ build/layout/path.gds: layout/path.py build/layout/devices.gds
 doc/path_layout.png: layout/snapshot.py build/layout/path.gds
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=build/layout/path.gds -rd png=$@
 
+# Magic's extraction with each transistor's fingers joined, as every bench simulates it
+extract: build/layout/path_extracted.spice
+
+build/layout/path_extracted.spice: build/layout/path.gds layout/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml path
+	python3 layout/merge_fingers.py build/extracted/path.spice $@
+
 # one whole-circuit window at a corner, printing the decisions
 window: rtl
 	$(SIGNOFF) sim $(CONFIG) window --corner $(CORNER)
@@ -61,7 +68,7 @@ crossings:
 test: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extract
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/path.toml
 
@@ -70,7 +77,7 @@ pending:
 	@cat signoff/pending
 
 # everything CI runs: build, own tests, the whole sign-off, the drawn path's, and the open items
-check: rtl layout
+check: rtl layout extract
 	python3 -m pytest -q tests
 	@$(MAKE) -s pending
 	$(SIGNOFF) run $(CONFIG)
