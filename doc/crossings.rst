@@ -60,25 +60,16 @@ The slow-and-cold and fast-and-hot crossings keep the passives of their transist
 Run
 ---
 
-All figures come from the schematic; no block has a layout yet. They were made by ``make crossings`` on
-2026-12-21, which runs each bench in turn as::
+The figures below were made by ``make crossings`` on 2026-12-21, at commit 6cf6b82 with only
+``benches/long.toml`` and ``benches/crossings.toml`` changed (each gained the drawn path's
+``[[cell]]``), which runs each bench in turn as::
 
     signoff sim benches/crossings.toml BENCH \
         --corner ss_cold_3v0,ff_hot_3v0,ss_bcs,ff_wcs,ss_hot_3v6,ff_cold_3v0 \
         --samples 0 -j 2 --out build/crossings/BENCH
 
-ota_loop was then run again by the same command with ``.option klu`` in ``benches/ota_loop.sp``, and its
-figures are from that run. The circuits were those of commit 9edf41b with the working tree's changes,
-which were not committed. The changed or new files that the benches read were, by git blob
-(``git hash-object``):
-
-- ``benches/crossings.toml`` 9eb8f4e (all benches)
-- ``benches/txbuf_loop.sp`` 352043c (txbuf_loop)
-- ``circuits/dacbuf.sp`` ead54dc (dacbuf_loop, offset) and ``benches/dacbuf_loop.sp`` 42aeaa2
-  (dacbuf_loop)
-- ``circuits/phases.sp`` 4a46866 (drive, offset) and ``benches/drive.sp`` 0c8a8b6 (drive)
-- ``circuits/ota.sp`` 870c0df and ``benches/ota_loop.sp`` dee578d (ota_loop)
-- ``circuits/path.sp`` d989bdf and ``benches/offset.sp`` 2215b37 (offset)
+The offset bench simulates the drawn path from its extraction (``make extract``); every other figure
+comes from the schematic.
 
 Results
 -------
@@ -86,9 +77,12 @@ Results
 Every figure meets its limit at all six crossings. Each buffer's phase margin is the lower of its two
 loads. The ``drive`` bench takes path 1 through slots 0 to 2 behind its level shifters and hands the
 transmitters from tap 3 to tap 4 at the second edge; its tap figures count from the start of the
-control line's edge. The offset bench ran one sample without mismatch, so offset_lsb is the systematic
-threshold offset and lsb_x_uv the LSB at node X in microvolts; the offset row's limit of 16 LSB applies
-to the sigma under mismatch at the CI corners, not to these figures.
+control line's edge, and the two CMFB phases' figures count from one phase's fall to the other's rise,
+for the NMOS and the PMOS gates. The offset bench ran one sample without mismatch, so offset_lsb is the
+systematic threshold offset (path_lsb the drawn path's share of it) and lsb_x_uv the LSB at node X in
+microvolts; the offset row's limit of 16 LSB applies to the sigma under mismatch at the CI corners, not
+to these figures. The drawn path's systematic offset of 1.0 to 2.0 LSB is discussed in the design
+notes.
 
 .. list-table::
    :header-rows: 1
@@ -120,12 +114,12 @@ to the sigma under mismatch at the CI corners, not to these figures.
      - 79.0
    * - pm_ota (deg)
      - >= 60
-     - 94.4
-     - 89.5
-     - 91.0
-     - 92.8
-     - 91.6
-     - 91.7
+     - 94.0
+     - 89.1
+     - 90.6
+     - 92.5
+     - 91.3
+     - 91.3
    * - pm_ota_cm (deg)
      - >= 45
      - 96.4
@@ -144,52 +138,76 @@ to the sigma under mismatch at the CI corners, not to these figures.
      - 5.66
    * - samp_make_ns
      - >= 1
-     - 1.73
-     - 1.39
-     - 1.33
-     - 1.75
-     - 1.95
-     - 1.20
+     - 1.89
+     - 1.53
+     - 1.47
+     - 1.85
+     - 2.09
+     - 1.31
    * - samp_break_ns
      - >= 1
-     - 3.22
-     - 3.27
-     - 2.84
-     - 3.05
-     - 3.68
-     - 2.40
+     - 3.23
+     - 3.34
+     - 2.90
+     - 3.08
+     - 3.74
+     - 2.45
    * - tap_after_sample_ns
      - >= 3
-     - 6.69
-     - 4.65
+     - 6.70
      - 4.63
-     - 6.46
+     - 4.63
+     - 6.47
      - 6.63
-     - 4.58
+     - 4.57
    * - tap_overlap_ns
      - >= 1
-     - 3.90
-     - 2.65
-     - 2.71
-     - 4.43
-     - 5.18
-     - 2.26
+     - 4.01
+     - 2.73
+     - 2.80
+     - 4.50
+     - 5.27
+     - 2.34
    * - tap_done_ns
      - <= 17.5
-     - 14.47
-     - 11.26
+     - 14.48
+     - 11.25
      - 10.84
-     - 14.56
+     - 14.55
      - 16.27
      - 9.79
+   * - cm1_make_n_ns / _p_ns
+     - > 0
+     - 0.31 / 0.31
+     - 0.33 / 0.33
+     - 0.32 / 0.32
+     - 0.25 / 0.26
+     - 0.36 / 0.36
+     - 0.24 / 0.24
+   * - cm2_make_n_ns / _p_ns
+     - > 0
+     - 0.31 / 0.31
+     - 0.33 / 0.33
+     - 0.32 / 0.32
+     - 0.25 / 0.25
+     - 0.36 / 0.36
+     - 0.24 / 0.24
    * - offset_lsb
      - none
-     - -0.0062
-     - -0.0234
-     - -0.0105
-     - -0.0059
-     - -0.0273
-     - -0.0005
+     - 0.98
+     - 1.97
+     - 1.75
+     - 1.08
+     - 1.22
+     - 1.64
+   * - path_lsb
+     - none
+     - 0.99
+     - 1.99
+     - 1.77
+     - 1.09
+     - 1.24
+     - 1.65
    * - lsb_x_uv
      - none
      - 86.79
@@ -198,11 +216,3 @@ to the sigma under mismatch at the CI corners, not to these figures.
      - 86.80
      - 86.82
      - 74.77
-
-Operating point of ota_loop
----------------------------
-
-In the ``make crossings`` run, ota_loop found no operating point at ss_cold_3v0 with ngspice's default
-sparse solver: the transient fallback stopped on a time step too small. With ``.option klu`` added to
-``benches/ota_loop.sp`` the operating point converges at all six crossings, and the figures above are
-from that run.

@@ -100,11 +100,29 @@ made and recorded, each on probes of 1.1 to 1.5 us from the operating point at t
    capacitance and a skewed level-shifter output changed the iterations by -2% to +29%.
 
 With the settings that finish (trapezoidal, reltol 1e-3, rshunt 1e12), the two windows cost 34
-CPU-minutes at tt and 32 at ss_hot in CI (run C in the README), against 8 planned. The
-level shifters (44 of 8 devices) and the phases block hold half of the 1,100 PSP devices, and each
-Newton iteration costs about 15 ms. The next step is fewer and faster level shifters (both polarities
-from the logic, so the input inverters go), NMOS-only switches where a node sits near 1 V, and
-fewer CMFB switches. Until then the window bench is the only two-window bench in CI.
+CPU-minutes at tt and 32 at ss_hot in CI (run C in the README), against 8 planned. Most of an
+iteration goes into loading the devices (85% of the transient time in a probe), so a fourth attempt
+took transistors out of the switch drive and kept its timing:
+
+4. Fewer devices. ``control.sv`` now has a complement output for every line that crosses into the
+   analog supply, so the 45 LV input inverters of the level shifters are gone. The DAC code lines,
+   which change only between windows, take both polarities straight from the cross-coupled pair
+   (``lsup_bare``), which removes their output inverters and the ten code inverters in ``phases``.
+   The TOP, BOT and XFER lines take the pair's fast-falling node, so a reset still opens at once.
+   XFER is NMOS only, because both of its ends sit near 1.0 V. TOP and BOT as NMOS only moved X by 5 mV
+   more over 1.5 us, so they keep their PMOS halves. The circuit went from 1,099 to 885 PSP devices,
+   and a 1.5 us probe from 12,128 to 11,600 iterations. Run side by side at tt, the two-window bench
+   took 29.8 CPU-minutes against 36.7 for the same harness on the old drive, and still decided up at 714
+   and down at 719 (threshold 716.06 against 716.12). The break-before-make margins did not shrink.
+
+A window still costs about 15 CPU-minutes at tt. Two measurements with parts that are not allowed in
+the product show where the rest goes: with the tap delays taken out (two taps overlap) the iterations
+fell by a third, and with the sample delays taken out the run stopped. The taps must break at least
+3 ns after the last sample opens, and X needs the rest of the slot to settle (20 ns after the make it
+is still up to 0.4 LSB off), so the tap events can't join the edge's first cluster. Three more tries
+on the same probe were not kept: a clock made in the event-driven domain (-2% CPU), tap delays that
+time one edge each (-5% iterations, but the operating point failed) and Schmitt triggers behind the
+tap delays (+8% iterations). The window bench stays the only two-window bench in CI.
 
 The operating point failed with KLU once the presets were right
 ---------------------------------------------------------------
@@ -124,27 +142,40 @@ Runs stopped with 'timestep too small'
 --------------------------------------
 With the new switch drive, trapezoidal integration stopped within the first 1.5 us, and gear stopped
 at a different place for each tolerance setting (0.35 to 3.7 us, mostly 7 to 15 ns after a clock
-edge, while the taps change), with 'cause unrecorded' or 'trouble with node vdda'. The sparse solver
-stopped at the same time as KLU, so the solver was not the cause, and neither was the new DAC buffer
-(the old one stopped too). ``rshunt=1e12`` (1 pA per volt on every node) let the same runs through
-at tt, but only with the default chgtol, so the looser tolerances were dropped. Gear then cost 70
-CPU-minutes for the two windows at tt, so the harness uses trapezoidal integration with reltol 1e-3,
-rshunt 1e12 and KLU. At ff_cold both methods still stopped in some runs (gear at 2.8 us, trapezoidal
-at 9.3 us); the README says which CI runs finished.
+edge). ``rshunt=1e12`` let the same runs through at tt, but only with the default chgtol, so the
+looser tolerances were dropped. Gear then cost 70 CPU-minutes for the two windows at tt, so the
+harness uses trapezoidal integration with reltol 1e-3, rshunt 1e12 and KLU.
 
-The long benches stopped at the same instant (open)
---------------------------------------------------
-At tt the interferer, interferer_4m and convert benches all stopped with 'timestep too small' at
-3.22125 us (``make long`` after run C), although they run different codes, modes and line sources. That
-instant is 2.5 ns after a clock edge, where the ramps of the d_cosim output bridges end, and the
-window deck before the tap fix stopped at such an instant too (1.97125 us, with three different
-tolerance settings). The stop follows the digital schedule rather than the analog state, so an
-XSPICE bridge breakpoint that the analog step lands just short of is the suspect. Other stops, such
-as the one at ff_cold in run C (9.28471 us, 3.5 ns after an edge), came later in the edge. Neither is
-mended yet. One clue for the next attempt: the same decks with ``save all`` in place of the benches'
-short save lists ran past the instants where they had stopped at tt (1.97 and 1.23 us), which points
-at the event-driven side rather than at the circuit; at ff_cold the run with ``save all`` stopped at the
-same 9.28471 us, so that stop has another cause.
+Every stop we traced since ends the same way. One Newton iteration runs to NaN, and ngspice starts
+each retry of that step from the failed iterate, because the OSDI models (PSP, r3_cmc) have no
+predictor of their own. Every retry fails after the 100 iterations that ngspice allows at least, the
+step is divided by 8 down to delmin, and the run stops at 6.25e-21 s with 1212 or 1313 iterations
+'for the last time point'. 'trouble with node vdda' only names the first node that reads NaN. We
+found this by running the decks in libngspice with a callback on every attempted step and printing
+the live currents after each failed attempt: all were normal at the last accepted point and NaN
+after the first failed one. The save list plays no part (the same 53,088 iterations and the same stop
+with ``save all``).
+
+The interferer, interferer_4m and convert benches all stopped at 3.22125 us at tt, because they share
+the logic's timing up to that edge. The clock's crossing reached the logic 1 ns after the accepted
+point that saw it, and the analog step that held it ended more than d_cosim's 1 ns output delay
+later, so d_cosim found its outputs already due and cut the step back. The next step landed one
+rounding error past the bridges' breakpoint, ngspice dropped the breakpoint, and a 1.33 ns step
+crossed the 0.2 ns edges of eleven lines at once. d_cosim's delay is now 5 ns, the longest step of
+the benches, so it never holds an output that is already due. The presets now end at 4.5 ns, just
+before the logic's first report, and every switch line moves 4 ns later after each clock edge, with
+the same order and spacing.
+
+Other stops come from the Newton loop itself, in ordinary steps while the level shifters or the tap
+delays switch (the ff_cold window at 9.28471 us, 1.3 ns after the edges). Pure trapezoidal
+integration rings after the edges and took about ten iterations a point. ``xmu=0.45`` halved the
+iterations, and ``chgtol=1e-15`` let the stopped windows past their stops in short runs, but with both
+the ff_cold window still stopped at 3.97 us, the tt window cost 46 CPU-minutes (35% more), and the
+window output at 714 moved by 0.17 LSB, so neither is in the harness. The model that first returns
+NaN is not found yet (the NaN spreads through the whole solve within the iteration), and while ngspice
+restarts a failed step from the failed iterate, one bad iteration anywhere ends a run. Any change of
+the circuit or the solver moves the Newton iterations everywhere, so a short run that gets past a
+stop shows little. Which whole-circuit runs finish is in the README.
 
 A measure on v(a,b) voided the window runs
 ------------------------------------------
@@ -209,3 +240,55 @@ solver at tt). threshold_offset rose from 8.37, 8.04 and 9.16 LSB sigma to 10.38
 at tt, ss_hot and ff_cold, all from the path's term, in 30-sample runs of the offset bench outside
 CI. We think the overlap joined each output to VOCM for a moment in every period, so the integrator
 leaked some of its offset away, but that was not measured.
+
+The drawn path
+--------------
+``layout/path.py`` draws one path (cell ``path``, with its OTA and CMFB) in 264 um by 281 um. The
+devices are the kit's KLayout PCells, drawn one at a time by ``layout/devices.py``, and gdstk places
+and wires them. The transistors sit in five rows, each with a tap strip below it and a channel of
+Metal3 tracks above it. Every source, drain and gate reaches its net's track on a Metal2 stub, and a
+net that leaves its row runs on a Metal4 line of the spine at the left edge, where every port is
+labelled. The input pair is split into four parts a side of six fingers, in the order A B B A A B B A,
+and ``ota.sp`` has the same eight instances. The 22 unit capacitors sit in a 6 by 4 array inside a
+ring of dummies. The P and N halves mirror each other about the middle column gap, and the dummies
+are shorted onto the nearest VGP or VGN line, so LVS drops them. The schematic's 20 fF wire
+estimates on VGP and VGN are gone, since the extraction now carries the wiring (2.59 pF in all).
+
+Failures met while drawing it:
+
+- KLayout's deck flagged 136 Via4 cuts (V4.b1), because arrays of more than three by three cuts need
+  0.29 um between cuts. The line ends and capacitor stubs now use 0.29 um.
+- TopMetal1 must enclose TopVia1 by 0.42 um (TV1.d). The cuts now sit 0.45 um inside the lines.
+- signoff's LVS stops on ideal elements, so the schematic could not be compared while the wire
+  estimates were in it.
+- The first drawing passed DRC and LVS, but under the tone the outputs dipped 0.36 V below VOCM
+  (0.073 V on the schematic), and the offset bench without mismatch gave a path offset of 28.8 LSB.
+  PH2 and PH2B ran next to the N side's CMFB nodes (27 fF, against 3 to 7 fF on the P side), and many P
+  and N nets had different neighbours. Tracks and spine lines now come in one order everywhere: the
+  switch lines, a VSS shield, the quiet nets, a shield, the P nets outwards from the middle, a shield,
+  the N nets mirrored, and a last shield. The two tracks of a pair start and end at the same x, and
+  the nesting flips in every other row, because the N stubs ran further. The systematic path offset
+  came to 0.50, 0.66 and 0.05 LSB at tt, ss_hot and ff_cold (schematic 0.005). The six paths are
+  drawn alike, so these add in the share rather than average.
+- With reltol 1e-4 in the tone bench, ff_cold stopped with 'timestep too small' at 312.5 ns, on a
+  level shifter's input edge. It now uses the block benches' reltol of 1e-3, which moved the tt peak
+  by 0.9 mV on the first drawing.
+- Magic extracts every finger as its own transistor, so the path went from 58 PSP devices to 145,
+  which would have added about 500 devices to the whole circuit. Rerun after the drive changes, the
+  tone bench on that netlist also stopped at tt with 'timestep too small', after singular-matrix
+  warnings on a finger's internal node; with the fingers joined it ran. ``layout/merge_fingers.py`` joins the
+  fingers that share gate, bulk, length and both ends into one device with ng fingers, the total width
+  and the summed junction areas, and copies every capacitance. Every bench, the whole-circuit ones
+  too, simulates that netlist (``make extract``), and signoff's pex check holds it against Magic's.
+
+Not checked on the drawing: the CMFB loop. CMN has 140 fF to VSS against the 2 x 100 fF sense
+capacitors, so the CMFB sees the output common mode at about 0.6 of the schematic's gain, and
+pm_ota_cm is judged on the OTA's schematic alone. Density and antenna rules are not run.
+
+The drawn path's offset rose with the NMOS-only transfer switches (open)
+------------------------------------------------------------------------
+Redrawn without the transfer switches' PMOS halves, the path gives a systematic offset of 1.36 LSB at
+tt in the offset bench without mismatch (a path step of 19.8 uV a period), and 1.0 to 2.0 LSB at the
+six crossings, against 0.003 LSB for the same schematic. The extracted couplings of XFER to the P and N
+nets agree within 2 aF, so the cause is not found yet. It takes part of the margin of the windows at
+714 and 719, and it is on the open list.

@@ -238,7 +238,13 @@ def ordered(nets, shields=True, flip=False):
     quiet = sorted(net for net in nets if net not in switching + positive + negative)
     if flip:
         positive, negative = negative, positive
-    groups = [switching, quiet, positive, negative[::-1]]
+    # X and VMID_S get a shield of their own: X sits at a null, and 15 fF to its sampling plate beside
+    # it moved the balance by more than ten codes.
+    inputs = ("X", "VMID_S")
+    groups = [switching, quiet, [net for net in positive if net in inputs],
+              [net for net in positive if net not in inputs],
+              [net for net in negative[::-1] if net not in inputs],
+              [net for net in negative[::-1] if net in inputs]]
     order = []
     for group in groups:
         if not group:
