@@ -292,3 +292,20 @@ tt in the offset bench without mismatch (a path step of 19.8 uV a period), and 1
 six crossings, against 0.003 LSB for the same schematic. The extracted couplings of XFER to the P and N
 nets agree within 2 aF, so the cause is not found yet. It takes part of the margin of the windows at
 714 and 719, and it is on the open list.
+
+The extracted path moves the balance by tens of codes (open)
+------------------------------------------------------------
+With the drawn path in the whole circuit, the window bench ran to its end at all three corners
+(``signoff sim``, commit 6cf6b82), but every window decided down: the outputs were -0.35 and -0.47 mV
+at 714 and 719 at tt, and the interpolated thresholds were 698.9, 704.6 and 783.7 at tt, ss_hot and
+ff_cold. The window's slope fell from about 0.10 to 0.023 mV per code. The same circuit on the
+schematic path, but with the CMFB phases still overlapping, gave 716.06 at tt. The path itself keeps
+its gain: with 1 mV on X the offset bench's path step was 110 uV a period extracted and 100 uV on the
+schematic, with the CMFB phase pair in both.
+
+The extraction put 15 fF between X and the sampling plate TP beside it, so X and VMID_S got shields
+of their own (2.9 fF left). That was not the cause: the shielded drawing gave 698.4 at tt and 705.0
+at ss_hot (commit 8a902e7), and its ff_cold run stopped at 0.85 us. The schematic path with the CMFB
+phase pair stopped at tt at 0.41 us, so which of the two changes moves the balance is not known yet.
+The next runs are the whole circuit on the schematic path with the CMFB phase pair, and on the
+extracted path with the old CMFB drive.

@@ -238,8 +238,8 @@ def ordered(nets, shields=True, flip=False):
     quiet = sorted(net for net in nets if net not in switching + positive + negative)
     if flip:
         positive, negative = negative, positive
-    # X and VMID_S get a shield of their own: X sits at a null, and 15 fF to its sampling plate beside
-    # it moved the balance by more than ten codes.
+    # X and VMID_S get a shield of their own, because X sits at a null and the sampling plate beside
+    # it swings (15 fF between them without the shield, 2.9 fF with it).
     inputs = ("X", "VMID_S")
     groups = [switching, quiet, [net for net in positive if net in inputs],
               [net for net in positive if net not in inputs],

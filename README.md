@@ -30,42 +30,51 @@ balance, and the walk steps up.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the
-kit's models through `signoff`. Corners: tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, wcs R and C),
-ff_cold (ff, 3.6 V, -40 C, bcs R and C).
+Figures are simulated in ngspice 45 with the kit's models through `signoff`, and each names its run
+and says whether it comes from the schematic or from the drawn path's extraction. Corners: tt (3.3 V,
+27 C), ss_hot (ss, 3.0 V, 125 C, wcs R and C), ff_cold (ff, 3.6 V, -40 C, bcs R and C).
 
-At typical and at ss_hot the whole loop decides toward the balance in one window at 714 and at 719, and
-its threshold sits within 0.2 LSB of 716.2. At ff_cold the two-window run stops with 'timestep too
-small' 0.25 us into the second frame, so its rows have no figure there (pending). The threshold offset
-under mismatch is 8 to 9 LSB sigma at the three corners, against 16. A two-window whole-circuit run
-still costs 32 to 34 CPU-minutes against 8 planned, so only the window bench runs in CI among the
-whole-circuit benches; the test-mode, stretch, interferer and convert benches are run by `make long`.
-Outside CI the test-mode windows decide toward their balance at all three corners and the stretch
-windows at tt.
+One integrator path is drawn (`layout/path.py`, 264 um by 282 um, `doc/path_layout.png`). Its own
+sign-off, `signoff/path.toml`, passes: zero DRC errors, an LVS match, and no_clip met on the
+extracted path at all three corners. Every whole-circuit bench now simulates the six paths from that
+extraction. On the drawn path the loop does not work yet: every window decides down, with the first
+drawing and with the one that shields X (thresholds 698.4 at tt and 705.0 at ss_hot), and the cause
+is not found yet. Whole-circuit runs also still stop with 'timestep too small' at places that move
+with every change of circuit or solver (design notes). The last complete CI run (C) is on
+an earlier circuit.
 
-Runs: **C** is `.ci/run` on a clean clone of commit d0c3ad5 (2026-12-21, 8 cores shared with two scratch
-runs). **L** is `make long`'s testmode and window_stretch benches on the same circuits, run outside CI
-(testmode at all three corners, the stretch windows at tt). **X** is `make crossings` (see
-`doc/crossings.rst`). The design runs of the blocks gave the dacbuf offset and the OTA figures quoted in
-the design notes.
+Runs:
+
+- **C**: `.ci/run` on a clean clone of d0c3ad5 (earlier circuit: old switch drive, overlapping CMFB
+  phases, schematic path). 152 tests, SIGNOFF OPEN, about 120 CPU-minutes.
+- **P**: `signoff run signoff/path.toml` at 8a902e7, SIGNOFF PASS (extracted path).
+- **W1**: `signoff sim signoff/mirnull.toml window --corner tt,ss_hot,ff_cold` at 6cf6b82 (first
+  drawing, extracted).
+- **W2**: the same at 8a902e7 (X and VMID_S shielded, extracted); **S**: the same at tt with
+  `--schematic`.
+- **K**: the same two-window deck at tt, side by side, for the new and the old switch drive (schematic
+  path, before the CMFB phase pair).
+- **O**: the offset bench, 30 samples at each corner, schematic path, with the CMFB phase pair.
+- **X**: `make crossings` at 6cf6b82 (`doc/crossings.rst`).
+- **L**: `make long` (testmode and interferer) at tt, 6cf6b82 with the first drawing.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| main_tt: windows at 714 and 719 decide toward the balance | 1 | 1 | | | C |
-| up_714 (latch fired, decision and sign agree) | 1 | 1 | 1 | no figure (run stops) | C |
-| down_719 | 1 | 1 | 1 | no figure (run stops) | C |
-| window output at 714 / 719, mV | | +0.215 / -0.293 | +0.255 / -0.283 | | C |
-| threshold code by interpolation (ideal 716.2) | | 716.12 | 716.37 | | C |
-| X's drift over the window at 714 / 719, mV | | +3.3 / -3.4 | +3.7 / -3.8 | | C |
-| test_up_609, test_down_620 (outside CI) | 1 | 1, 1 | 1, 1 | 1, 1 | L |
-| test-mode threshold code (ideal 614.4) | | 614.39 | 614.74 | 614.43 | L |
-| up_715, down_717 (stretch, outside CI) | 1 | 1, 1 | | | L |
-| threshold code from 715 and 717 | | 716.17 | | | L |
-| threshold_offset, sigma over 30 seeds | <= 16 LSB | 8.37 | 8.04 | 9.16 | C |
-| of which path / latch / preamplifier, sigma | | 8.41 / 1.50 / 0.05 | 8.05 / 1.78 / 0.02 | 9.19 / 1.51 / 0.10 | C |
-| dacbuf_lsb, sigma (not part of the row) | | 0.63 | 0.66 | 0.61 | C |
-| LSB at X, uV | | 80.9 | 86.8 | 74.8 | C |
-| supply_current at 3.3 V, 27 C (process of the corner) | <= 5.5 mA | 3.09 | 2.73 | 3.54 | C |
+| no_clip on the drawn path (path_tone.integrator_peak_v) | <= 0.6 V | 0.093 | 0.092 | 0.099 | P, extracted |
+| DRC errors / LVS | 0 / match | 0 / match | | | P |
+| window at 714 / 719, first drawing: output, mV | | -0.35 / -0.47 | -0.26 / -0.39 | -0.53 / -0.50 | W1, extracted |
+| threshold code, first drawing (ideal 716.2) | | 698.9 | 704.6 | 783.7 | W1, extracted |
+| window at 714 / 719, shielded drawing: output, mV | | -0.35 / -0.47 | -0.25 / -0.40 | run stops at 0.85 us | W2, extracted |
+| up_714, down_719 (latch fired, decision and sign agree) | 1 | 0, 1 | 0, 1 | no figure | W2, extracted |
+| threshold code, shielded drawing | | 698.4 | 705.0 | | W2, extracted |
+| X's drift over the window at 714 / 719, mV | | +4.1 / -4.2 | +5.8 / -4.8 | | W2, extracted |
+| window bench on the schematic path (CMFB phase pair) | | run stops at 0.41 us | | | S |
+| up_714 and down_719, schematic path | 1 | 1, 1 (threshold 716.06) | | | K, schematic |
+| threshold_offset, sigma over 30 seeds | <= 16 LSB | 10.38 | 10.01 | 11.17 | O, schematic |
+| the same before the CMFB phase pair | <= 16 LSB | 8.37 | 8.04 | 9.16 | C, schematic |
+| systematic offset without mismatch (offset_lsb) | | 1.43 | | | offset, extracted, 8a902e7 |
+| supply_current at 3.3 V, 27 C | <= 5.5 mA | 3.08 | | | K, schematic (new drive) |
+| supply_current, earlier circuit | <= 5.5 mA | 3.09 | 2.73 | 3.54 | C |
 | pm_txbuf, 0.5 pF / 4.2 pF | >= 60 deg | 105.2 / 74.2 | 103.2 / 74.1 | 105.2 / 72.3 | C |
 | pm_dacbuf, code 100 / 900 | >= 60 deg | 84.7 / 83.7 | 87.6 / 86.8 | 80.2 / 79.0 | C |
 | pm_ota | >= 60 deg | 92.0 | 91.6 | 91.6 | C |
@@ -73,48 +82,39 @@ the design notes.
 | bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C |
 | logic_reset | 0 | 0 | | | C |
 
-The whole-circuit decks use trapezoidal integration, reltol 1e-3, rshunt 1e12 and KLU. With reltol
-halved to 5e-4 the two window outputs at tt moved by 0.0074 and 0.0059 mV, 0.07 and 0.06 LSB at the
-window's 0.102 mV per code (threshold 716.19 against 716.12), in two runs of the same window deck outside
-CI (the tighter one cost 49 CPU-minutes). Every whole-circuit log of run C was searched for
-'Transient op started' and none has it. The drive bench (switch-drive margins) has no row, so
-`signoff run` skips it. Run by `signoff sim` on the committed circuits it gave, at tt, ss_hot and
-ff_cold, a sample that closes 1.50, 2.04 and 1.20 ns after the top plate opens and opens 2.92, 4.23
-and 2.14 ns after the bottom plate (at least 1 ns each), taps that break 5.52, 6.79 and 4.41 ns after
-the sample opens (at least 3), make 3.47, 4.74 and 2.79 ns after the old tap breaks (at least 1), and
-are done 12.5, 16.6 and 9.9 ns after the clock edge (at most 17.5). `doc/crossings.rst` has the same
-margins at the six crossings.
+The loop and start-up rows at tt were rerun at 18fe125 (pm_txbuf 74.19, pm_dacbuf 83.73, pm_ota_cm 96.44
+deg, bias_startup 5.40 us), and every block bench met its rows at the six crossings (X). With the
+schematic path, the threshold at tt was 716.06 on the new drive and 716.12 on the old one (K), so the
+drive redesign moved it by less than 0.1 LSB. The whole-circuit decks use trapezoidal integration,
+reltol 1e-3, rshunt 1e12 and KLU; with reltol halved the window outputs moved by 0.07 and 0.06 LSB
+in an earlier comparison on the old drive. None of the logs of W1, W2, S and K says 'Transient op
+started'.
 
-CPU per bench and corner in run C, one thread each, sampled every 5 s from the processes (the offset
-figure is the sum over its 30 samples):
+Outside CI, L's testmode run at tt stopped with 'timestep too small' at 9.97 us, one microsecond into
+the second window. Its interferer run at tt ran to the end and gave
+rejection_2m6 = 29.3 dB (at least 26) and no_clip = 0.093 V (at most 0.6), with a carrier of 201.5 mV
+and a tone of 27.6 mV in the window output (extracted path, first drawing). The stretch windows,
+interferer_4m and the convert frame were not run on the new circuit.
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| window (two windows) | 34.1 | 32.0 | 17.9 (stopped at 9.3 us) |
-| offset (30 samples) | about 8 | about 8 | 7.6 |
-| supply | 3.2 | 3.4 | 3.4 |
-| txbuf_loop, dacbuf_loop, ota_loop, bias_startup | under 0.2 each | under 0.2 each | under 0.2 each |
-| logic and pytest (Icarus), once | about 3 | | |
+CPU, one thread a run: a two-window run took 36 to 38 CPU-minutes in W1 (eight runs sharing the
+machine), and 29.8 against 36.7 for the old drive in K. In run C the window bench took 34.1, 32.0 and
+17.9 (stopped) CPU-minutes at tt, ss_hot and ff_cold, the 30 offset samples about 8 a corner, supply
+about 3.3, and each loop and start-up bench under 0.2; run C used about 120 CPU-minutes in all. The
+drawn path's sign-off (P) took about 7 CPU-minutes, most of it the tone bench (about 1.5 a corner).
+At these costs the window bench at three corners, the offset samples and the path's sign-off fill
+most of CI's 200 CPU-minutes, so testmode, the stretch windows, the interferer benches and the
+convert frame run through `make long` (pending).
 
-Outside CI the testmode and stretch runs (L) took 33 to 39 CPU-minutes each on the same
-shared machine.
-
-Run C used about 120 CPU-minutes and 42 minutes of wall time; a window run at ff_cold that finished
-would add about 20. The sampler started after the tt and part of the ss_hot offset samples had run, so
-those two figures are estimated from ff_cold. The window bench decides the total. On a 2-core machine
-its three runs take about 35 minutes each, two at a time.
-
-Outside CI, `make long` at tt after run C: the interferer benches (rejection_2m6, no_clip, rejection_4m)
-and the convert-mode frame all stopped with 'timestep too small' at 3.22 us, in their first window, so
-they have no figure (design notes). Not built yet: the real-number model (inl, code_noise,
-model_agreement), the logic bench around it and the OpenROAD flow (setup_slack, hold_slack,
-route_clean), and the drawn path (`signoff/path.toml`). Each stands in `signoff/pending` with its
-reason.
+Not built yet: the real-number model (inl, code_noise, model_agreement), the logic bench around it and
+the OpenROAD flow (setup_slack, hold_slack, route_clean). Each stands in `signoff/pending` with its
+reason, as does every row above that is not met.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with pytest, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run`
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with pytest,
+KLayout (with the kit's PCells), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. gdstk 1.0.2 comes from PyPI into a virtual environment
+under `build/layout/`, which `make layout` and `.ci/run` create. Only a `signoff run`
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list
 of open items in `signoff/pending`.
 
@@ -127,6 +127,10 @@ Run the tests, the whole sign-off and the list of open items, as CI does:
 
     make check
 
+`make layout` draws the path into `build/layout/path.gds` and `doc/path_layout.png`, and
+`make extract` writes the netlist that every bench simulates (Magic's extraction with each
+transistor's fingers joined, `build/layout/path_extracted.spice`). `make check` runs both first.
+
 `make long` runs the whole-circuit benches that CI has no CPU time for (testmode, the stretch windows,
 both interferer benches and the convert-mode frame), at typical unless `CORNER` names others.
 `make crossings` runs each block's short bench at the crossings of the corner ranges, which
@@ -138,7 +142,8 @@ both interferer benches and the convert-mode frame), at typical unless `CORNER` 
 |---|---|
 | `circuits/` | one subcircuit per block, hand-written SPICE; `frontend.sp` is the analog top |
 | `rtl/` | `control.sv`, the conversion control and switch-line decoder |
+| `layout/` | the drawn path (`path.py`, gdstk), its PCells (`devices.py`), the snapshot and the finger joining of its extraction |
 | `benches/` | ngspice decks, the whole-circuit harness, the d_cosim wrapper and `figures.py` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | the logic testbench, tests of `figures.py`, planted faults and test inputs |
-| `doc/` | design review, design notes and the crossings table |
+| `signoff/` | the sign-off configurations (whole circuit, drawn path), the locked limits and the open items |
+| `tests/` | the logic testbench, tests of `figures.py` and of the finger joining, planted faults and test inputs |
+| `doc/` | design review, design notes, the crossings table and the layout snapshot |
