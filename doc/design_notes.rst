@@ -306,6 +306,11 @@ schematic, with the CMFB phase pair in both.
 The extraction put 15 fF between X and the sampling plate TP beside it, so X and VMID_S got shields
 of their own (2.9 fF left). That was not the cause: the shielded drawing gave 698.4 at tt and 705.0
 at ss_hot (commit 8a902e7), and its ff_cold run stopped at 0.85 us. The schematic path with the CMFB
-phase pair stopped at tt at 0.41 us, so which of the two changes moves the balance is not known yet.
-The next runs are the whole circuit on the schematic path with the CMFB phase pair, and on the
-extracted path with the old CMFB drive.
+phase pair stopped at tt at 0.41 us. Two first-frame runs at tt (the generated window decks of 8a902e7
+cut to 9.05 us and run by ngspice outside signoff) then settled which change it is. The extracted path
+with the old CMFB drive gave -0.54 mV at 714, still down. The schematic path with the CMFB phase pair
+(run with xmu 0.45 and chgtol 1e-15 to get past its stop) gave +0.225 mV, up as before. So the
+extracted path moves the balance in the whole circuit, although it keeps its gain and a small offset
+with X held by a source in the offset bench. What the whole circuit adds is X's own impedance. Each
+drawn path still puts 30 fF from X to VSS, 2.9 fF to TP and 0.84 and 0.61 fF to SAMP and SAMPB on X,
+and the six paths' switch edges reach X through them. That is the next place to look.

@@ -39,7 +39,8 @@ sign-off, `signoff/path.toml`, passes: zero DRC errors, an LVS match, and no_cli
 extracted path at all three corners. Every whole-circuit bench now simulates the six paths from that
 extraction. On the drawn path the loop does not work yet: every window decides down, with the first
 drawing and with the one that shields X (thresholds 698.4 at tt and 705.0 at ss_hot), and the cause
-is not found yet. Whole-circuit runs also still stop with 'timestep too small' at places that move
+is not found yet. A first-frame check outside signoff showed that the extracted path causes it,
+not the new CMFB phase pair (design notes). Whole-circuit runs also still stop with 'timestep too small' at places that move
 with every change of circuit or solver (design notes). The last complete CI run (C) is on
 an earlier circuit.
 
