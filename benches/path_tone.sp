@@ -1,8 +1,8 @@
 One drawn path under the 2.6 MHz tone through Cp
 
 * TX1 and TX2 rest at the centre of the pseudo-sine, so X carries the tone alone (at the balance the
-* steps cancel there). The other five paths load X only in their own slots and are left out, because
-* they would only attenuate the tone.
+* steps cancel there). The other five paths are left out: they sample X too, and would only attenuate
+* the tone.
 
 .param s=62.5n e=0.2n ratio=0.8743 cp=10p
 .param cf_kit = {20*(cap_carea*8.1*8.1 + 40e-18*2*(8.1+8.1))}

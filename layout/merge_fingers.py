@@ -42,7 +42,6 @@ def device(line):
 def merge(lines):
     """The netlist with the fingers of each device joined, and the counts before and after."""
     groups = {}
-    order = []
     out = []
     for line in lines:
         if line.startswith("+"):
@@ -60,7 +59,6 @@ def merge(lines):
         key = (model, gate, bulk, drain, source, params["l"], params.get("pre_layout", ""))
         if key not in groups:
             groups[key] = {"name": name, "count": 0, "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1
