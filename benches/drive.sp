@@ -8,7 +8,8 @@ vmid mid 0 1.0
 
 * control lines
 * Edge 1 takes the path from age 7 to age 0, edge 2 from age 0 to age 1 while tap 3 hands over
-* to tap 4 (slots 1 and 2 of path 1).
+* to tap 4 (slots 1 and 2 of path 1). TRACK breaks and SHARE makes on edge 1, as at slot 5 of P17.
+* SHARE breaks at the frame end, a whole period before TRACK makes again, so that pair has no edge here.
 vsmp smps 0 pwl(0 0 {tedge1} 0 {tedge1+tr} {vddd} {tedge2} {vddd} {tedge2+tr} 0)
 vtopn topns 0 pwl(0 0 {tedge1} 0 {tedge1+tr} {vddd})
 vbotn botns 0 pwl(0 0 {tedge2} 0 {tedge2+tr} {vddd})
@@ -17,6 +18,8 @@ vts3 ts3s 0 pwl(0 {vddd} {tedge2} {vddd} {tedge2+tr} 0)
 vts4 ts4s 0 pwl(0 0 {tedge2} 0 {tedge2+tr} {vddd})
 vph1n ph1ns 0 pwl(0 0 {tedge1} 0 {tedge1+tr} {vddd} {tedge2} {vddd} {tedge2+tr} 0)
 vph2 ph2s 0 pwl(0 0 {tedge1} 0 {tedge1+tr} {vddd} {tedge2} {vddd} {tedge2+tr} 0)
+vtrack tracks 0 pwl(0 {vddd} {tedge1} {vddd} {tedge1+tr} 0)
+vshare shares 0 pwl(0 0 {tedge1} 0 {tedge1+tr} {vddd})
 rsmp smps smp 1k
 rtopn topns topn 1k
 rbotn botns botn 1k
@@ -25,6 +28,8 @@ rts3 ts3s ts3 1k
 rts4 ts4s ts4 1k
 rph1n ph1ns ph1n 1k
 rph2 ph2s ph2 1k
+rtrack tracks track 1k
+rshare shares share 1k
 
 * complements, as the logic's inverted outputs
 bsmpb smpbs 0 v=v(vddd)-v(smps)
@@ -43,6 +48,10 @@ bph1nb ph1nbs 0 v=v(vddd)-v(ph1ns)
 rph1nb ph1nbs ph1nb 1k
 bph2b ph2bs 0 v=v(vddd)-v(ph2s)
 rph2b ph2bs ph2b 1k
+btrackb trackbs 0 v=v(vddd)-v(tracks)
+rtrackb trackbs trackb 1k
+bshareb sharebs 0 v=v(vddd)-v(shares)
+rshareb sharebs shareb 1k
 
 * level shifters
 xls_smp vdd 0 smp smpb hsmp lsup
@@ -53,12 +62,14 @@ xls_ts3 vdd 0 ts3 ts3b hts3 lsup
 xls_ts4 vdd 0 ts4 ts4b hts4 lsup
 xls_ph1n vdd 0 ph1n ph1nb hph1n lsup
 xls_ph2 vdd 0 ph2 ph2b hph2 lsup
+xls_track vdd 0 track trackb htrack lsup
+xls_share vdd 0 share shareb hshare lsup
 
 * switch drives
 * The whole phases cell is placed, because signoff supplies only the cells that a deck instantiates;
 * the other paths, taps and lines rest idle.
 xph vdd 0 hsmp 0 0 0 0 0 hxfrb vdd vdd vdd vdd vdd top 0 0 0 0 0 bot 0 0 0 0 0
-+ 0 0 0 hts3 hts4 hph1n hph2 0 0 0 0 0
++ 0 0 0 hts3 hts4 hph1n hph2 0 htrack hshare 0 0
 + sd sdb sd2 sdb2 sd3 sdb3 sd5 sdb5 sd6 sdb6 sd7 sdb7 xf xf2 xf3 xf5 xf6 xf7
 + topb topb2 topb3 topb5 topb6 topb7 botb botb2 botb3 botb5 botb6 botb7
 + s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
@@ -85,6 +96,16 @@ xgc1b mid cm1b mid vdd sg13_hv_pmos w=2u l=0.4u m=6
 xgc2 mid cm2 mid 0 sg13_hv_nmos w=2u l=0.45u m=6
 xgc2b mid cm2b mid vdd sg13_hv_pmos w=2u l=0.4u m=6
 
+* TRACK and SHARE switch gates, and the preamplifier's reset switches on SHARE's drive
+xgtr mid trk mid 0 sg13_hv_nmos w=2u l=0.45u m=12
+xgtrb mid trkb mid vdd sg13_hv_pmos w=4u l=0.4u m=12
+xgsh mid shr mid 0 sg13_hv_nmos w=2u l=0.45u m=12
+xgshb mid shrb mid vdd sg13_hv_pmos w=4u l=0.4u m=12
+xgazi mid shrb mid 0 sg13_hv_nmos w=1u l=0.45u m=2
+xgazo mid shrb mid 0 sg13_hv_nmos w=0.5u l=0.45u m=2
+xgazbi mid shr mid vdd sg13_hv_pmos w=1u l=0.4u m=2
+xgazbo mid shr mid vdd sg13_hv_pmos w=0.5u l=0.4u m=2
+
 * both transmitter muxes
 vl0 l0 0 0.5
 vl1 l1 0 0.65
@@ -96,7 +117,7 @@ xmux2 vdd 0 l4 l3 l2 l1 l0 s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 tx2in txmux
 ctx1 tx1in 0 0.2p                $ txbuf input, estimate
 ctx2 tx2in 0 0.2p                $ txbuf input, estimate
 
-.save v(sd) v(top) v(bot) v(s3) v(s4) v(cm1) v(cm1b) v(cm2) v(cm2b)
+.save v(sd) v(top) v(bot) v(s3) v(s4) v(cm1) v(cm1b) v(cm2) v(cm2b) v(trk) v(trkb) v(shr) v(shrb)
 
 .csparam vdd_c={vdd} tedge2_c={tedge2}
 
@@ -122,6 +143,10 @@ meas tran cm2_fall when v(cm2)=half fall=1
 meas tran cm2b_rise when v(cm2b)=half rise=1
 meas tran cm1_rise when v(cm1)=half rise=1
 meas tran cm1b_fall when v(cm1b)=half fall=1
+meas tran trk_fall when v(trk)=half fall=1
+meas tran trkb_rise when v(trkb)=half rise=1
+meas tran shr_rise when v(shr)=half rise=1
+meas tran shrb_fall when v(shrb)=half fall=1
 
 * Times count from the start of the control line's edge, so the logic's clock-to-output delay
 * comes on top of tap_done.
@@ -134,6 +159,8 @@ let cm2_make_n = (cm2_rise - cm1_fall)*1e9
 let cm2_make_p = (cm2b_fall - cm1b_rise)*1e9
 let cm1_make_n = (cm1_rise - cm2_fall)*1e9
 let cm1_make_p = (cm1b_fall - cm2b_rise)*1e9
+let share_make_n = (shr_rise - trk_fall)*1e9
+let share_make_p = (shrb_fall - trkb_rise)*1e9
 echo "samp_make_ns = $&samp_make"
 echo "samp_break_ns = $&samp_break"
 echo "tap_after_sample_ns = $&tap_after_sample"
@@ -143,5 +170,7 @@ echo "cm2_make_n_ns = $&cm2_make_n"
 echo "cm2_make_p_ns = $&cm2_make_p"
 echo "cm1_make_n_ns = $&cm1_make_n"
 echo "cm1_make_p_ns = $&cm1_make_p"
+echo "share_make_n_ns = $&share_make_n"
+echo "share_make_p_ns = $&share_make_p"
 .endc
 .end

@@ -6,6 +6,13 @@ xn Y A VSS VSS sg13_hv_nmos w=1u l=0.45u       $ minimum HV gate
 xp Y A VDD VDD sg13_hv_pmos w=2.5u l=0.4u      $ balances the NMOS
 .ends
 
+.subckt phases_nand A B Y VDD VSS
+xna Y A m VSS sg13_hv_nmos w=1u l=0.45u        $ weak in series: a slow fall adds to the share margin
+xnb m B VSS VSS sg13_hv_nmos w=1u l=0.45u
+xpa Y A VDD VDD sg13_hv_pmos w=2.5u l=0.4u
+xpb Y B VDD VDD sg13_hv_pmos w=2.5u l=0.4u
+.ends
+
 .subckt phases_nor A B Y VDD VSS
 xna Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
 xnb Y B VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -33,6 +40,17 @@ xsa SDB SD VDD VSS phases_inv
 xxf XFERB XF VDD VSS phases_inv
 xtopb TOP TOPB VDD VSS phases_inv
 xbotb BOT BOTB VDD VSS phases_inv
+.ends
+
+* share drive
+* SHARE makes only once TRACK's PMOS gate has risen past the NAND's trip, because TRACK breaks on the
+* same clock edge and its level shifter falls up to 2.2 ns after SHARE's rises.
+.subckt phases_share A TRKB AN AP VDD VSS
+xg A TRKB m VDD VSS phases_nand
+xn2 AP m VSS VSS sg13_hv_nmos w=4u l=0.45u
+xp2 AP m VDD VDD sg13_hv_pmos w=10u l=0.4u
+xn3 AN AP VSS VSS sg13_hv_nmos w=4u l=0.45u
+xp3 AN AP VDD VDD sg13_hv_pmos w=10u l=0.4u
 .ends
 
 * CMFB phase pair
@@ -86,7 +104,7 @@ xt4 TS4 S4 SB4 VDD VSS phases_tap
 xcm PH1N PH2 CM1 CM1B CM2 CM2B VDD VSS phases_cmfb
 xf1 EMPTYN EMP EMPB VDD VSS phases_drive
 xf2 TRACK TRKB TRK VDD VSS phases_drive
-xf3 SHARE SHRB SHR VDD VSS phases_drive
+xf3 SHARE TRKB SHRB SHR VDD VSS phases_share
 xf5 LATCH latb VDD VSS phases_inv
 xf6 latb LAT VDD VSS phases_inv
 

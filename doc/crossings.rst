@@ -78,11 +78,13 @@ Every figure meets its limit at all six crossings. Each buffer's phase margin is
 loads. The ``drive`` bench takes path 1 through slots 0 to 2 behind its level shifters and hands the
 transmitters from tap 3 to tap 4 at the second edge; its tap figures count from the start of the
 control line's edge, and the two CMFB phases' figures count from one phase's fall to the other's rise,
-for the NMOS and the PMOS gates. The offset bench ran one sample without mismatch, so offset_lsb is the
-systematic threshold offset (path_lsb the drawn path's share of it) and lsb_x_uv the LSB at node X in
-microvolts; the offset row's limit of 16 LSB applies to the sigma under mismatch at the CI corners, not
-to these figures. The drawn path's systematic offset of 1.0 to 2.0 LSB is discussed in the design
-notes.
+for the NMOS and the PMOS gates. The share figures count in the same way from TRACK's break to SHARE's
+make on one edge. They were added later with the share drive of the design notes, in a run of the drive
+bench alone at the same six crossings, whose other figures agree with the table within 0.03 ns. The
+offset bench ran one sample without mismatch, so offset_lsb is the systematic threshold offset
+(path_lsb the drawn path's share of it) and lsb_x_uv the LSB at node X in microvolts; the offset row's
+limit of 16 LSB applies to the sigma under mismatch at the CI corners, not to these figures. The drawn
+path's systematic offset of 1.0 to 2.0 LSB is discussed in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +194,14 @@ notes.
      - 0.25 / 0.25
      - 0.36 / 0.36
      - 0.24 / 0.24
+   * - share_make_n_ns / _p_ns
+     - > 0
+     - 0.41 / 0.42
+     - 0.47 / 0.49
+     - 0.43 / 0.44
+     - 0.35 / 0.36
+     - 0.49 / 0.51
+     - 0.32 / 0.33
    * - offset_lsb
      - none
      - 0.98

@@ -241,6 +241,22 @@ at tt, ss_hot and ff_cold, all from the path's term, in 30-sample runs of the of
 CI. We think the overlap joined each output to VOCM for a moment in every period, so the integrator
 leaked some of its offset away, but that was not measured.
 
+TRACK and SHARE overlapped
+--------------------------
+TRACK breaks and SHARE makes on the clock edge that starts slot 5 of P17, and TRACK's level shifter
+falls later than SHARE's rises, so for 0.8 to 2.2 ns at the three corners the path outputs were joined
+to each other and to the preamplifier input. SHARE's drive now starts with a NAND of SHARE and TRACK's
+PMOS gate (``phases_share``), so SHARE makes only once TRACK has broken, at the cost of two devices.
+The drive bench's ``share_make_n_ns`` went from -1.30, -2.16 and -0.84 ns to 0.38, 0.57 and 0.28 ns at
+tt, ss_hot and ff_cold (``share_make_p_ns`` within 0.03 ns of it), and both are 0.32 to 0.51 ns at the
+six crossings. The preamplifier's reset shares this drive, so it now also ends 1.1 to 2.7 ns later in
+the 62.5 ns sharing slot.
+
+Two neighbouring edges were only looked at in a scratch deck with estimated gate loads, not in the
+bench, and neither is mended. At the start of P1, TRACK makes 0.30 to 0.54 ns before EMPTY breaks,
+while every node it joins still sits at VOCM. At the frame end, EMPTY's NMOS gate makes 0.18 to
+0.38 ns after SHARE's breaks, and the share block's EMPTY switches are NMOS only.
+
 The drawn path
 --------------
 ``layout/path.py`` draws one path (cell ``path``, with its OTA and CMFB) in 264 um by 281 um. The
