@@ -88,16 +88,18 @@ xbuf2 VDD VSS ib1 tx2in tx2 txbuf
 * bridge, X is the sense pin itself
 xbr VDD VSS tx1 tx2 SENSE TXS testo testb vmid_x bridge
 
-* paths; the negative weights cross their inputs, the 0.7 weights add EXT to the integrator
+* paths; the 0.7 weights add EXT to the integrator
+* Every path samples X on its P side, and the negative weights cross their outputs into the share, so
+* a drawn path's own offset cancels against its pair's instead of adding six times.
 xpath1 VDD VSS ib4 SENSE vmid_s vmid_r vocm o1p o1n o1p o1n samp1 sampb1 bot1 botb1 top1 topb1 xf1 emp empb cm1 cm1b cm2 cm2b path
 xpath2 VDD VSS ib5 SENSE vmid_s vmid_r vocm o2p o2n vocm vocm samp2 sampb2 bot2 botb2 top2 topb2 xf2 emp empb cm1 cm1b cm2 cm2b path
 xpath3 VDD VSS ib6 SENSE vmid_s vmid_r vocm o3p o3n o3p o3n samp3 sampb3 bot3 botb3 top3 topb3 xf3 emp empb cm1 cm1b cm2 cm2b path
-xpath5 VDD VSS ib7 vmid_s SENSE vmid_r vocm o5p o5n o5p o5n samp5 sampb5 bot5 botb5 top5 topb5 xf5 emp empb cm1 cm1b cm2 cm2b path
-xpath6 VDD VSS ib8 vmid_s SENSE vmid_r vocm o6p o6n vocm vocm samp6 sampb6 bot6 botb6 top6 topb6 xf6 emp empb cm1 cm1b cm2 cm2b path
-xpath7 VDD VSS ib9 vmid_s SENSE vmid_r vocm o7p o7n o7p o7n samp7 sampb7 bot7 botb7 top7 topb7 xf7 emp empb cm1 cm1b cm2 cm2b path
+xpath5 VDD VSS ib7 SENSE vmid_s vmid_r vocm o5p o5n o5p o5n samp5 sampb5 bot5 botb5 top5 topb5 xf5 emp empb cm1 cm1b cm2 cm2b path
+xpath6 VDD VSS ib8 SENSE vmid_s vmid_r vocm o6p o6n vocm vocm samp6 sampb6 bot6 botb6 top6 topb6 xf6 emp empb cm1 cm1b cm2 cm2b path
+xpath7 VDD VSS ib9 SENSE vmid_s vmid_r vocm o7p o7n o7p o7n samp7 sampb7 bot7 botb7 top7 topb7 xf7 emp empb cm1 cm1b cm2 cm2b path
 
 * decision
-xshare VDD VSS vocm o1p o1n o2p o2n o3p o3n o5p o5n o6p o6n o7p o7n trk trkb shr shrb emp empb shp shn share
+xshare VDD VSS vocm o1p o1n o2p o2n o3p o3n o5n o5p o6n o6p o7n o7p trk trkb shr shrb emp empb shp shn share
 * the preamplifier stores its offset while the share capacitors track
 xpre VDD VSS ib3 vocm shp shn pop pon shrb shr preamp
 xlatch VDD VSS pop pon lat q qb latch

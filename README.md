@@ -22,7 +22,7 @@ Environments" (Sections III and IV).
 TX1 drives Cs with an eight-step pseudo-sine (0, +-0.7, +-1 times 0.5 V about 1.0 V) at 2 MHz, and
 TX2 drives Cf with the same steps in opposite phase, scaled by the DAC code, so X nulls at code
 819.2 Cs/Cf (716.2 at Cs/Cf = 0.8743). Paths 1, 2, 3, 5, 6 and 7 sample X in their slot with weights
-sin(45 deg k); the negative ones cross their inputs. A frame is 18 periods (9 us): P0 empties the
+sin(45 deg k); the negative ones cross their outputs into the share. A frame is 18 periods (9 us): P0 empties the
 integrators, P1 to P16 integrate, and P17 shares the six outputs onto the preamplifier and fires the
 latch. Every path samples X in every period, so X carries the same load in P0 and P17 as in the
 window, but only the samples of P1 to P16 reach the integrators. DEC = 1 means the code is below the
