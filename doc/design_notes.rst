@@ -297,9 +297,45 @@ Failures met while drawing it:
   and the summed junction areas, and copies every capacitance. Every bench, the whole-circuit ones
   too, simulates that netlist (``make extract``), and signoff's pex check holds it against Magic's.
 
-Not checked on the drawing: the CMFB loop. CMN has 140 fF to VSS against the 2 x 100 fF sense
-capacitors, so the CMFB sees the output common mode at about 0.6 of the schematic's gain, and
-pm_ota_cm is judged on the OTA's schematic alone. Density and antenna rules are not run.
+Density and antenna rules are not run.
+
+The drawn path's common-mode loop
+---------------------------------
+``ota_loop`` breaks the common-mode loop at CMN with replicas of Cc, which needs the OTA as a
+schematic. The extracted path is flat, so ``benches/path_cm_loop.sp`` leaves the loop closed and
+injects an AC current twice, once into both outputs and once into CMN. With vo and vc the output
+common mode and CMN, T = -(vo_cmn vc_out)/(vo_out vc_cmn) is the loop gain between those two nodes,
+and 1 + T is zero at the closed loop's poles. Current sources load nothing, so the path is simulated
+as drawn. On ota_loop's own circuit this agrees with the replica break within 0.4 deg at tt, ss_hot
+and ff_cold, and within 0.3 deg when extra capacitance on the folding nodes brings the margin down
+to 53 deg.
+
+The bench holds the path in its integrating state (TOP, XFER and TRACK on, SAMP, BOT and EMPTY off).
+Every switch line comes through its level shifter and driver from a 1 kOhm source, and the share
+capacitors sit behind the TRACK gates. The CMFB clocks are held in each phase in turn. In PH2 the
+refresh capacitor sits beside Cc, so twice as much of the output common mode reaches CMN (0.20
+against 0.10) and the crossover nearly doubles. PH2 has the lower margin at every corner, and the
+row pm_path_cm, which signoff/path.toml adds to the locked rows, reads the lower of the two.
+
+==============  ==============  ==============  ==============
+path, phase     tt              ss_hot          ff_cold
+==============  ==============  ==============  ==============
+extracted, PH1  93.3 (3.1 MHz)  94.2 (2.6 MHz)  93.1 (3.5 MHz)
+extracted, PH2  88.9 (6.1 MHz)  89.1 (4.8 MHz)  88.9 (7.1 MHz)
+schematic, PH1  93.8 (3.9 MHz)  94.8 (3.1 MHz)  93.6 (4.4 MHz)
+schematic, PH2  90.6 (6.7 MHz)  91.3 (5.4 MHz)  90.5 (7.8 MHz)
+==============  ==============  ==============  ==============
+
+The table gives the phase margin in degrees and the crossover in parentheses. The 140 fF from CMN
+to VSS costs little, because the gates of the two folding sinks already put about 1.7 pF on CMN. It
+lowers the PH1 divider by about 5%, where the earlier estimate from the capacitors alone gave 0.6 of
+the schematic's. The extracted outputs carry more wiring, which lowers the crossover by 10 to 20%,
+and the drawn loop's margin is 0.5 to 2.2 deg below the schematic's. No layout change was needed.
+The schematic path's PH1 margin (93.8 deg at tt) is below pm_ota_cm (96.4 deg) because ota_loop
+loads the OTA with the 10-unit integrator, while the drawn path has weight 1, with 7 units on the
+outputs and 3 on EXT. With that load in ota_loop's deck the same method gives 94.1 deg. In a transient
+check outside signoff, a 0.5 uA common-mode step went into each output of the clocked extracted path
+at tt during a transfer, and the outputs moved without overshoot or ringing in every phase.
 
 The drawn path's offset rose with the NMOS-only transfer switches (open)
 ------------------------------------------------------------------------

@@ -36,7 +36,8 @@ and says whether it comes from the schematic or from the drawn path's extraction
 
 One integrator path is drawn (`layout/path.py`, 264 um by 282 um, `doc/path_layout.png`). Its own
 sign-off, `signoff/path.toml`, passes: zero DRC errors, an LVS match, and no_clip met on the
-extracted path at all three corners. Every whole-circuit bench now simulates the six paths from that
+extracted path at all three corners. Its common-mode loop keeps at least 88.9 deg of margin in
+either CMFB phase (run M). Every whole-circuit bench now simulates the six paths from that
 extraction. On the drawn path the loop does not work yet: every window decides down, with the first
 drawing and with the one that shields X (thresholds 698.4 at tt and 705.0 at ss_hot), and the cause
 is not found yet. A first-frame check outside signoff showed that the extracted path causes it,
@@ -49,6 +50,9 @@ Runs:
 - **C**: `.ci/run` on a clean clone of d0c3ad5 (earlier circuit: old switch drive, overlapping CMFB
   phases, schematic path). 152 tests, SIGNOFF OPEN, about 120 CPU-minutes.
 - **P**: `signoff run signoff/path.toml` at 8a902e7, SIGNOFF PASS (extracted path).
+- **M**: `signoff run signoff/path.toml` on 46bf462 with the common-mode loop bench added, SIGNOFF
+  PASS (extracted path). Its schematic figures come from `signoff sim signoff/path.toml path_cm_loop
+  --schematic` at the three corners.
 - **W1**: `signoff sim signoff/mirnull.toml window --corner tt,ss_hot,ff_cold` at 6cf6b82 (first
   drawing, extracted).
 - **W2**: the same at 8a902e7 (X and VMID_S shielded, extracted); **S**: the same at tt with
@@ -80,6 +84,8 @@ Runs:
 | pm_dacbuf, code 100 / 900 | >= 60 deg | 84.7 / 83.7 | 87.6 / 86.8 | 80.2 / 79.0 | C |
 | pm_ota | >= 60 deg | 92.0 | 91.6 | 91.6 | C |
 | pm_ota_cm | >= 45 deg | 96.4 | 96.3 | 96.9 | C |
+| CM loop margin of the drawn path, PH1 / PH2, deg (path_cm_loop) | | 93.3 / 88.9 | 94.2 / 89.1 | 93.1 / 88.9 | M, extracted |
+| the same on the schematic path, deg | | 93.8 / 90.6 | 94.8 / 91.3 | 93.6 / 90.5 | M, schematic |
 | bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C |
 | logic_reset | 0 | 0 | | | C |
 
@@ -102,6 +108,7 @@ machine), and 29.8 against 36.7 for the old drive in K. In run C the window benc
 17.9 (stopped) CPU-minutes at tt, ss_hot and ff_cold, the 30 offset samples about 8 a corner, supply
 about 3.3, and each loop and start-up bench under 0.2; run C used about 120 CPU-minutes in all. The
 drawn path's sign-off (P) took about 7 CPU-minutes, most of it the tone bench (about 1.5 a corner).
+The common-mode loop bench adds 15 to 30 CPU-seconds a corner.
 At these costs the window bench at three corners, the offset samples and the path's sign-off fill
 most of CI's 200 CPU-minutes, so testmode, the stretch windows, the interferer benches and the
 convert frame run through `make long` (pending).
