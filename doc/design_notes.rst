@@ -337,32 +337,31 @@ outputs and 3 on EXT. With that load in ota_loop's deck the same method gives 94
 check outside signoff, a 0.5 uA common-mode step went into each output of the clocked extracted path
 at tt during a transfer, and the outputs moved without overshoot or ringing in every phase.
 
-The drawn path's offset rose with the NMOS-only transfer switches (open)
-------------------------------------------------------------------------
-Redrawn without the transfer switches' PMOS halves, the path gives a systematic offset of 1.36 LSB at
-tt in the offset bench without mismatch (a path step of 19.8 uV a period), and 1.0 to 2.0 LSB at the
-six crossings, against 0.003 LSB for the same schematic. The extracted couplings of XFER to the P and N
-nets agree within 2 aF, so the cause is not found yet. It takes part of the margin of the windows at
-714 and 719, and it is on the open list.
+The drawn path's own offset added six times in the share
+--------------------------------------------------------
+With the drawn path in the whole circuit, every window decided down. At 6cf6b82 the outputs were
+-0.35 and -0.47 mV at 714 and 719 at tt, and the interpolated thresholds were 698.9, 704.6 and 783.7
+at tt, ss_hot and ff_cold, against 716.06 on the schematic path. Shielding X from the sampling plate
+beside it (15 fF down to 2.9 fF) changed nothing (698.4 at tt, 8a902e7).
 
-The extracted path moves the balance by tens of codes (open)
-------------------------------------------------------------
-With the drawn path in the whole circuit, the window bench ran to its end at all three corners
-(``signoff sim``, commit 6cf6b82), but every window decided down: the outputs were -0.35 and -0.47 mV
-at 714 and 719 at tt, and the interpolated thresholds were 698.9, 704.6 and 783.7 at tt, ss_hot and
-ff_cold. The window's slope fell from about 0.10 to 0.023 mV per code. The same circuit on the
-schematic path, but with the CMFB phases still overlapping, gave 716.06 at tt. The path itself keeps
-its gain: with 1 mV on X the offset bench's path step was 110 uV a period extracted and 100 uV on the
-schematic, with the CMFB phase pair in both.
+We found the cause by fitting each path's step in every period of the first window against the
+sample it took of X - VMID_S, from saved waveforms of the generated window deck cut to 9.05 us (tt,
+run outside signoff, 46bf462). The six extracted paths kept their gain, but each added a constant
+step of its own, and the fit split it into a term with the sign of the path's input and one with the same sign in
+every path. The second is the drawn path's own offset, about 31 uV a period, against under 1 uV on
+the schematic. The offset bench sees the same offset with X on a source (19.8 uV a period, 1.36 LSB at
+tt, and 1.0 to 2.0 LSB at the six crossings). Its cause in the drawing is not found. The P and N
+couplings of every switch line agree within 0.2 fF, and of XFER within 2 aF. But the negative paths
+crossed their inputs, so the offset came in with the same sign from all six paths and added in the
+share, about -0.5 mV at the window output. A constant offset leaves a slope alone, so the fall of the
+two-point slope to 0.023 mV per code means the second window carried a different amount of it. The
+second window was not fitted.
 
-The extraction put 15 fF between X and the sampling plate TP beside it, so X and VMID_S got shields
-of their own (2.9 fF left). That was not the cause: the shielded drawing gave 698.4 at tt and 705.0
-at ss_hot (commit 8a902e7), and its ff_cold run stopped at 0.85 us. The schematic path with the CMFB
-phase pair stopped at tt at 0.41 us. Two first-frame runs at tt (the generated window decks of 8a902e7
-cut to 9.05 us and run by ngspice outside signoff) then settled which change it is. The extracted path
-with the old CMFB drive gave -0.54 mV at 714, still down. The schematic path with the CMFB phase pair
-(run with xmu 0.45 and chgtol 1e-15 to get past its stop) gave +0.225 mV, up as before. So the
-extracted path moves the balance in the whole circuit, although it keeps its gain and a small offset
-with X held by a source in the offset bench. What the whole circuit adds is X's own impedance. Each
-drawn path still puts 30 fF from X to VSS, 2.9 fF to TP and 0.84 and 0.61 fF to SAMP and SAMPB on X,
-and the six paths' switch edges reach X through them. That is the next place to look.
+Paths 5, 6 and 7 now sample X on their P side like the others and cross their outputs into the share
+instead. The signal keeps its sign, and each path's own offset now cancels against the path of the
+other sign with the same weight (1 against 5, 2 against 6, 3 against 7). In the same first-window
+deck with only the crossing changed, the pairs' steps agreed within 0.3, 2.7 and 1.1 uV a period, and
+the window at 714 gave +0.249 mV, against -0.354 mV before and +0.225 mV on the schematic path (run
+with xmu 0.45 and chgtol 1e-15 to get past its stop). Cutting the 24 couplings between the path outputs and the sampling and integrating plates had moved it only to -0.151 mV. The
+per-path offset is still there, and a path's random offset under mismatch is unchanged, because the
+offset bench already sums the six paths' offsets as independent.
