@@ -2,10 +2,11 @@
 
 * solver for the whole circuit
 * KLU, because with the sparse solver the operating point fails and silently becomes a transient one.
-* rshunt (1 pA per volt on every node) keeps most runs from stopping with 'timestep too small' while
-* the taps change; a looser chgtol brings those stops back. Trapezoidal integration costs half of gear
-* here.
-.option klu method=trap reltol=1e-3 rshunt=1e12
+* chgtol 1e-15 lets the truncation error follow the logic's gate charges of a few fC. With the default
+* of 1e-14 a time step could cross a whole edge of a tap or CMFB gate chain, Newton failed there, and
+* any failure whose iterate ran away to NaN stopped the run (design notes). rshunt is 1 pA per volt on
+* every node. Trapezoidal integration costs half of gear here.
+.option klu method=trap reltol=1e-3 rshunt=1e12 chgtol=1e-15
 
 * supplies and references through their source impedances
 vdda vdda_s 0 {vdd}

@@ -166,6 +166,15 @@ the benches, so it never holds an output that is already due. The presets now en
 before the logic's first report, and every switch line moves 4 ns later after each clock edge, with
 the same order and spacing.
 
+The harness now sets chgtol to 1e-15. With the default of 1e-14 the truncation error ignored charges
+the size of the logic's gate charges, so one time step could cross a whole edge of a tap or CMFB gate
+chain, and Newton failed there more often, each failure a chance for the NaN above. On the drawn path
+with the outputs crossed (aa067e6), the testmode run at tt went through with it (threshold 614.65),
+where it had stopped at 5.475 us, and the window at ff_cold got to 12.72 us instead of 0.85 us, with
+its first window deciding up (+0.236 mV). The window at tt moved by 0.0013 and 0.0003 mV at 714 and
+719 (about 0.01 LSB) and took 41.2 against 36.9 CPU-minutes, on a machine that carried seven runs
+against five.
+
 Other stops come from the Newton loop itself, in ordinary steps while the level shifters or the tap
 delays switch (the ff_cold window at 9.28471 us, 1.3 ns after the edges). Pure trapezoidal
 integration rings after the edges and took about ten iterations a point. ``xmu=0.45`` halved the
