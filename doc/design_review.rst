@@ -172,9 +172,9 @@ what covers each now:
        samples from P1 to P16 reach the integrators, so X carries the same load in every period.
      - ``window`` and ``testmode`` print the interpolated threshold code and X's drift per window;
        ``tests/test_control.py`` catches a transfer of a sample taken outside the window. On the
-       drawn path the window bench gives 716.39 at tt and 716.52 at ss_hot (extracted, run W5 in the
+       drawn path the window bench gives 716.38 at tt and 716.53 at ss_hot (extracted, run C2 in the
        README), after the negative paths' outputs were crossed instead of their inputs; at ff_cold
-       the run stops before its first decision.
+       the first window decides up and the run stops in the second.
    * - RV7
      - The offset bench used the typical LSB at every corner and ideal simultaneous switch edges.
      - major

@@ -34,84 +34,76 @@ Figures are simulated in ngspice 45 with the kit's models through `signoff`, and
 and says whether it comes from the schematic or from the drawn path's extraction. Corners: tt (3.3 V,
 27 C), ss_hot (ss, 3.0 V, 125 C, wcs R and C), ff_cold (ff, 3.6 V, -40 C, bcs R and C).
 
-One integrator path is drawn (`layout/path.py`, 264 um by 282 um, `doc/path_layout.png`). Its own
-sign-off, `signoff/path.toml`, passes: zero DRC errors, an LVS match, and no_clip met on the
-extracted path at all three corners. Its common-mode loop keeps at least 88.9 deg of margin in
-either CMFB phase (run M). Every whole-circuit bench now simulates the six paths from that
-extraction. On the drawn path the loop does not work yet: every window decides down, with the first
-drawing and with the one that shields X (thresholds 698.4 at tt and 705.0 at ss_hot), and the cause
-is not found yet. A first-frame check outside signoff showed that the extracted path causes it,
-not the new CMFB phase pair (design notes). Whole-circuit runs also still stop with 'timestep too small' at places that move
-with every change of circuit or solver (design notes). The last complete CI run (C) is on
-an earlier circuit.
+One integrator path is drawn (`layout/path.py`, 264 um by 282 um, `doc/path_layout.png`), and every
+whole-circuit bench simulates the six paths from its extraction. The other blocks are schematics. The
+drawn path has an offset of its own that the schematic lacks. While the negative paths crossed their
+inputs it added six times in the share and every window decided down. They now cross their outputs
+into the share, so the offset cancels in pairs, and the thresholds are back at the balance (design
+notes).
 
 Runs:
 
-- **C**: `.ci/run` on a clean clone of d0c3ad5 (earlier circuit: old switch drive, overlapping CMFB
-  phases, schematic path). 152 tests, SIGNOFF OPEN, about 120 CPU-minutes.
-- **P**: `signoff run signoff/path.toml` at 8a902e7, SIGNOFF PASS (extracted path).
-- **M**: `signoff run signoff/path.toml` on 46bf462 with the common-mode loop bench added, SIGNOFF
-  PASS (extracted path). Its schematic figures come from `signoff sim signoff/path.toml path_cm_loop
-  --schematic` at the three corners.
-- **W1**: `signoff sim signoff/mirnull.toml window --corner tt,ss_hot,ff_cold` at 6cf6b82 (first
-  drawing, extracted).
-- **W2**: the same at 8a902e7 (X and VMID_S shielded, extracted); **S**: the same at tt with
-  `--schematic`.
-- **K**: the same two-window deck at tt, side by side, for the new and the old switch drive (schematic
-  path, before the CMFB phase pair).
-- **O**: the offset bench, 30 samples at each corner, schematic path, with the CMFB phase pair.
-- **X**: `make crossings` at 6cf6b82 (`doc/crossings.rst`).
-- **L**: `make long` (testmode and interferer) at tt, 6cf6b82 with the first drawing.
+- **C2**: `.ci/run` on a clean clone of e53c03e with an empty HOME. 156 tests passed,
+  `signoff/mirnull.toml` SIGNOFF OPEN, `signoff/path.toml` SIGNOFF PASS, 155.5 CPU-minutes and
+  48.5 minutes on 8 cores.
+- **W5**: `signoff sim signoff/mirnull.toml window` at tt, ss_hot and ff_cold at 5545977, before
+  chgtol 1e-15 went into the harness. **W6**: the same at tt and ff_cold with it (e53c03e's circuit).
+- **T5**, **T6**: `signoff sim benches/long.toml testmode`, T5 at ss_hot without chgtol 1e-15
+  (aa067e6), T6 at tt with it.
+- **I5**: `signoff sim benches/long.toml interferer` at ss_hot (aa067e6, without chgtol 1e-15). The
+  same run at tt stopped with 'timestep too small' at 21.9 us.
+- **O**: the offset bench, 30 samples at each corner, on the schematic path with the CMFB phase pair
+  and the old share drive.
+- **X**: `make crossings` at 6cf6b82 (`doc/crossings.rst`), with a later run of the drive bench alone.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| no_clip on the drawn path (path_tone.integrator_peak_v) | <= 0.6 V | 0.093 | 0.092 | 0.099 | P, extracted |
-| DRC errors / LVS | 0 / match | 0 / match | | | P |
-| window at 714 / 719, first drawing: output, mV | | -0.35 / -0.47 | -0.26 / -0.39 | -0.53 / -0.50 | W1, extracted |
-| threshold code, first drawing (ideal 716.2) | | 698.9 | 704.6 | 783.7 | W1, extracted |
-| window at 714 / 719, shielded drawing: output, mV | | -0.35 / -0.47 | -0.25 / -0.40 | run stops at 0.85 us | W2, extracted |
-| up_714, down_719 (latch fired, decision and sign agree) | 1 | 0, 1 | 0, 1 | no figure | W2, extracted |
-| threshold code, shielded drawing | | 698.4 | 705.0 | | W2, extracted |
-| X's drift over the window at 714 / 719, mV | | +4.1 / -4.2 | +5.8 / -4.8 | | W2, extracted |
-| window bench on the schematic path (CMFB phase pair) | | run stops at 0.41 us | | | S |
-| up_714 and down_719, schematic path | 1 | 1, 1 (threshold 716.06) | | | K, schematic |
-| threshold_offset, sigma over 30 seeds | <= 16 LSB | 10.38 | 10.01 | 11.17 | O, schematic |
-| the same before the CMFB phase pair | <= 16 LSB | 8.37 | 8.04 | 9.16 | C, schematic |
-| systematic offset without mismatch (offset_lsb) | | 1.43 | | | offset, extracted, 8a902e7 |
-| supply_current at 3.3 V, 27 C | <= 5.5 mA | 3.08 | | | K, schematic (new drive) |
-| supply_current, earlier circuit | <= 5.5 mA | 3.09 | 2.73 | 3.54 | C |
-| pm_txbuf, 0.5 pF / 4.2 pF | >= 60 deg | 105.2 / 74.2 | 103.2 / 74.1 | 105.2 / 72.3 | C |
-| pm_dacbuf, code 100 / 900 | >= 60 deg | 84.7 / 83.7 | 87.6 / 86.8 | 80.2 / 79.0 | C |
-| pm_ota | >= 60 deg | 92.0 | 91.6 | 91.6 | C |
-| pm_ota_cm | >= 45 deg | 96.4 | 96.3 | 96.9 | C |
-| CM loop margin of the drawn path, PH1 / PH2, deg (path_cm_loop) | | 93.3 / 88.9 | 94.2 / 89.1 | 93.1 / 88.9 | M, extracted |
-| the same on the schematic path, deg | | 93.8 / 90.6 | 94.8 / 91.3 | 93.6 / 90.5 | M, schematic |
-| bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C |
-| logic_reset | 0 | 0 | | | C |
+| main_tt | 1 | 1 | | | C2, extracted |
+| up_714, down_719 (latch fired, decision and sign agree) | 1 | 1, 1 | 1, 1 | first window up, then the run stops at 12.72 us | C2, extracted |
+| window at 714 / 719, mV | | +0.243 / -0.266 | +0.270 / -0.264 | +0.236 / none | C2, extracted |
+| threshold code (ideal 716.2) | | 716.38 | 716.53 | | C2, extracted |
+| X's drift over the window at 714 / 719, mV | | +4.2 / -4.3 | +5.6 / -4.9 | | C2, extracted |
+| test_up_609, test_down_620 | 1 | 1, 1 | 1, 1 | not run | T6, T5, extracted |
+| testmode threshold code (ideal 614.4) | | 614.65 | 614.88 | | T6, T5, extracted |
+| rejection_2m6 | >= 26 dB | run stops | 29.3 | not run | I5, extracted |
+| no_clip in the whole circuit | <= 0.6 V | run stops | 0.098 | not run | I5, extracted |
+| no_clip on the drawn path alone (path_tone) | <= 0.6 V | 0.093 | 0.092 | 0.099 | C2, extracted |
+| pm_path_cm, drawn common-mode loop | >= 45 deg | 88.9 | 89.1 | 88.9 | C2, extracted |
+| DRC errors / LVS | 0 / match | 0 / match | | | C2 |
+| threshold_offset, sigma over 30 seeds | <= 16 LSB | 7.85 | 7.74 | 8.50 | C2, extracted |
+| the same on the schematic path | <= 16 LSB | 10.38 | 10.01 | 11.17 | O, schematic |
+| supply_current at 3.3 V, 27 C | <= 5.5 mA | 3.12 | 2.76 | 3.58 | C2 |
+| pm_txbuf, 0.5 pF / 4.2 pF | >= 60 deg | 105.2 / 74.2 | 103.2 / 74.1 | 105.2 / 72.3 | C2 |
+| pm_dacbuf, code 100 / 900 | >= 60 deg | 84.7 / 83.7 | 87.6 / 86.8 | 80.2 / 79.0 | C2 |
+| pm_ota | >= 60 deg | 91.6 | 91.3 | 91.2 | C2 |
+| pm_ota_cm | >= 45 deg | 96.4 | 96.3 | 96.9 | C2 |
+| bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C2 |
+| logic_reset | 0 | 0 | | | C2 |
 
-The loop and start-up rows at tt were rerun at 18fe125 (pm_txbuf 74.19, pm_dacbuf 83.73, pm_ota_cm 96.44
-deg, bias_startup 5.40 us), and every block bench met its rows at the six crossings (X). With the
-schematic path, the threshold at tt was 716.06 on the new drive and 716.12 on the old one (K), so the
-drive redesign moved it by less than 0.1 LSB. The whole-circuit decks use trapezoidal integration,
-reltol 1e-3, rshunt 1e12 and KLU; with reltol halved the window outputs moved by 0.07 and 0.06 LSB
-in an earlier comparison on the old drive. None of the logs of W1, W2, S and K says 'Transient op
-started'.
+W5 gave thresholds of 716.39 and 716.52 at tt and ss_hot, so chgtol 1e-15 moved them by about
+0.01 LSB. At ff_cold W5 stopped at 0.85 us, and W6 and C2 at 12.72 us, after the first window had
+decided up. The offset sigma fell from O to C2, with the extracted path and the new share drive in
+between, and which of the two lowered it was not looked into. Every block bench met its rows at the
+six crossings (X). The whole-circuit decks use
+trapezoidal integration, reltol 1e-3, chgtol 1e-15, rshunt 1e12 and KLU. No log of C2, W5, W6, T5,
+T6 or I5 says 'Transient op started'. The testmode, interferer, stretch and convert benches run
+outside CI, and ff_cold has no testmode or interferer run yet. The stretch windows, interferer_4m and
+the convert frame were not run on the current circuit.
 
-Outside CI, L's testmode run at tt stopped with 'timestep too small' at 9.97 us, one microsecond into
-the second window. Its interferer run at tt ran to the end and gave
-rejection_2m6 = 29.3 dB (at least 26) and no_clip = 0.093 V (at most 0.6), with a carrier of 201.5 mV
-and a tone of 27.6 mV in the window output (extracted path, first drawing). The stretch windows,
-interferer_4m and the convert frame were not run on the new circuit.
+CPU in C2, one thread a run, from the processes' own CPU time:
 
-CPU, one thread a run: a two-window run took 36 to 38 CPU-minutes in W1 (eight runs sharing the
-machine), and 29.8 against 36.7 for the old drive in K. In run C the window bench took 34.1, 32.0 and
-17.9 (stopped) CPU-minutes at tt, ss_hot and ff_cold, the 30 offset samples about 8 a corner, supply
-about 3.3, and each loop and start-up bench under 0.2; run C used about 120 CPU-minutes in all. The
-drawn path's sign-off (P) took about 7 CPU-minutes, most of it the tone bench (about 1.5 a corner).
-The common-mode loop bench adds 15 to 30 CPU-seconds a corner.
-At these costs the window bench at three corners, the offset samples and the path's sign-off fill
-most of CI's 200 CPU-minutes, so testmode, the stretch windows, the interferer benches and the
-convert frame run through `make long` (pending).
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| window (two windows) | 42.0 | 38.3 | 30.7 (stopped) |
+| offset (30 samples) | 6.8 | 5.9 | 6.8 |
+| supply | 3.6 | 4.0 | 3.7 |
+| path_tone | 1.3 | 1.2 | 1.2 |
+| path_cm_loop | 0.3 | 0.2 | 0.2 |
+| txbuf_loop, dacbuf_loop, ota_loop, bias_startup, each | under 0.3 | under 0.3 | under 0.3 |
+
+The whole of C2 used 155.5 CPU-minutes, with the builds, the tests, DRC, LVS and the extraction. A
+testmode run costs 35 to 41 CPU-minutes and an interferer run about 68, so they run through
+`make long` (pending), together with the stretch windows and the convert frame.
 
 Not built yet: the real-number model (inl, code_noise, model_agreement), the logic bench around it and
 the OpenROAD flow (setup_slack, hold_slack, route_clean). Each stands in `signoff/pending` with its
