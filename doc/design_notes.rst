@@ -146,15 +146,12 @@ edge). ``rshunt=1e12`` let the same runs through at tt, but only with the defaul
 looser tolerances were dropped. Gear then cost 70 CPU-minutes for the two windows at tt, so the
 harness uses trapezoidal integration with reltol 1e-3, rshunt 1e12 and KLU.
 
-Every stop we traced since ends the same way. One Newton iteration runs to NaN, and ngspice starts
-each retry of that step from the failed iterate, because the OSDI models (PSP, r3_cmc) have no
-predictor of their own. Every retry fails after the 100 iterations that ngspice allows at least, the
-step is divided by 8 down to delmin, and the run stops at 6.25e-21 s with 1212 or 1313 iterations
-'for the last time point'. 'trouble with node vdda' only names the first node that reads NaN. We
-found this by running the decks in libngspice with a callback on every attempted step and printing
-the live currents after each failed attempt: all were normal at the last accepted point and NaN
-after the first failed one. The save list plays no part (the same 53,088 iterations and the same stop
-with ``save all``).
+Every stop we traced ends the same way. A time step is too long for a gate chain that switches
+inside it, Newton does not converge within the 100 iterations that ngspice allows at least, and in
+some of these failures the iterate runs away until a model returns NaN. ngspice starts each retry
+of the step from the failed iterate, so every retry fails as well, the step is divided by 8 down to
+delmin, and the run stops at 6.25e-21 s with 1212 or 1313 iterations 'for the last time point'.
+'trouble with node vdda' only names the first node that reads NaN, and the save list plays no part.
 
 The interferer, interferer_4m and convert benches all stopped at 3.22125 us at tt, because they share
 the logic's timing up to that edge. The clock's crossing reached the logic 1 ns after the accepted
@@ -166,25 +163,40 @@ the benches, so it never holds an output that is already due. The presets now en
 before the logic's first report, and every switch line moves 4 ns later after each clock edge, with
 the same order and spacing.
 
-The harness now sets chgtol to 1e-15. With the default of 1e-14 the truncation error ignored charges
-the size of the logic's gate charges, so one time step could cross a whole edge of a tap or CMFB gate
-chain, and Newton failed there more often, each failure a chance for the NaN above. On the drawn path
-with the outputs crossed (aa067e6), the testmode run at tt went through with it (threshold 614.65),
-where it had stopped at 5.475 us, and the window at ff_cold got to 12.72 us instead of 0.85 us, with
-its first window deciding up (+0.236 mV). The window at tt moved by 0.0013 and 0.0003 mV at 714 and
-719 (about 0.01 LSB) and took 41.2 against 36.9 CPU-minutes, on a machine that carried seven runs
-against five.
+To find the model, PSP103 and r3_cmc were loaded through a thin OSDI wrapper (a test tool kept out
+of the project) that checks the inputs and outputs of every evaluation and keeps the Newton iterates
+of each step. In the window at tt on the schematic path the last accepted point (413.60 ns) is
+normal. The next step is 0.43 ns long and falls where both CMFB level shifters fall. For 60
+iterations it swings CM1, CM1B and the NOR gates of the CMFB pair between -27 and +8 V, then it puts
+CM1B at 205 V, and 13 iterations later the largest node voltage is 1e10 V. The first NaN comes from
+PSP103 in that iteration, from the source junction of ``xshare.xt7pn``, which the iterate biases
+forward by 7.1 MV. The ff_cold stop on the drawn path (0.85 us) takes the same course in the first
+step after the logic events at 849.89 ns, which crosses the whole 0.2 ns edges of PH1N, PH2, TOPN3 and
+TS2. No r3_cmc instance returned NaN. Neither OSDI model limits its voltages between iterations.
 
-Other stops come from the Newton loop itself, in ordinary steps while the level shifters or the tap
-delays switch (the ff_cold window at 9.28471 us, 1.3 ns after the edges). Pure trapezoidal
-integration rings after the edges and took about ten iterations a point. ``xmu=0.45`` halved the
-iterations, and ``chgtol=1e-15`` let the stopped windows past their stops in short runs, but with both
-the ff_cold window still stopped at 3.97 us, the tt window cost 46 CPU-minutes (35% more), and the
-window output at 714 moved by 0.17 LSB, so neither is in the harness. The model that first returns
-NaN is not found yet (the NaN spreads through the whole solve within the iteration), and while ngspice
-restarts a failed step from the failed iterate, one bad iteration anywhere ends a run. Any change of
-the circuit or the solver moves the Newton iterations everywhere, so a short run that gets past a
-stop shows little. Which whole-circuit runs finish is in the README.
+Most failed steps do no harm. With the wrapper restarting a step from the last accepted point
+whenever its failed iterate was not finite (a test only), the tt window on the schematic path ran to
+its decision, so settings were judged by counting failed steps over a first window rather than by
+whether one stop was passed. The runaways began 0.8 to 2.2 ns after a logic event while the level
+shifters fall, or in the first step after a logic event, which ngspice sizes before a bridge posts
+the end of its edge, so the step crosses whole edges of several lines at once. ngspice judges the
+truncation error of every charge against at least chgtol, and the default of 1e-14 C lies above the
+few femtocoulombs on these gates, so the step control missed the start of their edges.
+
+The harness therefore sets chgtol to 1e-15. Over a first window with the test restart, the failed
+steps, those that ran to NaN and those over 20 iterations went from 92, 10 and 216 to 18, 0 and 109
+at tt on the schematic path, and from 28, 7 and 109 to 24, 0 and 104 at ff_cold on the drawn path. A
+further limit of the step to 1 ns brought the last to 21, 0 and 33, but it has not been run through
+signoff, so it is not in the benches. xtrtol 1 left no failures but cost 74% more CPU on a 1.2 us
+probe, and xtrtol 2 or 3, xmu 0.45, gear, a 1 ns step alone and a 10 fF MIM on the NORs' inner nodes
+each left one to fourteen failures, some of which ran to NaN.
+
+On the drawn path with the outputs crossed, the testmode run at tt went through with chgtol 1e-15
+(threshold 614.65), where it had stopped at 5.475 us, and the window at ff_cold got to 12.72 us
+instead of 0.85 us, with its first window deciding up (+0.236 mV). It still stops there, because a
+runaway can still end a run while ngspice restarts from the failed iterate. The window at tt moved
+by 0.0013 and 0.0003 mV at 714 and 719 (about 0.01 LSB) and took 41.2 against 36.9 CPU-minutes, on a
+machine that carried seven runs against five. Which whole-circuit runs finish is in the README.
 
 A measure on v(a,b) voided the window runs
 ------------------------------------------
