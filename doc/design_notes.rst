@@ -186,8 +186,10 @@ few femtocoulombs on these gates, so the step control missed the start of their 
 The harness therefore sets chgtol to 1e-15. Over a first window with the test restart, the failed
 steps, those that ran to NaN and those over 20 iterations went from 92, 10 and 216 to 18, 0 and 109
 at tt on the schematic path, and from 28, 7 and 109 to 24, 0 and 104 at ff_cold on the drawn path. A
-further limit of the step to 1 ns brought the last to 21, 0 and 33, but it has not been run through
-signoff, so it is not in the benches. xtrtol 1 left no failures but cost 74% more CPU on a 1.2 us
+further limit of the step to 1 ns brought them to 8, 0 and 49 at tt and 21, 0 and 33 at ff_cold.
+With both settings the first window at tt on the drawn path (46bf462, before the outputs were
+crossed) moved by 16 uV and cost 41% more CPU, and testmode's first window cost 17% more. The step
+limit has not been run through signoff, so it is not in the benches. xtrtol 1 left no failures but cost 74% more CPU on a 1.2 us
 probe, and xtrtol 2 or 3, xmu 0.45, gear, a 1 ns step alone and a 10 fF MIM on the NORs' inner nodes
 each left one to fourteen failures, some of which ran to NaN.
 
