@@ -189,8 +189,8 @@ at tt on the schematic path, and from 28, 7 and 109 to 24, 0 and 104 at ff_cold 
 further limit of the step to 1 ns brought them to 8, 0 and 49 at tt and 21, 0 and 33 at ff_cold.
 With both settings the first window at tt on the drawn path (46bf462, before the outputs were
 crossed) moved by 16 uV and cost 41% more CPU, and testmode's first window cost 17% more. The step
-limit has not been run through signoff, so it is not in the benches. xtrtol 1 left no failures but cost 74% more CPU on a 1.2 us
-probe, and xtrtol 2 or 3, xmu 0.45, gear, a 1 ns step alone and a 10 fF MIM on the NORs' inner nodes
+limit has not been run through signoff, so it is not in the benches. xtrtol 1 left no failures
+but cost 74% more CPU on a 1.2 us probe, and xtrtol 2 or 3, xmu 0.45, gear, a 1 ns step alone and a 10 fF MIM on the NORs' inner nodes
 each left one to fourteen failures, some of which ran to NaN.
 
 On the drawn path with the outputs crossed, the testmode run at tt went through with chgtol 1e-15
@@ -370,10 +370,11 @@ beside it (15 fF down to 2.9 fF) changed nothing (698.4 at tt, 8a902e7).
 We found the cause by fitting each path's step in every period of the first window against the
 sample it took of X - VMID_S, from saved waveforms of the generated window deck cut to 9.05 us (tt,
 run outside signoff, 46bf462). The six extracted paths kept their gain, but each added a constant
-step of its own, and the fit split it into a term with the sign of the path's input and one with the same sign in
-every path. The second is the drawn path's own offset, about 31 uV a period, against under 1 uV on
-the schematic. The offset bench sees the same offset with X on a source (19.8 uV a period, 1.36 LSB at
-tt, and 1.0 to 2.0 LSB at the six crossings). Its cause in the drawing is not found. The P and N
+step of its own, and the fit split it into a term with the sign of the path's input and one with
+the same sign in every path. The second is the drawn path's own offset, about 31 uV a period,
+against under 1 uV on the schematic. With X on a source, the offset bench also shows an offset of
+the drawn path since its transfer switches became NMOS only (19.8 uV a period, 1.36 LSB at tt, and
+1.0 to 2.0 LSB at the six crossings). Its cause in the drawing is not found. The P and N
 couplings of every switch line agree within 0.2 fF, and of XFER within 2 aF. But the negative paths
 crossed their inputs, so the offset came in with the same sign from all six paths and added in the
 share, about -0.5 mV at the window output. A constant offset leaves a slope alone, so the fall of the
@@ -385,6 +386,6 @@ instead. The signal keeps its sign, and each path's own offset now cancels again
 other sign with the same weight (1 against 5, 2 against 6, 3 against 7). In the same first-window
 deck with only the crossing changed, the pairs' steps agreed within 0.3, 2.7 and 1.1 uV a period, and
 the window at 714 gave +0.249 mV, against -0.354 mV before and +0.225 mV on the schematic path (run
-with xmu 0.45 and chgtol 1e-15 to get past its stop). Cutting the 24 couplings between the path outputs and the sampling and integrating plates had moved it only to -0.151 mV. The
-per-path offset is still there, and a path's random offset under mismatch is unchanged, because the
+with xmu 0.45 and chgtol 1e-15 to get past its stop). Cutting the 24 couplings between the path
+outputs and the sampling and integrating plates had moved it only to -0.151 mV. The per-path offset is still there, and a path's random offset under mismatch is unchanged, because the
 offset bench already sums the six paths' offsets as independent.
