@@ -8,7 +8,7 @@ vline line_s 0 0
 
 .control
 save v(vddd) v(decout) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 5n 9.3u
+tran 5n 9.3u 0 1n
 let high = 0.5*v(vddd)[0]
 meas tran first find v(decout) at=9.2u
 let decision = first gt high

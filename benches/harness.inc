@@ -6,6 +6,9 @@
 * of 1e-14 a time step could cross a whole edge of a tap or CMFB gate chain, Newton failed there, and
 * any failure whose iterate ran away to NaN stopped the run (design notes). rshunt is 1 pA per volt on
 * every node. Trapezoidal integration costs half of gear here.
+* Every deck that includes this harness must give its tran a 1 ns step limit (tran 5n T 0 1n). Without
+* it every run at ff_cold stopped with 'timestep too small' in its second window, where one step
+* crossed a whole gate edge and the iterate ran away to NaN.
 .option klu method=trap reltol=1e-3 rshunt=1e12 chgtol=1e-15
 
 * supplies and references through their source impedances

@@ -13,7 +13,7 @@ bline line_s 0 v = time < tbound ? 0.2*cos(2*pi*2e6*(time - tpeak)) : 0.8*sin(2*
 set numdgt=10
 save v(xfe.shp) v(xfe.shn) v(xfe.vocm) v(xfe.o1p) v(xfe.o1n) v(xfe.o2p) v(xfe.o2n) v(xfe.o3p) v(xfe.o3n)
 + v(xfe.o5p) v(xfe.o5n) v(xfe.o6p) v(xfe.o6n) v(xfe.o7p) v(xfe.o7n)
-tran 5n 36.05u
+tran 5n 36.05u 0 1n
 let window_out = v(xfe.shp) - v(xfe.shn)
 meas tran carrier find window_out at=8.965u
 meas tran tone_1 find window_out at=17.965u

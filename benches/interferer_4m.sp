@@ -11,7 +11,7 @@ bline line_s 0 v = time < tbound ? 0.2*cos(2*pi*2e6*(time - tpeak)) :
 .control
 set numdgt=10
 save v(xfe.shp) v(xfe.shn)
-tran 5n 36.05u
+tran 5n 36.05u 0 1n
 let window_out = v(xfe.shp) - v(xfe.shn)
 meas tran carrier find window_out at=8.965u
 meas tran tone_1 find window_out at=17.965u

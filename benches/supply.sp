@@ -7,7 +7,7 @@ vline line_s 0 0
 
 .control
 save i(vdda) i(vrefp) i(vddd)
-tran 5n 1.55u
+tran 5n 1.55u 0 1n
 meas tran idda avg i(vdda) from=0.53125u to=1.53125u
 meas tran iref avg i(vrefp) from=0.53125u to=1.53125u
 meas tran iddd avg i(vddd) from=0.53125u to=1.53125u

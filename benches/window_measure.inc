@@ -4,7 +4,7 @@
 .control
 set numdgt=10
 save v(decout) v(xfe.shp) v(xfe.shn) v(vddd) v(vdda) v(sense) v(xfe.xlatch.on) v(xfe.xlatch.op)
-tran 5n 18.2u
+tran 5n 18.2u 0 1n
 let window_out = v(xfe.shp) - v(xfe.shn)
 
 meas tran output_1 find window_out at=8.965u
