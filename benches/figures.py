@@ -117,6 +117,25 @@ def interferer_quadrature(values):
     return tone_figures(values, tone, dc)
 
 
+# Drift at X
+# Path k samples at the end of slot k with weight w_k, and both transmitters step through the same s_k,
+# so one LSB of imbalance gives lsb_x * sum(w_k s_k) a period at the integrators, while a ramp at X of r
+# a slot gives r * sum(w_k k): the weights cancel a constant but not a ramp.
+WEIGHTS = {1: 0.7, 2: 1.0, 3: 0.7, 5: -0.7, 6: -1.0, 7: -0.7}
+# slots between the centres of the P1 and P16 averages of X
+DRIFT_SLOTS = 120
+
+
+def drift_bias_lsb(drift, lsb_x):
+    """A window's output moved by a linear drift of X, in LSB, positive toward up."""
+    if not lsb_x > 0.0:
+        raise ValueError(f"lsb_x is {lsb_x:g}, not a positive voltage")
+    ramp = drift / DRIFT_SLOTS
+    ramp_gain = sum(weight * slot for slot, weight in WEIGHTS.items())
+    code_gain = sum(weight * weight for weight in WEIGHTS.values())
+    return ramp * ramp_gain / (lsb_x * code_gain)
+
+
 # Window decisions
 
 def threshold_code(code_low, output_low, code_high, output_high):
@@ -154,6 +173,7 @@ def window(values):
     vddd = need(values, "vddd")
     if vdd <= 0.0 or vddd <= 0.0:
         raise ValueError("vdd and vddd must be positive")
+    lsb_x = need(values, "lsb_x")
     codes = [window_code(values, index) for index in WINDOWS]
     if len(set(codes)) != len(codes):
         raise ValueError(f"the windows must be at different codes, got {codes}")
@@ -174,6 +194,7 @@ def window(values):
         figures[f"{'up' if expect == 1.0 else 'down'}_{code}"] = int(decided)
         figures[f"window_{code}_mv"] = 1e3 * output
         figures[f"x_drift_{code}_mv"] = 1e3 * drift
+        figures[f"drift_bias_{code}_lsb"] = drift_bias_lsb(drift, lsb_x)
         figures[f"fired_{code}"] = int(latch_fired(on_low, op_low, vdd))
         all_decided = all_decided and decided
 

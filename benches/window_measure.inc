@@ -1,9 +1,15 @@
 * two hold-mode windows: decisions, latch activity, window outputs and X's drift
 * Frame k starts at 31.25 ns + (k - 1) * 9 us. Its latch slot runs 8968.75 to 9031.25 ns after the first
 * frame's start, the output is read just before the latch, and DEC_OUT after the frame end.
+
+* LSB at X, an estimate for the drift's bias
+* Besides the bridge's capacitors, X carries Cp, its 1 pF pad, about 0.3 pF of wiring and one sampling
+* capacitor at a time.
+blsbx lsbx 0 v = {0.5*1.25/1024*cf_kit/((1 + ratio + 0.75*test)*cf_kit + cp + 1.5p)}
+
 .control
 set numdgt=10
-save v(decout) v(xfe.shp) v(xfe.shn) v(vddd) v(vdda) v(sense) v(xfe.xlatch.on) v(xfe.xlatch.op)
+save v(lsbx) v(decout) v(xfe.shp) v(xfe.shn) v(vddd) v(vdda) v(sense) v(xfe.xlatch.on) v(xfe.xlatch.op)
 tran 5n 18.2u 0 1n
 let window_out = v(xfe.shp) - v(xfe.shn)
 
@@ -20,9 +26,10 @@ meas tran x_end_1 avg v(sense) from=8.03125u to=8.53125u
 meas tran x_start_2 avg v(sense) from=9.53125u to=10.03125u
 meas tran x_end_2 avg v(sense) from=17.03125u to=17.53125u
 let vdd = v(vdda)[0]
+let lsb_x = v(lsbx)[0]
 let vddd = v(vddd)[0]
 
 print output_1 output_2 decision_1 decision_2 >> windows.txt
 print on_low_1 op_low_1 on_low_2 op_low_2 >> windows.txt
-print x_start_1 x_end_1 x_start_2 x_end_2 vdd vddd >> windows.txt
+print x_start_1 x_end_1 x_start_2 x_end_2 vdd vddd lsb_x >> windows.txt
 .endc

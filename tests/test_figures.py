@@ -201,8 +201,43 @@ def test_window_not_decided(window, change):
     assert figures.window_decided(**{**window, **change}) is False
 
 
+# Drift at X
+
+LSB_X = 81e-6
+
+
+def weighted_sum(samples):
+    """What the six paths integrate from X's value at the end of every slot of 16 periods."""
+    return sum(weight * samples(8 * period + slot + 1)
+               for period in range(16) for slot, weight in figures.WEIGHTS.items())
+
+
+def test_drift_bias_against_the_sampled_sums():
+    # A 4.2 mV ramp over the 120 slots between the averages against one LSB of imbalance, whose
+    # residual at X steps through the same levels as the weights.
+    ramp = weighted_sum(lambda slot: 4.2e-3 / 120 * slot)
+    levels = {slot: weight for slot, weight in figures.WEIGHTS.items()}
+    imbalance = weighted_sum(lambda slot: LSB_X * levels.get((slot - 1) % 8, 0.0))
+    assert figures.drift_bias_lsb(4.2e-3, LSB_X) == pytest.approx(ramp / imbalance, rel=1e-9)
+    assert figures.drift_bias_lsb(4.2e-3, LSB_X) == pytest.approx(-1.0476, abs=1e-4)
+
+
+def test_drift_bias_sign_and_scale():
+    # a rising X pulls a window toward down, a falling one toward up
+    assert figures.drift_bias_lsb(4e-3, LSB_X) < 0.0 < figures.drift_bias_lsb(-4e-3, LSB_X)
+    assert figures.drift_bias_lsb(2e-3, LSB_X) == pytest.approx(0.5 * figures.drift_bias_lsb(4e-3, LSB_X))
+    assert figures.drift_bias_lsb(4e-3, 2 * LSB_X) == pytest.approx(0.5 * figures.drift_bias_lsb(4e-3, LSB_X))
+    assert figures.drift_bias_lsb(0.0, LSB_X) == 0.0
+
+
+@pytest.mark.parametrize("lsb_x", [0.0, -81e-6, float("nan")])
+def test_drift_bias_needs_a_positive_lsb(lsb_x):
+    with pytest.raises(ValueError):
+        figures.drift_bias_lsb(4e-3, lsb_x)
+
+
 def window_values(first, second):
-    values = {"vdd": VDD, "vddd": VDDD}
+    values = {"vdd": VDD, "vddd": VDDD, "lsb_x": LSB_X}
     for index, (code, window) in enumerate([first, second], 1):
         values[f"code_{index}"] = code
         values[f"expect_{index}"] = 1.0 if window["expect_up"] else 0.0
@@ -228,6 +263,9 @@ def test_window_figures_in_both_orders(first, second):
     assert printed["threshold_code"] == pytest.approx(714 + 5 * 0.36 / 0.52)
     assert printed[f"x_drift_{first[0]}_mv"] == pytest.approx(-1.0)
     assert printed[f"x_drift_{second[0]}_mv"] == pytest.approx(-2.0)
+    assert printed[f"drift_bias_{first[0]}_lsb"] == pytest.approx(figures.drift_bias_lsb(-1e-3, LSB_X))
+    assert printed[f"drift_bias_{second[0]}_lsb"] == pytest.approx(figures.drift_bias_lsb(-2e-3, LSB_X))
+    assert printed[f"drift_bias_{second[0]}_lsb"] > 0.0
     assert "up_719" not in printed and "down_714" not in printed
     assert all(FIGURE_NAME.fullmatch(name) for name in printed)
 
@@ -257,7 +295,7 @@ def test_unfired_latch_is_reported():
 
 @pytest.mark.parametrize("name, value", [
     ("expect_1", 0.5), ("expect_2", 2.0), ("code_1", 714.5), ("code_2", -1.0), ("code_2", 714.0),
-    ("vdd", 0.0), ("vddd", -1.2),
+    ("vdd", 0.0), ("vddd", -1.2), ("lsb_x", 0.0), ("lsb_x", -81e-6),
 ])
 def test_window_rejects_bad_values(name, value):
     values = window_values((714, UP), (719, DOWN))
@@ -317,6 +355,7 @@ def test_command_window():
         "up_714": 1, "window_714_mv": 0.364, "x_drift_714_mv": -1.1, "fired_714": 1,
         "down_719": 1, "window_719_mv": -0.16, "x_drift_719_mv": -2.8, "fired_719": 1,
         "decided": 1, "threshold_code": 714 + 5 * 0.364 / 0.524,
+        "drift_bias_714_lsb": 0.2743, "drift_bias_719_lsb": 0.6983,
     }, abs=1e-3)
 
 
