@@ -1,16 +1,17 @@
 Threshold offset of one path, the preamplifier and the latch
 
-* Each block runs alone: part 1 is the latch, 2 the preamplifier, 3 the DAC buffer and 4 the path.
+* Each block runs alone: part 1 is the latch, 2 the preamplifier, 3 the DAC buffer, 4 the path and 5 the
+* share with the preamplifier's input as its load.
 * ngspice draws the mismatch of every device in every .if branch, taken or not, so each device keeps
 * its draw whichever part runs.
-.param part=4 step=0 periods=1
+.param part=4 step=0 periods=1 xstep=0
 
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 vvss vss 0 0
 vmids vmids 0 1.0
 vmidr vmidr 0 1.0
-vx x 0 1.0
+vx x 0 pwl(0 1.0 375n 1.0 375.2n {1.0+xstep})
 vocm vocm 0 1.5
 
 * LSB at this corner
@@ -70,9 +71,10 @@ xdbuf vdd vss ibd vd vdb dacbuf
 xlad vdd vss vdb refn t0 t1 t2 t3 t4 tx2ladder
 .endif
 
-* one path with zero input, driven as path 1
+* one path, driven as path 1
 * The run starts in slot 0 of P0, jumps to slot 7 and starts P1 at t1; the integrator is empty at the
-* operating point, so the rest of P0 adds nothing. XFER runs for a few periods.
+* operating point, so the rest of P0 adds nothing. XFER runs for a few periods. X steps by xstep in the
+* middle of P1, after its sample, so P1 gives the offset and P2 the gain as well.
 .if (part == 4)
 .param s=62.5n e=0.2n t1={2*s}
 vsamp samps 0 pulse(0 {vddd} {t1+s} {e} {e} {s-e} {8*s})
@@ -135,6 +137,40 @@ xpath vdd vss iba x vmids vmidr vocm aop aon aop aon sd sdb bot botb top topb xf
 + cm1 cm1b cm2 cm2b path
 xshp aop vss cap_cmim w=25.77u l=25.77u
 xshn aon vss cap_cmim w=25.77u l=25.77u
+.endif
+
+* share with a step of xstep on all six inputs, the preamplifier as its load
+* The inputs come through 1 kOhm, about the integrators' closed-loop output impedance. TRACK breaks at
+* 300 ns, SHARE makes 2 ns later, and the preamplifier leaves its reset with SHARE, as in P17.
+.if (part == 5)
+ips ibs vss 10u
+vshinp shinps 0 {1.5 + xstep/2}
+vshinn shinns 0 {1.5 - xstep/2}
+rshin1p shinps shi1p 1k
+rshin1n shinns shi1n 1k
+rshin2p shinps shi2p 1k
+rshin2n shinns shi2n 1k
+rshin3p shinps shi3p 1k
+rshin3n shinns shi3n 1k
+rshin5p shinps shi5p 1k
+rshin5n shinns shi5n 1k
+rshin6p shinps shi6p 1k
+rshin6n shinns shi6n 1k
+rshin7p shinps shi7p 1k
+rshin7n shinns shi7n 1k
+vtrk trks 0 pwl(0 {vdd} 300n {vdd} 300.5n 0)
+vtrkb trkbs 0 pwl(0 0 300n 0 300.5n {vdd})
+vshr shrs 0 pwl(0 0 302n 0 302.5n {vdd})
+vshrb shrbs 0 pwl(0 {vdd} 302n {vdd} 302.5n 0)
+rtrk trks trk 100
+rtrkb trkbs trkb 100
+rshr shrs shr 100
+rshrb shrbs shrb 100
+xshare vdd vss vocm shi1p shi1n shi2p shi2n shi3p shi3n shi5p shi5n shi6p shi6n shi7p shi7n
++ trk trkb shr shrb vss vdd shp shn share
+xspre vdd vss ibs vocm shp shn spop spon shrb shr preamp
+xspload vdd vss spop spon vss sq sqb latch
+.ic v(sq)=0
 .endif
 
 * KLU, because with the sparse solver the path's operating point fails behind the CMFB phase pair
@@ -218,35 +254,56 @@ set lsb_x = "$&v(lsbx)"
 set lsb_pre = "$&v(lsbp)"
 set path_share = "$&v(share)"
 
-* path output, zero input
-* The output is read at the end of slot 1 of the last sampled period and at the end of its slot 7,
-* both in the same CMFB phase; P17 transfers nothing. The step is steady within about 1% from P1 on,
-* so the periods after the sampled ones add the last step. Between edges 20 ns steps do.
-set periods = 1
+* path output and gain
+* The output is read at the end of slot 1 of P1 and at the ends of slot 7 of P1 and P2, all in the same
+* CMFB phase. P1 samples 0 V and P2 samples xstep. The offset's step is steady within about 1% from P1
+* on, so the periods after P1 add its step; P2's step less P1's is the gain. Between edges 20 ns steps do.
 alterparam part = 4
-alterparam periods = $periods
+alterparam periods = 2
+alterparam xstep = 1m
 reset
 save v(aop) v(aon)
-let tstop = (2 + $periods*8)*62.5n
-tran 5n $&tstop 0 20n
+tran 5n 1125n 0 20n
 let s = 62.5n
-let tprev = (2 + ($periods - 1)*8 + 2)*s - 1n
-let tend = (2 + $periods*8)*s - 1n
+let tprev = 4*s - 1n
+let tend = 10*s - 1n
+let tgain = 18*s - 1n
 let path_out = v(aop) - v(aon)
 meas tran out_prev find path_out at=$&tprev
 meas tran out_end find path_out at=$&tend
+meas tran out_gain find path_out at=$&tgain
 let path_step = out_end - out_prev
-let path_window = out_end + (16 - $periods)*path_step
+let path_window = out_end + 15*path_step
+let path_gain = (out_gain - out_end - path_step)/1m
+set path_gain = "$&path_gain"
+set path_window = "$&path_window"
+set path_step = "$&path_step"
+
+* share gain into the preamplifier's input, 30 and 60 ns after SHARE makes
+alterparam part = 5
+alterparam xstep = 10m
+reset
+save v(shp) v(shn)
+tran 0.5n 365n
+let share_out = v(shp) - v(shn)
+meas tran share_early find share_out at=332n
+meas tran share_late find share_out at=362n
+let share_gain = share_late/10m
 
 let preamp_gain = ($out_up - $out_down)/2m
 let preamp_offset = ($out_up + $out_down)/2/preamp_gain
-let path_offset = path_window/1.6
+let path_offset = $path_window/(16*$path_gain)
 let latch_offset = -$latch_threshold
+
+* one LSB at the preamplifier's input, through this sample's own path and share gains
+* The 7-unit paths gain 10/7 of the measured 10-unit one, and the weights are 0.7 and 1.
+let window_gain = 16*$path_gain*(4*0.7 + 2*10/7)/6
+let lsb_loop = $lsb_x*window_gain*share_gain
 
 * shares at X, scale of this corner
 let path_lsb = $path_share*path_offset/$lsb_x
-let preamp_lsb = preamp_offset/$lsb_pre
-let latch_lsb = latch_offset/preamp_gain/$lsb_pre
+let preamp_lsb = preamp_offset/lsb_loop
+let latch_lsb = latch_offset/preamp_gain/lsb_loop
 let offset_lsb = path_lsb + preamp_lsb + latch_lsb
 let dacbuf_lsb = $dacbuf_offset/(1.25/1024)
 
@@ -256,9 +313,15 @@ let path_uv = path_offset*1e6
 let dacbuf_mv = $dacbuf_offset*1e3
 let lsb_x_uv = $lsb_x*1e6
 let lsb_pre_uv = $lsb_pre*1e6
-let step_uv = path_step*1e6
+let lsb_loop_uv = lsb_loop*1e6
+let share_settle = share_early/share_late
+let step_uv = $path_step*1e6
 echo "lsb_x_uv = $&lsb_x_uv"
 echo "lsb_pre_uv = $&lsb_pre_uv"
+echo "lsb_loop_uv = $&lsb_loop_uv"
+echo "path_gain = $path_gain"
+echo "share_gain = $&share_gain"
+echo "share_settle = $&share_settle"
 echo "latch_offset_mv = $&latch_mv"
 echo "preamp_gain = $&preamp_gain"
 echo "preamp_offset_uv = $&preamp_uv"
