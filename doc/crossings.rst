@@ -84,7 +84,10 @@ bench alone at the same six crossings, whose other figures agree with the table 
 offset bench ran one sample without mismatch, so offset_lsb is the systematic threshold offset
 (path_lsb the drawn path's share of it) and lsb_x_uv the LSB at node X in microvolts; the offset row's
 limit of 16 LSB applies to the sigma under mismatch at the CI corners, not to these figures. The drawn
-path's systematic offset of 1.0 to 2.0 LSB is discussed in the design notes.
+path's systematic offset of 1.0 to 2.2 LSB is discussed in the design notes. The offset rows were made
+again at 5973620, after the offset bench began to measure its path and share gains, by the same
+command for the offset bench alone; lsb_loop_uv is the LSB at the preamplifier's input through those
+gains.
 
 .. list-table::
    :header-rows: 1
@@ -204,20 +207,20 @@ path's systematic offset of 1.0 to 2.0 LSB is discussed in the design notes.
      - 0.32 / 0.33
    * - offset_lsb
      - none
-     - 0.98
-     - 1.97
-     - 1.75
-     - 1.08
-     - 1.22
-     - 1.64
+     - 1.03
+     - 2.20
+     - 1.90
+     - 1.16
+     - 1.32
+     - 1.79
    * - path_lsb
      - none
-     - 0.99
-     - 1.99
-     - 1.77
-     - 1.09
-     - 1.24
-     - 1.65
+     - 1.04
+     - 2.22
+     - 1.92
+     - 1.17
+     - 1.34
+     - 1.80
    * - lsb_x_uv
      - none
      - 86.79
@@ -226,3 +229,11 @@ path's systematic offset of 1.0 to 2.0 LSB is discussed in the design notes.
      - 86.80
      - 86.82
      - 74.77
+   * - lsb_loop_uv
+     - none
+     - 120.92
+     - 99.91
+     - 102.20
+     - 120.75
+     - 121.00
+     - 101.10

@@ -201,3 +201,98 @@ what covers each now:
      - minor
      - txbuf_loop's heavy load is 4.2 pF.
      - ``txbuf_loop`` (72 to 74 deg at the three corners in its design runs).
+
+Review of the corners and the drawn path
+----------------------------------------
+
+The landed circuit with the drawn path was read as netlists and run outside CI at three other ratios,
+in test mode and with the interferer at several corners, and at ff_cold with a 1 ns step limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 23 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV12
+     - Only X, CT and the two pads carried wire estimates. The lines that fan out to the six paths
+       run about 1.6 mm (0.25 to 0.3 pF each), and a BOT line from a bare level shifter took 79 ns
+       to reach 90% at ss_hot with 0.25 pF on it, against 6.2 ns with its gate loads alone.
+     - major
+     - @RV12_FIX@
+     - @RV12_COVER@
+   * - RV13
+     - Every whole-circuit run at ff_cold stopped with 'timestep too small' in its second window
+       (the window at 12.72 us, the window at Cs/Cf = 1.0 at 12.97 us, testmode at 14.47 us).
+     - serious
+     - A 1 ns step limit in every whole-circuit transient (``tran 5n T 0 1n``).
+     - @RV13_COVER@
+   * - RV14
+     - X drifts by 3 to 6 mV over each window with the sign of the imbalance. The weights cancel a
+       constant at X but not a ramp, so the drift biases each window by about 0.9 LSB toward zero.
+     - major
+     - @RV14_FIX@
+     - ``window`` and ``testmode`` print ``drift_bias_<code>_lsb``, the drift's share of each window
+       output in LSB (positive toward up), from X's drift and the corner's LSB at X.
+       @RV14_COVER@
+   * - RV15
+     - The offset bench referred its offsets through an assumed 116 uV per code at the preamplifier
+       input (tt), while the two windows of run C2 gave about 102.
+     - minor
+     - Each offset sample measures its own path gain (a 1 mV step at X) and the share's gain into
+       the preamplifier's input, and refers the preamplifier and latch through their product.
+     - @RV15_COVER@
+
+Review of the changed plan
+--------------------------
+
+The plan for chopped conversions, the second test setting and the model's agreement was worked by
+hand and with small scripts. Every finding changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 23 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - DR13
+     - A polarity switched window by window leaves a dead band of +-delta: with 10 LSB of offset the
+       walk parks where it first enters the band (400.5 against 409.6 at Cs/Cf = 0.5).
+     - serious
+     - A chopped conversion is two complete walks, each with its own eight-code mean.
+     - Not built yet: the polarity and the chopped conversion stand in ``signoff/pending``
+       (trim-polarity), with logic bench cases at offsets of +-10 and +-20 LSB to come.
+   * - DR14
+     - Both walks start from one START_CODE but settle at N + delta and N - delta, so the reach from
+       492 clips one of them (Cs/Cf = 1.0, delta = 20: -1.7 LSB chopped).
+     - serious
+     - The second walk starts from the first walk's result with the 16, 4 and 1 steps (reach +-84).
+     - Not built yet (pending, with the model's +-3 sigma reach run).
+   * - DR15
+     - The trim points (204.8 and 614.4) lie inside the range, so the trim reaches Cs/Cf = 1.0 with a
+       lever of 1.5. Judged on single noisy conversions, all 30 INL samples would hold only about 3%
+       of the time.
+     - serious
+     - INL is static, taken on the model's transfer with its noise terms off. The tester's trim
+       averages 16 chopped conversions in each setting.
+     - Not built yet (the model's pending row).
+   * - DR16
+     - A seeded-noise model cannot agree with the noiseless transient within 0.5 LSB more than 30 to
+       35% of the time, and a drift term fitted to the same run would pass for the wrong reason.
+     - major
+     - The agreement runs the model with its noise terms off, and its drift term comes from a model
+       of the drift's cause with parameters from block runs.
+     - The locked ``model_agreement`` row reads ``window.agreement_lsb``. Not built yet (pending).
+   * - DR17
+     - On the CI machine of run C2 the window bench alone takes 114 to 126 CPU-minutes, so testmode
+       and the interferer can never join CI within 200.
+     - serious
+     - Testmode and the interferer join CI only once a two-window run costs about 11 CPU-minutes on
+       that machine. Until then they run at all three corners through ``make long``.
+     - @DR17_STATUS@
