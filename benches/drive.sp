@@ -53,6 +53,28 @@ rtrackb trackbs trackb 1k
 bshareb sharebs 0 v=v(vddd)-v(shares)
 rshareb sharebs shareb 1k
 
+* logic lines, wire estimates of the front end (path 1, the longest)
+cw_smp1 smp 0 0.110p                     $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_smp1b smpb 0 0.110p                   $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_topn1 topn 0 0.110p                   $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_topn1b topnb 0 0.110p                 $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_botn1 botn 0 0.110p                   $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_botn1b botnb 0 0.110p                 $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_xfr1 xfr 0 0.110p                     $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_xfr1b xfrb 0 0.110p                   $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_ts3 ts3 0 0.071p                      $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts3b ts3b 0 0.071p                    $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts4 ts4 0 0.071p                      $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts4b ts4b 0 0.071p                    $ 438 um M3 + 52 um M2, logic to the taps
+cw_ph1n ph1n 0 0.026p                    $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_ph1nb ph1nb 0 0.026p                  $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_ph2 ph2 0 0.026p                      $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_ph2b ph2b 0 0.026p                    $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_track track 0 0.026p                  $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_trackb trackb 0 0.026p                $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_share share 0 0.026p                  $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_shareb shareb 0 0.026p                $ 81 um M3 + 90 um M2, logic to the shared drives
+
 * level shifters
 xls_smp vdd 0 smp smpb hsmp lsup
 xls_topn vdd 0 topn topnb htopn top lsup_bare
@@ -73,6 +95,40 @@ xph vdd 0 hsmp 0 0 0 0 0 hxfrb vdd vdd vdd vdd vdd top 0 0 0 0 0 bot 0 0 0 0 0
 + sd sdb sd2 sdb2 sd3 sdb3 sd5 sdb5 sd6 sdb6 sd7 sdb7 xf xf2 xf3 xf5 xf6 xf7
 + topb topb2 topb3 topb5 topb6 topb7 botb botb2 botb3 botb5 botb6 botb7
 + s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
+
+* switch lines, wire estimates of the front end
+cw_cm1 cm1 0 0.295p                      $ 1370 um M3 + 634 um M2, six paths
+cw_cm1b cm1b 0 0.325p                    $ 1370 um M3 + 821 um M2, six paths
+cw_cm2 cm2 0 0.296p                      $ 1370 um M3 + 639 um M2, six paths
+cw_cm2b cm2b 0 0.326p                    $ 1370 um M3 + 827 um M2, six paths
+cw_emp emp 0 0.256p                      $ 1370 um M3 + 380 um M2, six paths, share
+cw_empb empb 0 0.368p                    $ 1370 um M3 + 1096 um M2, six paths, share
+cw_samp1 sd 0 0.010p                     $ 14 um M3 + 53 um M2, drive to path
+cw_sampb1 sdb 0 0.029p                   $ 12 um M3 + 173 um M2, drive to path
+cw_xf1 xf 0 0.009p                       $ 5 um M3 + 55 um M2, drive to path
+cw_topb1 topb 0 0.028p                   $ 7 um M3 + 175 um M2, drive to path
+cw_botb1 botb 0 0.029p                   $ 10 um M3 + 174 um M2, drive to path
+cw_top1 top 0 0.010p                     $ 8 um M3 + 54 um M2, shifter to path and drive
+cw_bot1 bot 0 0.010p                     $ 11 um M3 + 54 um M2, shifter to path and drive
+cw_hsmp1 hsmp 0 0.006p                   $ 40 um M3, inside the drive strip
+cw_hxfrb1 hxfrb 0 0.006p                 $ 40 um M3, inside the drive strip
+cw_s0 s0 0 0.004p                        $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb0 sb0 0 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_s1 s1 0 0.004p                        $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb1 sb1 0 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_s2 s2 0 0.004p                        $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb2 sb2 0 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_s3 s3 0 0.004p                        $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb3 sb3 0 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_s4 s4 0 0.004p                        $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb4 sb4 0 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_tx1in tx1in 0 0.021p                  $ 138 um M3 + 5 um M2, mux to buffer
+cw_tx2in tx2in 0 0.018p                  $ 117 um M3 + 5 um M2, mux to buffer
+cw_trk trk 0 0.034p                      $ 190 um M3 + 41 um M2, share and preamp
+cw_trkb trkb 0 0.034p                    $ 190 um M3 + 41 um M2, share and preamp
+cw_shr shr 0 0.034p                      $ 190 um M3 + 41 um M2, share and preamp
+cw_shrb shrb 0 0.034p                    $ 190 um M3 + 41 um M2, share and preamp
+cw_lat lat 0 0.049p                      $ 285 um M3 + 56 um M2, latch
 
 * gate load of one path's switches
 xgsn1 mid sd mid 0 sg13_hv_nmos w=2u l=0.45u ng=1

@@ -61,8 +61,7 @@ xtxp TX1 TEST TXS VDD sg13_hv_pmos w=40u l=0.4u ng=4
 * X bias, about 1 MOhm
 xrx X VMID_X VSS rhigh w=0.5u l=368u                       $ 736 squares
 
-* wiring estimates
-cwx X VSS 0.3p                                              $ wire estimate, X to the six paths
+* wiring estimate; X's line to the six paths is estimated in the frontend
 cwt CT VSS 20f                                              $ wire estimate
 
 .ends bridge

@@ -63,6 +63,143 @@ xls_track VDD VSS TRACK TRACKB htrack lsup
 xls_share VDD VSS SHARE SHAREB hshare lsup
 xls_latch VDD VSS LATCH LATCHB hlatch lsup
 
+* logic lines, wire estimates
+cw_smp1 SMP1 VSS 0.110p                  $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_smp1b SMP1B VSS 0.110p                $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_topn1 TOPN1 VSS 0.110p                $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_topn1b TOPN1B VSS 0.110p              $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_botn1 BOTN1 VSS 0.110p                $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_botn1b BOTN1B VSS 0.110p              $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_xfr1 XFR1 VSS 0.110p                  $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_xfr1b XFR1B VSS 0.110p                $ 726 um M3 + 40 um M2, logic to the drive strip
+cw_smp2 SMP2 VSS 0.032p                  $ 178 um M3 + 40 um M2, logic to the drive strip
+cw_smp2b SMP2B VSS 0.032p                $ 178 um M3 + 40 um M2, logic to the drive strip
+cw_topn2 TOPN2 VSS 0.032p                $ 178 um M3 + 40 um M2, logic to the drive strip
+cw_topn2b TOPN2B VSS 0.032p              $ 178 um M3 + 40 um M2, logic to the drive strip
+cw_botn2 BOTN2 VSS 0.032p                $ 178 um M3 + 40 um M2, logic to the drive strip
+cw_botn2b BOTN2B VSS 0.032p              $ 178 um M3 + 40 um M2, logic to the drive strip
+cw_xfr2 XFR2 VSS 0.032p                  $ 178 um M3 + 40 um M2, logic to the drive strip
+cw_xfr2b XFR2B VSS 0.032p                $ 178 um M3 + 40 um M2, logic to the drive strip
+cw_smp3 SMP3 VSS 0.059p                  $ 370 um M3 + 40 um M2, logic to the drive strip
+cw_smp3b SMP3B VSS 0.059p                $ 370 um M3 + 40 um M2, logic to the drive strip
+cw_topn3 TOPN3 VSS 0.059p                $ 370 um M3 + 40 um M2, logic to the drive strip
+cw_topn3b TOPN3B VSS 0.059p              $ 370 um M3 + 40 um M2, logic to the drive strip
+cw_botn3 BOTN3 VSS 0.059p                $ 370 um M3 + 40 um M2, logic to the drive strip
+cw_botn3b BOTN3B VSS 0.059p              $ 370 um M3 + 40 um M2, logic to the drive strip
+cw_xfr3 XFR3 VSS 0.059p                  $ 370 um M3 + 40 um M2, logic to the drive strip
+cw_xfr3b XFR3B VSS 0.059p                $ 370 um M3 + 40 um M2, logic to the drive strip
+cw_smp5 SMP5 VSS 0.071p                  $ 452 um M3 + 40 um M2, logic to the drive strip
+cw_smp5b SMP5B VSS 0.071p                $ 452 um M3 + 40 um M2, logic to the drive strip
+cw_topn5 TOPN5 VSS 0.071p                $ 452 um M3 + 40 um M2, logic to the drive strip
+cw_topn5b TOPN5B VSS 0.071p              $ 452 um M3 + 40 um M2, logic to the drive strip
+cw_botn5 BOTN5 VSS 0.071p                $ 452 um M3 + 40 um M2, logic to the drive strip
+cw_botn5b BOTN5B VSS 0.071p              $ 452 um M3 + 40 um M2, logic to the drive strip
+cw_xfr5 XFR5 VSS 0.071p                  $ 452 um M3 + 40 um M2, logic to the drive strip
+cw_xfr5b XFR5B VSS 0.071p                $ 452 um M3 + 40 um M2, logic to the drive strip
+cw_smp6 SMP6 VSS 0.020p                  $ 96 um M3 + 40 um M2, logic to the drive strip
+cw_smp6b SMP6B VSS 0.020p                $ 96 um M3 + 40 um M2, logic to the drive strip
+cw_topn6 TOPN6 VSS 0.020p                $ 96 um M3 + 40 um M2, logic to the drive strip
+cw_topn6b TOPN6B VSS 0.020p              $ 96 um M3 + 40 um M2, logic to the drive strip
+cw_botn6 BOTN6 VSS 0.020p                $ 96 um M3 + 40 um M2, logic to the drive strip
+cw_botn6b BOTN6B VSS 0.020p              $ 96 um M3 + 40 um M2, logic to the drive strip
+cw_xfr6 XFR6 VSS 0.020p                  $ 96 um M3 + 40 um M2, logic to the drive strip
+cw_xfr6b XFR6B VSS 0.020p                $ 96 um M3 + 40 um M2, logic to the drive strip
+cw_smp7 SMP7 VSS 0.098p                  $ 644 um M3 + 40 um M2, logic to the drive strip
+cw_smp7b SMP7B VSS 0.098p                $ 644 um M3 + 40 um M2, logic to the drive strip
+cw_topn7 TOPN7 VSS 0.098p                $ 644 um M3 + 40 um M2, logic to the drive strip
+cw_topn7b TOPN7B VSS 0.098p              $ 644 um M3 + 40 um M2, logic to the drive strip
+cw_botn7 BOTN7 VSS 0.098p                $ 644 um M3 + 40 um M2, logic to the drive strip
+cw_botn7b BOTN7B VSS 0.098p              $ 644 um M3 + 40 um M2, logic to the drive strip
+cw_xfr7 XFR7 VSS 0.098p                  $ 644 um M3 + 40 um M2, logic to the drive strip
+cw_xfr7b XFR7B VSS 0.098p                $ 644 um M3 + 40 um M2, logic to the drive strip
+cw_ts0 TS0 VSS 0.071p                    $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts0b TS0B VSS 0.071p                  $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts1 TS1 VSS 0.071p                    $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts1b TS1B VSS 0.071p                  $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts2 TS2 VSS 0.071p                    $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts2b TS2B VSS 0.071p                  $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts3 TS3 VSS 0.071p                    $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts3b TS3B VSS 0.071p                  $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts4 TS4 VSS 0.071p                    $ 438 um M3 + 52 um M2, logic to the taps
+cw_ts4b TS4B VSS 0.071p                  $ 438 um M3 + 52 um M2, logic to the taps
+cw_c0 C0 VSS 0.066p                      $ 316 um M3 + 130 um M2, logic to the DAC shifters
+cw_c0b C0B VSS 0.066p                    $ 316 um M3 + 130 um M2, logic to the DAC shifters
+cw_c1 C1 VSS 0.065p                      $ 312 um M3 + 130 um M2, logic to the DAC shifters
+cw_c1b C1B VSS 0.065p                    $ 312 um M3 + 130 um M2, logic to the DAC shifters
+cw_c2 C2 VSS 0.065p                      $ 309 um M3 + 130 um M2, logic to the DAC shifters
+cw_c2b C2B VSS 0.065p                    $ 309 um M3 + 130 um M2, logic to the DAC shifters
+cw_c3 C3 VSS 0.064p                      $ 305 um M3 + 130 um M2, logic to the DAC shifters
+cw_c3b C3B VSS 0.064p                    $ 305 um M3 + 130 um M2, logic to the DAC shifters
+cw_c4 C4 VSS 0.064p                      $ 302 um M3 + 130 um M2, logic to the DAC shifters
+cw_c4b C4B VSS 0.064p                    $ 302 um M3 + 130 um M2, logic to the DAC shifters
+cw_c5 C5 VSS 0.063p                      $ 298 um M3 + 130 um M2, logic to the DAC shifters
+cw_c5b C5B VSS 0.063p                    $ 298 um M3 + 130 um M2, logic to the DAC shifters
+cw_c6 C6 VSS 0.063p                      $ 294 um M3 + 130 um M2, logic to the DAC shifters
+cw_c6b C6B VSS 0.063p                    $ 294 um M3 + 130 um M2, logic to the DAC shifters
+cw_c7 C7 VSS 0.062p                      $ 291 um M3 + 130 um M2, logic to the DAC shifters
+cw_c7b C7B VSS 0.062p                    $ 291 um M3 + 130 um M2, logic to the DAC shifters
+cw_c8 C8 VSS 0.061p                      $ 287 um M3 + 130 um M2, logic to the DAC shifters
+cw_c8b C8B VSS 0.061p                    $ 287 um M3 + 130 um M2, logic to the DAC shifters
+cw_c9 C9 VSS 0.061p                      $ 284 um M3 + 130 um M2, logic to the DAC shifters
+cw_c9b C9B VSS 0.061p                    $ 284 um M3 + 130 um M2, logic to the DAC shifters
+cw_ph1n PH1N VSS 0.026p                  $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_ph1nb PH1NB VSS 0.026p                $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_ph2 PH2 VSS 0.026p                    $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_ph2b PH2B VSS 0.026p                  $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_emptyn EMPTYN VSS 0.026p              $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_emptynb EMPTYNB VSS 0.026p            $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_track TRACK VSS 0.026p                $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_trackb TRACKB VSS 0.026p              $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_share SHARE VSS 0.026p                $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_shareb SHAREB VSS 0.026p              $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_latch LATCH VSS 0.026p                $ 81 um M3 + 90 um M2, logic to the shared drives
+cw_latchb LATCHB VSS 0.026p              $ 81 um M3 + 90 um M2, logic to the shared drives
+* shifter outputs, wire estimates
+cw_top1 top1 VSS 0.010p                  $ 8 um M3 + 54 um M2, shifter to path and drive
+cw_bot1 bot1 VSS 0.010p                  $ 11 um M3 + 54 um M2, shifter to path and drive
+cw_hsmp1 hsmp1 VSS 0.006p                $ 40 um M3, inside the drive strip
+cw_hxfrb1 hxfrb1 VSS 0.006p              $ 40 um M3, inside the drive strip
+cw_top2 top2 VSS 0.010p                  $ 8 um M3 + 54 um M2, shifter to path and drive
+cw_bot2 bot2 VSS 0.010p                  $ 11 um M3 + 54 um M2, shifter to path and drive
+cw_hsmp2 hsmp2 VSS 0.006p                $ 40 um M3, inside the drive strip
+cw_hxfrb2 hxfrb2 VSS 0.006p              $ 40 um M3, inside the drive strip
+cw_top3 top3 VSS 0.010p                  $ 8 um M3 + 54 um M2, shifter to path and drive
+cw_bot3 bot3 VSS 0.010p                  $ 11 um M3 + 54 um M2, shifter to path and drive
+cw_hsmp3 hsmp3 VSS 0.006p                $ 40 um M3, inside the drive strip
+cw_hxfrb3 hxfrb3 VSS 0.006p              $ 40 um M3, inside the drive strip
+cw_top5 top5 VSS 0.010p                  $ 8 um M3 + 54 um M2, shifter to path and drive
+cw_bot5 bot5 VSS 0.010p                  $ 11 um M3 + 54 um M2, shifter to path and drive
+cw_hsmp5 hsmp5 VSS 0.006p                $ 40 um M3, inside the drive strip
+cw_hxfrb5 hxfrb5 VSS 0.006p              $ 40 um M3, inside the drive strip
+cw_top6 top6 VSS 0.010p                  $ 8 um M3 + 54 um M2, shifter to path and drive
+cw_bot6 bot6 VSS 0.010p                  $ 11 um M3 + 54 um M2, shifter to path and drive
+cw_hsmp6 hsmp6 VSS 0.006p                $ 40 um M3, inside the drive strip
+cw_hxfrb6 hxfrb6 VSS 0.006p              $ 40 um M3, inside the drive strip
+cw_top7 top7 VSS 0.010p                  $ 8 um M3 + 54 um M2, shifter to path and drive
+cw_bot7 bot7 VSS 0.010p                  $ 11 um M3 + 54 um M2, shifter to path and drive
+cw_hsmp7 hsmp7 VSS 0.006p                $ 40 um M3, inside the drive strip
+cw_hxfrb7 hxfrb7 VSS 0.006p              $ 40 um M3, inside the drive strip
+cw_hc0 hc0 VSS 0.009p                    $ 63 um M3, shifter to its DAC switches
+cw_hcb0 hcb0 VSS 0.009p                  $ 63 um M3, shifter to its DAC switches
+cw_hc1 hc1 VSS 0.007p                    $ 49 um M3, shifter to its DAC switches
+cw_hcb1 hcb1 VSS 0.007p                  $ 49 um M3, shifter to its DAC switches
+cw_hc2 hc2 VSS 0.005p                    $ 34 um M3, shifter to its DAC switches
+cw_hcb2 hcb2 VSS 0.005p                  $ 34 um M3, shifter to its DAC switches
+cw_hc3 hc3 VSS 0.003p                    $ 20 um M3, shifter to its DAC switches
+cw_hcb3 hcb3 VSS 0.003p                  $ 20 um M3, shifter to its DAC switches
+cw_hc4 hc4 VSS 0.001p                    $ 5 um M3, shifter to its DAC switches
+cw_hcb4 hcb4 VSS 0.001p                  $ 5 um M3, shifter to its DAC switches
+cw_hc5 hc5 VSS 0.001p                    $ 9 um M3, shifter to its DAC switches
+cw_hcb5 hcb5 VSS 0.001p                  $ 9 um M3, shifter to its DAC switches
+cw_hc6 hc6 VSS 0.003p                    $ 23 um M3, shifter to its DAC switches
+cw_hcb6 hcb6 VSS 0.003p                  $ 23 um M3, shifter to its DAC switches
+cw_hc7 hc7 VSS 0.005p                    $ 38 um M3, shifter to its DAC switches
+cw_hcb7 hcb7 VSS 0.005p                  $ 38 um M3, shifter to its DAC switches
+cw_hc8 hc8 VSS 0.007p                    $ 52 um M3, shifter to its DAC switches
+cw_hcb8 hcb8 VSS 0.007p                  $ 52 um M3, shifter to its DAC switches
+cw_hc9 hc9 VSS 0.010p                    $ 67 um M3, shifter to its DAC switches
+cw_hcb9 hcb9 VSS 0.010p                  $ 67 um M3, shifter to its DAC switches
+
 * switch drives
 xph VDD VSS hsmp1 hsmp2 hsmp3 hsmp5 hsmp6 hsmp7 hxfrb1 hxfrb2 hxfrb3 hxfrb5 hxfrb6 hxfrb7
 + top1 top2 top3 top5 top6 top7 bot1 bot2 bot3 bot5 bot6 bot7 hts0 hts1 hts2 hts3 hts4 hph1n hph2 hemptyn htrack hshare hlatch TEST
@@ -70,13 +207,91 @@ xph VDD VSS hsmp1 hsmp2 hsmp3 hsmp5 hsmp6 hsmp7 hxfrb1 hxfrb2 hxfrb3 hxfrb5 hxfr
 + topb1 topb2 topb3 topb5 topb6 topb7 botb1 botb2 botb3 botb5 botb6 botb7
 + s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
 
+* switch drive lines, wire estimates
+cw_cm1 cm1 VSS 0.295p                    $ 1370 um M3 + 634 um M2, six paths
+cw_cm1b cm1b VSS 0.325p                  $ 1370 um M3 + 821 um M2, six paths
+cw_cm2 cm2 VSS 0.296p                    $ 1370 um M3 + 639 um M2, six paths
+cw_cm2b cm2b VSS 0.326p                  $ 1370 um M3 + 827 um M2, six paths
+cw_emp emp VSS 0.256p                    $ 1370 um M3 + 380 um M2, six paths, share
+cw_empb empb VSS 0.368p                  $ 1370 um M3 + 1096 um M2, six paths, share
+cw_samp1 samp1 VSS 0.010p                $ 14 um M3 + 53 um M2, drive to path
+cw_sampb1 sampb1 VSS 0.029p              $ 12 um M3 + 173 um M2, drive to path
+cw_xf1 xf1 VSS 0.009p                    $ 5 um M3 + 55 um M2, drive to path
+cw_topb1 topb1 VSS 0.028p                $ 7 um M3 + 175 um M2, drive to path
+cw_botb1 botb1 VSS 0.029p                $ 10 um M3 + 174 um M2, drive to path
+cw_samp2 samp2 VSS 0.010p                $ 14 um M3 + 53 um M2, drive to path
+cw_sampb2 sampb2 VSS 0.029p              $ 12 um M3 + 173 um M2, drive to path
+cw_xf2 xf2 VSS 0.009p                    $ 5 um M3 + 55 um M2, drive to path
+cw_topb2 topb2 VSS 0.028p                $ 7 um M3 + 175 um M2, drive to path
+cw_botb2 botb2 VSS 0.029p                $ 10 um M3 + 174 um M2, drive to path
+cw_samp3 samp3 VSS 0.010p                $ 14 um M3 + 53 um M2, drive to path
+cw_sampb3 sampb3 VSS 0.029p              $ 12 um M3 + 173 um M2, drive to path
+cw_xf3 xf3 VSS 0.009p                    $ 5 um M3 + 55 um M2, drive to path
+cw_topb3 topb3 VSS 0.028p                $ 7 um M3 + 175 um M2, drive to path
+cw_botb3 botb3 VSS 0.029p                $ 10 um M3 + 174 um M2, drive to path
+cw_samp5 samp5 VSS 0.010p                $ 14 um M3 + 53 um M2, drive to path
+cw_sampb5 sampb5 VSS 0.029p              $ 12 um M3 + 173 um M2, drive to path
+cw_xf5 xf5 VSS 0.009p                    $ 5 um M3 + 55 um M2, drive to path
+cw_topb5 topb5 VSS 0.028p                $ 7 um M3 + 175 um M2, drive to path
+cw_botb5 botb5 VSS 0.029p                $ 10 um M3 + 174 um M2, drive to path
+cw_samp6 samp6 VSS 0.010p                $ 14 um M3 + 53 um M2, drive to path
+cw_sampb6 sampb6 VSS 0.029p              $ 12 um M3 + 173 um M2, drive to path
+cw_xf6 xf6 VSS 0.009p                    $ 5 um M3 + 55 um M2, drive to path
+cw_topb6 topb6 VSS 0.028p                $ 7 um M3 + 175 um M2, drive to path
+cw_botb6 botb6 VSS 0.029p                $ 10 um M3 + 174 um M2, drive to path
+cw_samp7 samp7 VSS 0.010p                $ 14 um M3 + 53 um M2, drive to path
+cw_sampb7 sampb7 VSS 0.029p              $ 12 um M3 + 173 um M2, drive to path
+cw_xf7 xf7 VSS 0.009p                    $ 5 um M3 + 55 um M2, drive to path
+cw_topb7 topb7 VSS 0.028p                $ 7 um M3 + 175 um M2, drive to path
+cw_botb7 botb7 VSS 0.029p                $ 10 um M3 + 174 um M2, drive to path
+cw_s0 s0 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb0 sb0 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
+cw_s1 s1 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb1 sb1 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
+cw_s2 s2 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb2 sb2 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
+cw_s3 s3 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb3 sb3 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
+cw_s4 s4 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
+cw_sb4 sb4 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
+cw_testo testo VSS 0.001p                $ 1 um M3 + 4 um M2, test select
+cw_testb testb VSS 0.001p                $ 1 um M3 + 4 um M2, test select
+cw_trk trk VSS 0.034p                    $ 190 um M3 + 41 um M2, share and preamp
+cw_trkb trkb VSS 0.034p                  $ 190 um M3 + 41 um M2, share and preamp
+cw_shr shr VSS 0.034p                    $ 190 um M3 + 41 um M2, share and preamp
+cw_shrb shrb VSS 0.034p                  $ 190 um M3 + 41 um M2, share and preamp
+cw_lat lat VSS 0.049p                    $ 285 um M3 + 56 um M2, latch
+
 * bias and references
 xbias VDD VSS EN ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
 xref VDD VSS REFP REFN l0 l1 l2 l3 l4 vmid_s vmid_r vmid_x vocm refladder
 
+* bias and reference lines, wire estimates
+cw_vmid_s vmid_s VSS 0.265p              $ 1370 um M3 + 442 um M2, six paths
+cw_vmid_r vmid_r VSS 0.252p              $ 1370 um M3 + 356 um M2, six paths
+cw_vocm vocm VSS 0.283p                  $ 1370 um M3 + 555 um M2, six paths, share, preamp
+cw_ib4 ib4 VSS 0.113p                    $ 553 um M3 + 215 um M2, path 1
+cw_ib5 ib5 VSS 0.035p                    $ 5 um M3 + 215 um M2, path 2
+cw_ib6 ib6 VSS 0.111p                    $ 543 um M3 + 215 um M2, path 3
+cw_ib7 ib7 VSS 0.074p                    $ 279 um M3 + 215 um M2, path 5
+cw_ib8 ib8 VSS 0.072p                    $ 269 um M3 + 215 um M2, path 6
+cw_ib9 ib9 VSS 0.151p                    $ 817 um M3 + 215 um M2, path 7
+cw_l0 l0 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
+cw_l1 l1 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
+cw_l2 l2 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
+cw_l3 l3 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
+cw_l4 l4 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
+cw_vmid_x vmid_x VSS 0.005p              $ 22 um M3 + 11 um M2, ladder to bridge
+cw_ib0 ib0 VSS 0.073p                    $ 440 um M3 + 65 um M2, buffer 1
+cw_ib1 ib1 VSS 0.067p                    $ 395 um M3 + 65 um M2, buffer 2
+cw_ib2 ib2 VSS 0.025p                    $ 110 um M3 + 60 um M2, DAC buffer
+cw_ib3 ib3 VSS 0.141p                    $ 780 um M3 + 190 um M2, preamp
+
 * transmitter 1
 xmux1 VDD VSS l0 l1 l2 l3 l4 s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 tx1in txmux
 xbuf1 VDD VSS ib0 tx1in tx1 txbuf
+cw_tx1in tx1in VSS 0.021p                $ 138 um M3 + 5 um M2, mux to buffer
+cw_tx1 tx1 VSS 0.004p                    $ 10 um M3 + 14 um M2, buffer to bridge
 
 * transmitter 2, taps in reverse order
 xdac VDD VSS REFP REFN hc9 hc8 hc7 hc6 hc5 hc4 hc3 hc2 hc1 hc0 hcb9 hcb8 hcb7 hcb6 hcb5 hcb4 hcb3 hcb2 hcb1 hcb0 vd dac
@@ -84,9 +299,19 @@ xdbuf VDD VSS ib2 vd vdb dacbuf
 xlad2 VDD VSS vdb REFN t0 t1 t2 t3 t4 tx2ladder
 xmux2 VDD VSS t4 t3 t2 t1 t0 s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 tx2in txmux
 xbuf2 VDD VSS ib1 tx2in tx2 txbuf
+cw_t0 t0 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
+cw_t1 t1 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
+cw_t2 t2 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
+cw_t3 t3 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
+cw_t4 t4 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
+cw_tx2in tx2in VSS 0.018p                $ 117 um M3 + 5 um M2, mux to buffer
+cw_tx2 tx2 VSS 0.010p                    $ 55 um M3 + 12 um M2, buffer to bridge
+cw_vd vd VSS 0.043p                      $ 190 um M3 + 102 um M2, DAC to buffer
+cw_vdb vdb VSS 0.002p                    $ 5 um M3 + 6 um M2, buffer to ladder 2
 
 * bridge, X is the sense pin itself
 xbr VDD VSS tx1 tx2 SENSE TXS testo testb vmid_x bridge
+cw_sense sense VSS 0.245p                $ 1370 um M3 + 314 um M2, X, six paths
 
 * paths; the 0.7 weights add EXT to the integrator
 * Every path samples X on its P side, and the negative weights cross their outputs into the share, so
@@ -98,11 +323,31 @@ xpath5 VDD VSS ib7 SENSE vmid_s vmid_r vocm o5p o5n o5p o5n samp5 sampb5 bot5 bo
 xpath6 VDD VSS ib8 SENSE vmid_s vmid_r vocm o6p o6n vocm vocm samp6 sampb6 bot6 botb6 top6 topb6 xf6 emp empb cm1 cm1b cm2 cm2b path
 xpath7 VDD VSS ib9 SENSE vmid_s vmid_r vocm o7p o7n o7p o7n samp7 sampb7 bot7 botb7 top7 topb7 xf7 emp empb cm1 cm1b cm2 cm2b path
 
+* path outputs, wire estimates
+cw_o1p o1p VSS 0.187p                    $ 1160 um M3 + 136 um M2, to the share
+cw_o1n o1n VSS 0.186p                    $ 1146 um M3 + 140 um M2, to the share
+cw_o2p o2p VSS 0.109p                    $ 612 um M3 + 136 um M2, to the share
+cw_o2n o2n VSS 0.107p                    $ 598 um M3 + 140 um M2, to the share
+cw_o3p o3p VSS 0.030p                    $ 64 um M3 + 136 um M2, to the share
+cw_o3n o3n VSS 0.029p                    $ 50 um M3 + 140 um M2, to the share
+cw_o5p o5p VSS 0.148p                    $ 886 um M3 + 136 um M2, to the share
+cw_o5n o5n VSS 0.147p                    $ 872 um M3 + 140 um M2, to the share
+cw_o6p o6p VSS 0.070p                    $ 338 um M3 + 136 um M2, to the share
+cw_o6n o6n VSS 0.068p                    $ 324 um M3 + 140 um M2, to the share
+cw_o7p o7p VSS 0.051p                    $ 210 um M3 + 136 um M2, to the share
+cw_o7n o7n VSS 0.054p                    $ 224 um M3 + 140 um M2, to the share
+
 * decision
 xshare VDD VSS vocm o1p o1n o2p o2n o3p o3n o5n o5p o6n o6p o7n o7p trk trkb shr shrb emp empb shp shn share
 * the preamplifier stores its offset while the share capacitors track
 xpre VDD VSS ib3 vocm shp shn pop pon shrb shr preamp
 xlatch VDD VSS pop pon lat q qb latch
 xlsd VDD VDDD VSS q DEC lsdown
+cw_shp shp VSS 0.006p                    $ 20 um M3 + 23 um M2, preamp
+cw_shn shn VSS 0.006p                    $ 20 um M3 + 23 um M2, preamp
+cw_pop pop VSS 0.003p                    $ 20 um M3 + 3 um M2, latch
+cw_pon pon VSS 0.003p                    $ 20 um M3 + 3 um M2, latch
+cw_q q VSS 0.002p                        $ 10 um M3 + 6 um M2, shifter
+cw_dec DEC VSS 0.074p                    $ 385 um M3 + 120 um M2, logic
 
 .ends frontend
