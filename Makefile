@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/mirnull.toml
 CORNER  ?= tt
 
-.PHONY: all rtl layout extract test window long crossings signoff check pending clean
+.PHONY: all rtl layout extract floorplan test window long crossings signoff check pending clean
 
 all: rtl
 
@@ -44,6 +44,10 @@ extract: build/layout/path_extracted.spice
 build/layout/path_extracted.spice: build/layout/path.gds layout/merge_fingers.py
 	$(SIGNOFF) extract layout/extract.toml path
 	python3 layout/merge_fingers.py build/extracted/path.spice $@
+
+# wire estimates: the floorplan's tables for the docs, and its values against the decks
+floorplan:
+	python3 layout/floorplan.py --tables doc/floorplan_tables.rst --check circuits/frontend.sp benches/drive.sp
 
 # one whole-circuit window at a corner, printing the decisions
 window: rtl

@@ -14,6 +14,10 @@
 cpads SENSE VSS 1p                                   $ pad and ESD estimate
 cpadt TXS VSS 1p                                     $ pad and ESD estimate
 
+* Every cw_ capacitor is the wire estimate of its net from the floorplan (layout/floorplan.py, which
+* checks these values): Metal3 at 0.143 fF/um and Metal2 at 0.157 fF/um, for 0.2 um lines with
+* 0.6 um to the neighbours, as the kit's Magic technology file (section extract) gives them.
+
 * control lines up to the analog supply
 * The unbuffered shifter serves where a slow rising edge does no harm: the code changes only between
 * windows, a plate reset must open fast but may close slowly, and XFER gets an inverter in phases.
@@ -63,7 +67,7 @@ xls_track VDD VSS TRACK TRACKB htrack lsup
 xls_share VDD VSS SHARE SHAREB hshare lsup
 xls_latch VDD VSS LATCH LATCHB hlatch lsup
 
-* logic lines, wire estimates
+* logic lines
 cw_smp1 SMP1 VSS 0.110p                  $ 726 um M3 + 40 um M2, logic to the drive strip
 cw_smp1b SMP1B VSS 0.110p                $ 726 um M3 + 40 um M2, logic to the drive strip
 cw_topn1 TOPN1 VSS 0.110p                $ 726 um M3 + 40 um M2, logic to the drive strip
@@ -154,7 +158,8 @@ cw_share SHARE VSS 0.026p                $ 81 um M3 + 90 um M2, logic to the sha
 cw_shareb SHAREB VSS 0.026p              $ 81 um M3 + 90 um M2, logic to the shared drives
 cw_latch LATCH VSS 0.026p                $ 81 um M3 + 90 um M2, logic to the shared drives
 cw_latchb LATCHB VSS 0.026p              $ 81 um M3 + 90 um M2, logic to the shared drives
-* shifter outputs, wire estimates
+
+* shifter outputs
 cw_top1 top1 VSS 0.010p                  $ 8 um M3 + 54 um M2, shifter to path and drive
 cw_bot1 bot1 VSS 0.010p                  $ 11 um M3 + 54 um M2, shifter to path and drive
 cw_hsmp1 hsmp1 VSS 0.006p                $ 40 um M3, inside the drive strip
@@ -207,7 +212,7 @@ xph VDD VSS hsmp1 hsmp2 hsmp3 hsmp5 hsmp6 hsmp7 hxfrb1 hxfrb2 hxfrb3 hxfrb5 hxfr
 + topb1 topb2 topb3 topb5 topb6 topb7 botb1 botb2 botb3 botb5 botb6 botb7
 + s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
 
-* switch drive lines, wire estimates
+* switch drive lines
 cw_cm1 cm1 VSS 0.295p                    $ 1370 um M3 + 634 um M2, six paths
 cw_cm1b cm1b VSS 0.325p                  $ 1370 um M3 + 821 um M2, six paths
 cw_cm2 cm2 VSS 0.296p                    $ 1370 um M3 + 639 um M2, six paths
@@ -266,7 +271,7 @@ cw_lat lat VSS 0.049p                    $ 285 um M3 + 56 um M2, latch
 xbias VDD VSS EN ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
 xref VDD VSS REFP REFN l0 l1 l2 l3 l4 vmid_s vmid_r vmid_x vocm refladder
 
-* bias and reference lines, wire estimates
+* bias and reference lines
 cw_vmid_s vmid_s VSS 0.265p              $ 1370 um M3 + 442 um M2, six paths
 cw_vmid_r vmid_r VSS 0.252p              $ 1370 um M3 + 356 um M2, six paths
 cw_vocm vocm VSS 0.283p                  $ 1370 um M3 + 555 um M2, six paths, share, preamp
@@ -323,7 +328,7 @@ xpath5 VDD VSS ib7 SENSE vmid_s vmid_r vocm o5p o5n o5p o5n samp5 sampb5 bot5 bo
 xpath6 VDD VSS ib8 SENSE vmid_s vmid_r vocm o6p o6n vocm vocm samp6 sampb6 bot6 botb6 top6 topb6 xf6 emp empb cm1 cm1b cm2 cm2b path
 xpath7 VDD VSS ib9 SENSE vmid_s vmid_r vocm o7p o7n o7p o7n samp7 sampb7 bot7 botb7 top7 topb7 xf7 emp empb cm1 cm1b cm2 cm2b path
 
-* path outputs, wire estimates
+* path outputs
 cw_o1p o1p VSS 0.187p                    $ 1160 um M3 + 136 um M2, to the share
 cw_o1n o1n VSS 0.186p                    $ 1146 um M3 + 140 um M2, to the share
 cw_o2p o2p VSS 0.109p                    $ 612 um M3 + 136 um M2, to the share

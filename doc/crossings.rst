@@ -79,8 +79,8 @@ loads. The ``drive`` bench takes path 1 through slots 0 to 2 behind its level sh
 transmitters from tap 3 to tap 4 at the second edge; its tap figures count from the start of the
 control line's edge, and the two CMFB phases' figures count from one phase's fall to the other's rise,
 for the NMOS and the PMOS gates. The share figures count in the same way from TRACK's break to SHARE's
-make on one edge. They were added later with the share drive of the design notes, in a run of the drive
-bench alone at the same six crossings, whose other figures agree with the table within 0.03 ns. The
+make on one edge. The drive rows come from a later run of the drive bench alone at the same six
+crossings, with the wire estimates of the front end's floorplan on every line it drives. The
 offset bench ran one sample without mismatch, so offset_lsb is the systematic threshold offset
 (path_lsb the drawn path's share of it) and lsb_x_uv the LSB at node X in microvolts; the offset row's
 limit of 16 LSB applies to the sigma under mismatch at the CI corners, not to these figures. The drawn
@@ -140,68 +140,68 @@ path's systematic offset of 1.0 to 2.0 LSB is discussed in the design notes.
      - 5.66
    * - samp_make_ns
      - >= 1
-     - 1.89
-     - 1.53
-     - 1.47
-     - 1.85
-     - 2.09
-     - 1.31
+     - 2.27
+     - 1.87
+     - 1.82
+     - 2.18
+     - 2.52
+     - 1.59
    * - samp_break_ns
      - >= 1
-     - 3.23
-     - 3.34
-     - 2.90
-     - 3.08
-     - 3.74
-     - 2.45
+     - 3.60
+     - 3.62
+     - 3.22
+     - 3.37
+     - 4.11
+     - 2.71
    * - tap_after_sample_ns
      - >= 3
-     - 6.70
-     - 4.63
-     - 4.63
-     - 6.47
-     - 6.63
-     - 4.57
+     - 6.20
+     - 4.22
+     - 4.19
+     - 6.08
+     - 6.14
+     - 4.22
    * - tap_overlap_ns
      - >= 1
-     - 4.01
-     - 2.73
-     - 2.80
-     - 4.50
-     - 5.27
+     - 4.03
+     - 2.77
+     - 2.81
+     - 4.53
+     - 5.31
      - 2.34
    * - tap_done_ns
      - <= 17.5
-     - 14.48
-     - 11.25
-     - 10.84
-     - 14.55
-     - 16.27
-     - 9.79
+     - 14.63
+     - 11.39
+     - 10.98
+     - 14.67
+     - 16.40
+     - 9.91
    * - cm1_make_n_ns / _p_ns
      - > 0
-     - 0.31 / 0.31
-     - 0.33 / 0.33
-     - 0.32 / 0.32
-     - 0.25 / 0.26
-     - 0.36 / 0.36
-     - 0.24 / 0.24
+     - 0.64 / 0.63
+     - 0.63 / 0.63
+     - 0.66 / 0.66
+     - 0.49 / 0.49
+     - 0.71 / 0.72
+     - 0.47 / 0.47
    * - cm2_make_n_ns / _p_ns
      - > 0
-     - 0.31 / 0.31
-     - 0.33 / 0.33
-     - 0.32 / 0.32
-     - 0.25 / 0.25
-     - 0.36 / 0.36
-     - 0.24 / 0.24
+     - 0.65 / 0.64
+     - 0.63 / 0.64
+     - 0.66 / 0.66
+     - 0.49 / 0.49
+     - 0.71 / 0.73
+     - 0.47 / 0.47
    * - share_make_n_ns / _p_ns
      - > 0
-     - 0.41 / 0.42
-     - 0.47 / 0.49
-     - 0.43 / 0.44
-     - 0.35 / 0.36
-     - 0.49 / 0.51
-     - 0.32 / 0.33
+     - 0.50 / 0.51
+     - 0.56 / 0.59
+     - 0.53 / 0.54
+     - 0.42 / 0.43
+     - 0.59 / 0.62
+     - 0.39 / 0.40
    * - offset_lsb
      - none
      - 0.98

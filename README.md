@@ -142,8 +142,8 @@ both interferer benches and the convert-mode frame), at typical unless `CORNER` 
 |---|---|
 | `circuits/` | one subcircuit per block, hand-written SPICE; `frontend.sp` is the analog top |
 | `rtl/` | `control.sv`, the conversion control and switch-line decoder |
-| `layout/` | the drawn path (`path.py`, gdstk), its PCells (`devices.py`), the snapshot and the finger joining of its extraction |
+| `layout/` | the drawn path (`path.py`, gdstk), its PCells (`devices.py`), the snapshot and the finger joining of its extraction, and the front end's floorplan with its wire estimates (`floorplan.py`) |
 | `benches/` | ngspice decks, the whole-circuit harness, the d_cosim wrapper and `figures.py` |
 | `signoff/` | the sign-off configurations (whole circuit, drawn path), the locked limits and the open items |
 | `tests/` | the logic testbench, tests of `figures.py` and of the finger joining, planted faults and test inputs |
-| `doc/` | design review, design notes, the crossings table and the layout snapshot |
+| `doc/` | design review, design notes, the floorplan, the crossings table and the layout snapshot |
