@@ -104,7 +104,9 @@ xshn aon vss cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 save v(aop) v(aon) v(vocm) v(x)
-tran 5n 8.5u 0 20n
+* A 1 ns step limit, as in the whole-circuit decks: with a 20 ns limit the run at tt stopped with
+* 'timestep too small' at 6.5 us once X's wire estimate went from 0.3 to 0.245 pF.
+tran 5n 8.5u 0 1n
 
 * peak excursion of either output from VOCM over P1 to P16
 let window_start = 8*62.5n

@@ -389,3 +389,13 @@ the window at 714 gave +0.249 mV, against -0.354 mV before and +0.225 mV on the 
 with xmu 0.45 and chgtol 1e-15 to get past its stop). Cutting the 24 couplings between the path
 outputs and the sampling and integrating plates had moved it only to -0.151 mV. The per-path offset is still there, and a path's random offset under mismatch is unchanged, because the
 offset bench already sums the six paths' offsets as independent.
+
+The path's tone bench stopped once X's wire estimate changed
+------------------------------------------------------------
+With the floorplan, X's wire estimate moved from the bridge (0.3 pF) into the frontend (0.245 pF),
+and the tone bench, which includes the bridge alone, got the new value as a capacitor of its own. Its
+run at tt then stopped with 'timestep too small' at 6.5 us (trouble with node refp), while the same
+deck with 0.3 pF ran to its end. Nothing in the circuit had changed but the 55 fF, so this is the
+step control failure of the whole-circuit runs again. The bench now limits the step to 1 ns as the
+whole-circuit decks do. It then ran at tt, ss_hot and ff_cold, and no_clip came to 0.093, 0.093 and
+0.095 V (0.093, 0.092 and 0.099 V in run C2), for 46 to 52 CPU-seconds a corner against 37 before.
