@@ -97,12 +97,12 @@ xph vdd 0 hsmp 0 0 0 0 0 hxfrb vdd vdd vdd vdd vdd top 0 0 0 0 0 bot 0 0 0 0 0
 + s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
 
 * switch lines, wire estimates of the front end
-cw_cm1 cm1 0 0.295p                      $ 1370 um M3 + 634 um M2, six paths
-cw_cm1b cm1b 0 0.325p                    $ 1370 um M3 + 821 um M2, six paths
-cw_cm2 cm2 0 0.296p                      $ 1370 um M3 + 639 um M2, six paths
-cw_cm2b cm2b 0 0.326p                    $ 1370 um M3 + 827 um M2, six paths
-cw_emp emp 0 0.256p                      $ 1370 um M3 + 380 um M2, six paths, share
-cw_empb empb 0 0.368p                    $ 1370 um M3 + 1096 um M2, six paths, share
+cw_cm1 cm1 0 0.296p                      $ 1370 um M3 + 635 um M2, six paths
+cw_cm1b cm1b 0 0.325p                    $ 1370 um M3 + 822 um M2, six paths
+cw_cm2 cm2 0 0.296p                      $ 1370 um M3 + 640 um M2, six paths
+cw_cm2b cm2b 0 0.326p                    $ 1370 um M3 + 828 um M2, six paths
+cw_emp emp 0 0.256p                      $ 1370 um M3 + 381 um M2, six paths, share
+cw_empb empb 0 0.368p                    $ 1370 um M3 + 1097 um M2, six paths, share
 cw_samp1 sd 0 0.010p                     $ 14 um M3 + 53 um M2, drive to path
 cw_sampb1 sdb 0 0.029p                   $ 12 um M3 + 173 um M2, drive to path
 cw_xf1 xf 0 0.009p                       $ 5 um M3 + 55 um M2, drive to path
@@ -124,11 +124,11 @@ cw_s4 s4 0 0.004p                        $ 24 um M3 + 4 um M2, taps to both muxe
 cw_sb4 sb4 0 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
 cw_tx1in tx1in 0 0.021p                  $ 138 um M3 + 5 um M2, mux to buffer
 cw_tx2in tx2in 0 0.018p                  $ 117 um M3 + 5 um M2, mux to buffer
-cw_trk trk 0 0.034p                      $ 190 um M3 + 41 um M2, share and preamp
-cw_trkb trkb 0 0.034p                    $ 190 um M3 + 41 um M2, share and preamp
-cw_shr shr 0 0.034p                      $ 190 um M3 + 41 um M2, share and preamp
-cw_shrb shrb 0 0.034p                    $ 190 um M3 + 41 um M2, share and preamp
-cw_lat lat 0 0.049p                      $ 285 um M3 + 56 um M2, latch
+cw_trk trk 0 0.033p                      $ 190 um M3 + 40 um M2, share and preamp
+cw_trkb trkb 0 0.033p                    $ 190 um M3 + 40 um M2, share and preamp
+cw_shr shr 0 0.033p                      $ 190 um M3 + 40 um M2, share and preamp
+cw_shrb shrb 0 0.033p                    $ 190 um M3 + 40 um M2, share and preamp
+cw_lat lat 0 0.050p                      $ 285 um M3 + 56 um M2, latch
 
 * gate load of one path's switches
 xgsn1 mid sd mid 0 sg13_hv_nmos w=2u l=0.45u ng=1

@@ -213,12 +213,12 @@ xph VDD VSS hsmp1 hsmp2 hsmp3 hsmp5 hsmp6 hsmp7 hxfrb1 hxfrb2 hxfrb3 hxfrb5 hxfr
 + s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
 
 * switch drive lines
-cw_cm1 cm1 VSS 0.295p                    $ 1370 um M3 + 634 um M2, six paths
-cw_cm1b cm1b VSS 0.325p                  $ 1370 um M3 + 821 um M2, six paths
-cw_cm2 cm2 VSS 0.296p                    $ 1370 um M3 + 639 um M2, six paths
-cw_cm2b cm2b VSS 0.326p                  $ 1370 um M3 + 827 um M2, six paths
-cw_emp emp VSS 0.256p                    $ 1370 um M3 + 380 um M2, six paths, share
-cw_empb empb VSS 0.368p                  $ 1370 um M3 + 1096 um M2, six paths, share
+cw_cm1 cm1 VSS 0.296p                    $ 1370 um M3 + 635 um M2, six paths
+cw_cm1b cm1b VSS 0.325p                  $ 1370 um M3 + 822 um M2, six paths
+cw_cm2 cm2 VSS 0.296p                    $ 1370 um M3 + 640 um M2, six paths
+cw_cm2b cm2b VSS 0.326p                  $ 1370 um M3 + 828 um M2, six paths
+cw_emp emp VSS 0.256p                    $ 1370 um M3 + 381 um M2, six paths, share
+cw_empb empb VSS 0.368p                  $ 1370 um M3 + 1097 um M2, six paths, share
 cw_samp1 samp1 VSS 0.010p                $ 14 um M3 + 53 um M2, drive to path
 cw_sampb1 sampb1 VSS 0.029p              $ 12 um M3 + 173 um M2, drive to path
 cw_xf1 xf1 VSS 0.009p                    $ 5 um M3 + 55 um M2, drive to path
@@ -261,11 +261,11 @@ cw_s4 s4 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxe
 cw_sb4 sb4 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
 cw_testo testo VSS 0.001p                $ 1 um M3 + 4 um M2, test select
 cw_testb testb VSS 0.001p                $ 1 um M3 + 4 um M2, test select
-cw_trk trk VSS 0.034p                    $ 190 um M3 + 41 um M2, share and preamp
-cw_trkb trkb VSS 0.034p                  $ 190 um M3 + 41 um M2, share and preamp
-cw_shr shr VSS 0.034p                    $ 190 um M3 + 41 um M2, share and preamp
-cw_shrb shrb VSS 0.034p                  $ 190 um M3 + 41 um M2, share and preamp
-cw_lat lat VSS 0.049p                    $ 285 um M3 + 56 um M2, latch
+cw_trk trk VSS 0.033p                    $ 190 um M3 + 40 um M2, share and preamp
+cw_trkb trkb VSS 0.033p                  $ 190 um M3 + 40 um M2, share and preamp
+cw_shr shr VSS 0.033p                    $ 190 um M3 + 40 um M2, share and preamp
+cw_shrb shrb VSS 0.033p                  $ 190 um M3 + 40 um M2, share and preamp
+cw_lat lat VSS 0.050p                    $ 285 um M3 + 56 um M2, latch
 
 * bias and references
 xbias VDD VSS EN ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
@@ -330,16 +330,16 @@ xpath7 VDD VSS ib9 SENSE vmid_s vmid_r vocm o7p o7n o7p o7n samp7 sampb7 bot7 bo
 
 * path outputs
 cw_o1p o1p VSS 0.187p                    $ 1160 um M3 + 136 um M2, to the share
-cw_o1n o1n VSS 0.186p                    $ 1146 um M3 + 140 um M2, to the share
+cw_o1n o1n VSS 0.187p                    $ 1160 um M3 + 136 um M2, to the share
 cw_o2p o2p VSS 0.109p                    $ 612 um M3 + 136 um M2, to the share
-cw_o2n o2n VSS 0.107p                    $ 598 um M3 + 140 um M2, to the share
+cw_o2n o2n VSS 0.109p                    $ 612 um M3 + 136 um M2, to the share
 cw_o3p o3p VSS 0.030p                    $ 64 um M3 + 136 um M2, to the share
-cw_o3n o3n VSS 0.029p                    $ 50 um M3 + 140 um M2, to the share
+cw_o3n o3n VSS 0.030p                    $ 64 um M3 + 136 um M2, to the share
 cw_o5p o5p VSS 0.148p                    $ 886 um M3 + 136 um M2, to the share
-cw_o5n o5n VSS 0.147p                    $ 872 um M3 + 140 um M2, to the share
+cw_o5n o5n VSS 0.148p                    $ 886 um M3 + 136 um M2, to the share
 cw_o6p o6p VSS 0.070p                    $ 338 um M3 + 136 um M2, to the share
-cw_o6n o6n VSS 0.068p                    $ 324 um M3 + 140 um M2, to the share
-cw_o7p o7p VSS 0.051p                    $ 210 um M3 + 136 um M2, to the share
+cw_o6n o6n VSS 0.070p                    $ 338 um M3 + 136 um M2, to the share
+cw_o7p o7p VSS 0.054p                    $ 224 um M3 + 140 um M2, to the share
 cw_o7n o7n VSS 0.054p                    $ 224 um M3 + 140 um M2, to the share
 
 * decision

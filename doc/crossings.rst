@@ -160,8 +160,8 @@ path's systematic offset of 1.0 to 2.0 LSB is discussed in the design notes.
      - 4.22
      - 4.19
      - 6.08
-     - 6.14
-     - 4.22
+     - 6.13
+     - 4.23
    * - tap_overlap_ns
      - >= 1
      - 4.03
@@ -184,23 +184,23 @@ path's systematic offset of 1.0 to 2.0 LSB is discussed in the design notes.
      - 0.63 / 0.63
      - 0.66 / 0.66
      - 0.49 / 0.49
-     - 0.71 / 0.72
+     - 0.71 / 0.73
      - 0.47 / 0.47
    * - cm2_make_n_ns / _p_ns
      - > 0
-     - 0.65 / 0.64
-     - 0.63 / 0.64
+     - 0.65 / 0.63
+     - 0.63 / 0.63
      - 0.66 / 0.66
      - 0.49 / 0.49
-     - 0.71 / 0.73
+     - 0.71 / 0.72
      - 0.47 / 0.47
    * - share_make_n_ns / _p_ns
      - > 0
      - 0.50 / 0.51
-     - 0.56 / 0.59
-     - 0.53 / 0.54
+     - 0.56 / 0.58
+     - 0.52 / 0.54
      - 0.42 / 0.43
-     - 0.59 / 0.62
+     - 0.59 / 0.61
      - 0.39 / 0.40
    * - offset_lsb
      - none

@@ -57,12 +57,12 @@ The lines that fan out to all six paths come to 0.25 to 0.37 pF:
 ==============  ===========  ===========  ==========  ===============================
 line            Metal3 (um)  Metal2 (um)  C (pF)      driver
 ==============  ===========  ===========  ==========  ===============================
-X (sense)       1368         312          0.245       transmitters through Cs and Cf
-VMID_S, VMID_R  1370         440, 360     0.27, 0.25  ladder taps, 10 and 20 pF
-VOCM            1370         560          0.28        ladder tap, 20 pF
-CM1, CM2        1370         634, 639     0.30        ``phases_drive``
-CM1B, CM2B      1370         821, 827     0.33        ``phases_drive``
-EMPTY, EMPTYB   1370         380, 1096    0.26, 0.37  ``phases_drive``
+X (sense)       1370         314          0.245       transmitters through Cs and Cf
+VMID_S, VMID_R  1370         442, 356     0.27, 0.25  ladder taps, 10 and 20 pF
+VOCM            1370         555          0.28        ladder tap, 20 pF
+CM1, CM2        1370         635, 640     0.30        ``phases_drive``
+CM1B, CM2B      1370         822, 828     0.33        ``phases_drive``
+EMPTY, EMPTYB   1370         381, 1097    0.26, 0.37  ``phases_drive``
 ==============  ===========  ===========  ==========  ===============================
 
 X's estimate used to sit in the bridge as 0.3 pF and now sits in the frontend as 0.245 pF. The
@@ -101,11 +101,11 @@ figure               limit    tt     ss_hot  ff_cold  ss_hot, before  ff_cold, b
 samp_make_ns         >= 1     1.98   2.64    1.55     2.17            1.32
 samp_break_ns        >= 1     3.27   4.70    2.41     4.26            2.17
 tap_after_sample_ns  >= 3     5.11   6.19    4.10     6.78            4.41
-tap_overlap_ns       >= 1     3.56   4.90    2.87     4.87            2.85
+tap_overlap_ns       >= 1     3.56   4.91    2.86     4.87            2.85
 tap_done_ns          <= 17.5  12.64  16.75   9.94     16.58           9.85
 cm1_make_n_ns        > 0      0.56   0.82    0.40     0.41            0.21
 cm2_make_n_ns        > 0      0.56   0.82    0.40     0.41            0.21
-share_make_n_ns      > 0      0.47   0.70    0.34     0.57            0.28
+share_make_n_ns      > 0      0.46   0.69    0.34     0.57            0.28
 ===================  =======  =====  ======  =======  ==============  ===============
 
 The PMOS figures (``*_make_p_ns``) are within 0.03 ns of the NMOS ones. Before the estimates, tt gave

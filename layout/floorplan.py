@@ -1,14 +1,4 @@
-"""Floorplan of the front end and the wire estimate of every inter-block net.
-
-The six drawn paths stand in a row with all their ports on the bottom edge. Below them run the
-analog channel, a strip with each path's own level shifters and sample drive, and the logic
-channel; the transmitter blocks sit to the left of the control logic and the decision blocks to
-its right. Every net is routed as a trunk on Metal3 along its channel with Metal2 drops to its
-pins, and its capacitance is its length times the kit's capacitance per um of that metal.
-
-    python3 layout/floorplan.py --tables doc/floorplan_tables.rst
-    python3 layout/floorplan.py --check circuits/frontend.sp benches/drive.sp
-"""
+"""Floorplan of the front end and the wire estimate of every inter-block net."""
 
 import argparse
 import math
@@ -63,7 +53,7 @@ BLOCKS = {
     "dac": ([("dac", 1), ("lsup_bare", 10)], 180, (350, 120)),
     "bias": ([("bias", 1)], 60, (560, 235)),
     "testsel": ([("phases_inv", 2)], 8, (121, 280)),
-    "central": ([("phases_cmfb", 1), ("phases_drive", 2), ("phases_share", 1), ("phases_inv", 4),
+    "central": ([("phases_cmfb", 1), ("phases_drive", 2), ("phases_share", 1), ("phases_inv", 2),
                  ("lsup", 6)], 50, (1100, 250)),
     "share": ([("share", 1)], 150, (1170, 190)),
     "preamp": ([("preamp", 1)], 60, (1340, 240)),
@@ -321,9 +311,21 @@ def estimates():
     found = overlaps(rects)
     if found:
         raise SystemExit(f"floorplan.py: blocks overlap: {found}")
-    result = []
+    routes = {}
     for name, bench, points, trunk, remark in nets(rects):
-        metal3, metal2 = route(points, trunk)
+        routes[name] = (bench, *route(points, trunk), remark)
+
+    # The two lines of a differential pair run side by side, so both take the longer route.
+    for name in routes:
+        if re.fullmatch(r"o\dp", name):
+            partner = name[:-1] + "n"
+            longer = max(routes[name][1:3], routes[partner][1:3], key=sum)
+            for line in (name, partner):
+                bench, _, _, remark = routes[line]
+                routes[line] = (bench, *longer, remark)
+
+    result = []
+    for name, (bench, metal3, metal2, remark) in routes.items():
         capacitance = metal3 * CAP_PER_UM["Metal3"] + metal2 * CAP_PER_UM["Metal2"]
         result.append((name, bench, metal3, metal2, capacitance, remark))
     return rects, areas, result
