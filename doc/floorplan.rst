@@ -66,7 +66,7 @@ EMPTY, EMPTYB   1370         381, 1097    0.26, 0.37  ``phases_drive``
 ==============  ===========  ===========  ==========  ===============================
 
 X's estimate used to sit in the bridge as 0.3 pF and now sits in the frontend as 0.245 pF. The
-path outputs run 0.05 to 0.19 pF to the share, longest from path 1. The VDDD lines to each drive
+path outputs run 0.03 to 0.19 pF to the share, longest from path 1. The VDDD lines to each drive
 strip carry 0.02 to 0.11 pF (path 1 is the farthest), the tap select lines 0.07 pF and the code
 lines 0.06 pF.
 
