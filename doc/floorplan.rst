@@ -114,4 +114,27 @@ With the loads, both sample margins, the CMFB makes and the share make grew at e
 tap_after_sample_ns lost 0.3 to 0.6 ns and tap_done_ns grew by
 0.1 to 0.2 ns. We have not separated which load moved which figure.
 
+Whole circuit with the estimates
+--------------------------------
+
+Run F1 is ``signoff sim signoff/mirnull.toml window --corner tt`` at 4249473, the first commit with
+the estimates, on the extracted path. The lines of the later commits differ from it by at most 3 fF
+on the path outputs and 1 fF on the CMFB, TRACK, SHARE and LATCH lines. Run F2 is the supply bench
+at tt on the same commit.
+
+======================================  ================  ===================
+figure                                  F1 and F2         C2, no estimates
+======================================  ================  ===================
+up_714, down_719                        1, 1              1, 1
+window at 714 / 719 (mV)                +0.234 / -0.269   +0.243 / -0.266
+threshold code (ideal 716.2)            716.32            716.38
+X's drift over the window (mV)          +4.43 / -4.45     +4.2 / -4.3
+supply_current (mA)                     3.17              3.12
+======================================  ================  ===================
+
+F1 took 20.5 CPU-minutes (one thread, 1230 s of user time), and its log has neither 'Transient op
+started' nor 'timestep too small'. C2 took 42.0 on another machine, and no run without the
+estimates was made on this one, so the cost of the estimates is not known. They add capacitors on
+nets that exist already, so the equation count does not change. F2 took 1.9 CPU-minutes.
+
 .. include:: floorplan_tables.rst
