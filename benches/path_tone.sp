@@ -31,6 +31,7 @@ vtestb testbs 0 {vdd}
 rtestb testbs testb 1k
 xbr vdd vss tx1 tx2 x txs test testb vmidx bridge
 cpad x vss 1p                                     $ sense pad and ESD, as estimated in the frontend
+cwx x vss 0.245p                                  $ X's line to the six paths, as estimated in the frontend
 cs txs x {ratio*cf_kit}
 cp x line {cp}
 vline lines 0 sin(0 0.8 2.6meg)
@@ -103,7 +104,9 @@ xshn aon vss cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 save v(aop) v(aon) v(vocm) v(x)
-tran 5n 8.5u 0 20n
+* A 1 ns step limit, as in the whole-circuit decks: with a 20 ns limit the run at tt stopped with
+* 'timestep too small' at 6.5 us once X's wire estimate went from 0.3 to 0.245 pF.
+tran 5n 8.5u 0 1n
 
 * peak excursion of either output from VOCM over P1 to P16
 let window_start = 8*62.5n
