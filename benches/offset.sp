@@ -16,15 +16,16 @@ vocm vocm 0 1.5
 
 * LSB at this corner
 * Cs is the ratio times Cf as the kit gives it here, with Cf's temperature coefficients, and X also
-* carries Cp, the sense pad and the wiring. Six paths average through the share capacitors, which the
-* preamplifier's input loads.
-.param ratio=0.8743 cp=10p cpad=1p cwire=0.3p cpre=0.3p
+* carries Cp, the sense pad, the wiring and one sampling capacitor. The assumed LSB at the preamplifier
+* (lsb_pre) takes ideal path gains and 0.3 pF of preamplifier input; the offsets are referred through
+* the measured one (lsb_loop) further down.
+.param ratio=0.8743 cp=10p cpad=1p cwire=0.245p csample=0.2p cpre=0.3p
 .param cf_kit = {20*(cap_carea*8.1*8.1 + 40e-18*4*8.1)}
 .param csh_kit = {6*(cap_carea*25.77*25.77 + 40e-18*4*25.77)}
 .param gain_mean = {(4*16/10*0.7 + 2*16/7)/6}
 .param path_share = {sqrt(4*(16/10)**2 + 2*(16/7)**2)/(6*gain_mean)}
 bcf cf 0 v = {cf_kit}*(1 + 3.6e-6*(temper - 27) + 2e-9*(temper - 27)**2)
-blsbx lsbx 0 v = {0.5*1.25/1024}*v(cf)/((1 + {ratio})*v(cf) + {cp + cpad + cwire})
+blsbx lsbx 0 v = {0.5*1.25/1024}*v(cf)/((1 + {ratio})*v(cf) + {cp + cpad + cwire + csample})
 blsbp lsbp 0 v = v(lsbx)*{gain_mean*csh_kit/(csh_kit + cpre)}
 bshare share 0 v = {path_share}
 

@@ -3,9 +3,9 @@
 * frame's start, the output is read just before the latch, and DEC_OUT after the frame end.
 
 * LSB at X, an estimate for the drift's bias
-* Besides the bridge's capacitors, X carries Cp, its 1 pF pad, about 0.3 pF of wiring and one sampling
+* Besides the bridge's capacitors, X carries Cp, its 1 pF pad, about 0.25 pF of wiring and one sampling
 * capacitor at a time.
-blsbx lsbx 0 v = {0.5*1.25/1024*cf_kit/((1 + ratio + 0.75*test)*cf_kit + cp + 1.5p)}
+blsbx lsbx 0 v = {0.5*1.25/1024*cf_kit/((1 + ratio + 0.75*test)*cf_kit + cp + 1.45p)}
 
 .control
 set numdgt=10
