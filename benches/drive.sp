@@ -72,7 +72,8 @@ xph vdd 0 hsmp 0 0 0 0 0 hxfrb vdd vdd vdd vdd vdd top 0 0 0 0 0 bot 0 0 0 0 0
 + 0 0 0 hts3 hts4 hph1n hph2 0 htrack hshare 0 0
 + sd sdb sd2 sdb2 sd3 sdb3 sd5 sdb5 sd6 sdb6 sd7 sdb7 xf xf2 xf3 xf5 xf6 xf7
 + topb topb2 topb3 topb5 topb6 topb7 botb botb2 botb3 botb5 botb6 botb7
-+ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
++ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb
++ 0 full fullb phases
 
 * gate load of one path's switches
 xgsn1 mid sd mid 0 sg13_hv_nmos w=2u l=0.45u ng=1

@@ -39,9 +39,11 @@ vclk clk_s 0 pulse(0 {vddd} 31.25n 0.2n 0.2n 31.05n 62.5n)
 rclk clk_s clk 50
 
 * control inputs: hold mode, CODE_IN moves from code1 to code2 at tswitch
+* Every deck sets test_low (the low test setting) itself, because a default here would override it.
 vrst rst_s 0 pwl(0 0 20n 0 20.2n {vddd})
 rrst rst_s rst 50
 vmode mode 0 {mode*vddd}
+vtestlow testlow 0 {test_low*vddd}
 vstart start 0 pwl(0 0 {tstart} 0 {tstart+0.2n} {vddd} {tstart+100n} {vddd} {tstart+100.2n} 0)
 .func bit(c, i) {floor(c/2**i) - 2*floor(c/2**(i+1))}
 vci9 ci9 0 pwl(0 {vddd*bit(code1,9)} {tswitch} {vddd*bit(code1,9)} {tswitch+0.2n} {vddd*bit(code2,9)})
@@ -64,8 +66,8 @@ vsc3 sc3 0 {vddd*bit(start_code,3)}
 vsc2 sc2 0 {vddd*bit(start_code,2)}
 vsc1 sc1 0 {vddd*bit(start_code,1)}
 vsc0 sc0 0 {vddd*bit(start_code,0)}
-ain [sc9 sc8 sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0 ci9 ci8 ci7 ci6 ci5 ci4 ci3 ci2 ci1 ci0 mode start rst clk]
-+ [dsc9 dsc8 dsc7 dsc6 dsc5 dsc4 dsc3 dsc2 dsc1 dsc0 dci9 dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dmode dstart drst dclk] tologic
+ain [testlow sc9 sc8 sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0 ci9 ci8 ci7 ci6 ci5 ci4 ci3 ci2 ci1 ci0 mode start rst clk]
++ [dtestlow dsc9 dsc8 dsc7 dsc6 dsc5 dsc4 dsc3 dsc2 dsc1 dsc0 dci9 dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dmode dstart drst dclk] tologic
 .model tologic adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * control logic in Icarus
@@ -74,26 +76,26 @@ ain [sc9 sc8 sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0 ci9 ci8 ci7 ci6 ci5 ci4 ci3 ci2 ci1
 * step after the cut can end one rounding error past the bridges' breakpoint; ngspice then drops the
 * breakpoint, crosses the 0.2 ns edges of a dozen lines in one 1.3 ns step, and the failed Newton
 * iteration leaves NaN as the start of every retry, so the run stops with 'timestep too small'.
-acontrol [dsc9 dsc8 dsc7 dsc6 dsc5 dsc4 dsc3 dsc2 dsc1 dsc0 dci9 dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 ddec dmode dstart drst dclk]
+acontrol [dtestlow dsc9 dsc8 dsc7 dsc6 dsc5 dsc4 dsc3 dsc2 dsc1 dsc0 dci9 dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 ddec dmode dstart drst dclk]
 + [dxfr7 dxfr6 dxfr5 dxfr3 dxfr2 dxfr1 dtopn7 dtopn6 dtopn5 dtopn3 dtopn2 dtopn1 dbotn7 dbotn6 dbotn5 dbotn3 dbotn2 dbotn1
 +  dsmp7 dsmp6 dsmp5 dsmp3 dsmp2 dsmp1 dts4 dts3 dts2 dts1 dts0 dph2 dph1n demptyn
-+  ddone ddecout dlatch dshare dtrack dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++  dlow ddone ddecout dlatch dshare dtrack dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 +  dxfr7b dxfr6b dxfr5b dxfr3b dxfr2b dxfr1b dtopn7b dtopn6b dtopn5b dtopn3b dtopn2b dtopn1b dbotn7b dbotn6b dbotn5b dbotn3b dbotn2b dbotn1b
 +  dsmp7b dsmp6b dsmp5b dsmp3b dsmp2b dsmp1b dts4b dts3b dts2b dts1b dts0b dph2b dph1nb demptynb
-+  dlatchb dshareb dtrackb dc9b dc8b dc7b dc6b dc5b dc4b dc3b dc2b dc1b dc0b] control
++  dlowb dlatchb dshareb dtrackb dc9b dc8b dc7b dc6b dc5b dc4b dc3b dc2b dc1b dc0b] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control_cosim.vvp"] delay=5n
 
 * outputs through 1 kOhm with 0.2 ns edges
 * d_cosim reports its outputs only from the first time step on, and reads 0 at the operating point.
-* The code lines and the mid tap carry a series preset of their reset value until 4.5 ns, just before
-* the logic's first report at 5 ns, so the operating point is taken at the first code in one pass; lines
-* high in reset leave the logic active-low.
+* The code lines, the mid tap and the test setting carry a series preset of their reset value until
+* 4.5 ns, just before the logic's first report at 5 ns, so the operating point is taken at the first
+* code in one pass; lines high in reset leave the logic active-low.
 abr [dxfr7 dxfr6 dxfr5 dxfr3 dxfr2 dxfr1 dtopn7 dtopn6 dtopn5 dtopn3 dtopn2 dtopn1 dbotn7 dbotn6 dbotn5 dbotn3 dbotn2 dbotn1
 +  dsmp7 dsmp6 dsmp5 dsmp3 dsmp2 dsmp1 dts4 dts3 dts2 dts1 dts0 dph2 dph1n demptyn
-+  ddone ddecout dlatch dshare dtrack dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++  dlow ddone ddecout dlatch dshare dtrack dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 + [bxfr7 bxfr6 bxfr5 bxfr3 bxfr2 bxfr1 btopn7 btopn6 btopn5 btopn3 btopn2 btopn1 bbotn7 bbotn6 bbotn5 bbotn3 bbotn2 bbotn1
 +  bsmp7 bsmp6 bsmp5 bsmp3 bsmp2 bsmp1 bts4 bts3 bts2 bts1 bts0 bph2 bph1n bemptyn
-+  done decout blatch bshare btrack bc9 bc8 bc7 bc6 bc5 bc4 bc3 bc2 bc1 bc0] fromlogic
++  blow done decout blatch bshare btrack bc9 bc8 bc7 bc6 bc5 bc4 bc3 bc2 bc1 bc0] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
 rxfr7 bxfr7 xfr7 1k
 rxfr6 bxfr6 xfr6 1k
@@ -151,6 +153,8 @@ rc1 bc1 pc1 1k
 vpc1 c1 pc1 pwl(0 {vddd*bit(code1,1)} 4.5n {vddd*bit(code1,1)} 4.7n 0)
 rc0 bc0 pc0 1k
 vpc0 c0 pc0 pwl(0 {vddd*bit(code1,0)} 4.5n {vddd*bit(code1,0)} 4.7n 0)
+rlow blow plow 1k
+vplow low plow pwl(0 {vddd*test_low} 4.5n {vddd*test_low} 4.7n 0)
 
 * complements of the same lines, for the level shifters' second inputs
 * Each carries a preset of its reset value like the code lines, so that no level shifter sees both
@@ -158,10 +162,10 @@ vpc0 c0 pc0 pwl(0 {vddd*bit(code1,0)} 4.5n {vddd*bit(code1,0)} 4.7n 0)
 * complement is low in reset and needs none.
 abrb [dxfr7b dxfr6b dxfr5b dxfr3b dxfr2b dxfr1b dtopn7b dtopn6b dtopn5b dtopn3b dtopn2b dtopn1b dbotn7b dbotn6b dbotn5b dbotn3b
 +  dbotn2b dbotn1b dsmp7b dsmp6b dsmp5b dsmp3b dsmp2b dsmp1b dts4b dts3b dts2b dts1b dts0b dph2b dph1nb demptynb
-+  dlatchb dshareb dtrackb dc9b dc8b dc7b dc6b dc5b dc4b dc3b dc2b dc1b dc0b]
++  dlowb dlatchb dshareb dtrackb dc9b dc8b dc7b dc6b dc5b dc4b dc3b dc2b dc1b dc0b]
 + [bxfr7b bxfr6b bxfr5b bxfr3b bxfr2b bxfr1b btopn7b btopn6b btopn5b btopn3b btopn2b btopn1b bbotn7b bbotn6b bbotn5b bbotn3b
 +  bbotn2b bbotn1b bsmp7b bsmp6b bsmp5b bsmp3b bsmp2b bsmp1b bts4b bts3b bts2b bts1b bts0b bph2b bph1nb bemptynb
-+  blatchb bshareb btrackb bc9b bc8b bc7b bc6b bc5b bc4b bc3b bc2b bc1b bc0b] fromlogic
++  blowb blatchb bshareb btrackb bc9b bc8b bc7b bc6b bc5b bc4b bc3b bc2b bc1b bc0b] fromlogic
 rxfr7b bxfr7b pxfr7b 1k
 vxfr7b xfr7b pxfr7b pwl(0 {vddd} 4.5n {vddd} 4.7n 0)
 rxfr6b bxfr6b pxfr6b 1k
@@ -251,6 +255,8 @@ rc1b bc1b pc1b 1k
 vc1b c1b pc1b pwl(0 {vddd*(1-bit(code1,1))} 4.5n {vddd*(1-bit(code1,1))} 4.7n 0)
 rc0b bc0b pc0b 1k
 vc0b c0b pc0b pwl(0 {vddd*(1-bit(code1,0))} 4.5n {vddd*(1-bit(code1,0))} 4.7n 0)
+rlowb blowb plowb 1k
+vplowb lowb plowb pwl(0 {vddd*(1-test_low)} 4.5n {vddd*(1-test_low)} 4.7n 0)
 
 * the analog top
 .include $ROOT/circuits/frontend.sp
@@ -262,7 +268,7 @@ xfe vdda 0 vddd refp refn sense txs test en dec
 + c9b c8b c7b c6b c5b c4b c3b c2b c1b c0b ts0b ts1b
 + ts2b ts3b ts4b smp1b smp2b smp3b smp5b smp6b smp7b botn1b botn2b botn3b
 + botn5b botn6b botn7b topn1b topn2b topn3b topn5b topn6b topn7b xfr1b xfr2b xfr3b
-+ xfr5b xfr6b xfr7b ph1nb ph2b emptynb trackb shareb latchb
++ xfr5b xfr6b xfr7b ph1nb ph2b emptynb trackb shareb latchb low lowb
 + frontend
 adec [dec] [ddec] fromanalog
 .model fromanalog adc_bridge in_low={vddd/2} in_high={vddd/2}

@@ -29,7 +29,7 @@ vtest tests 0 0
 rtest tests test 1k
 vtestb testbs 0 {vdd}
 rtestb testbs testb 1k
-xbr vdd vss tx1 tx2 x txs test testb vmidx bridge
+xbr vdd vss tx1 tx2 x txs test testb vmidx test testb bridge
 cpad x vss 1p                                     $ sense pad and ESD, as estimated in the frontend
 cs txs x {ratio*cf_kit}
 cp x line {cp}

@@ -1,6 +1,6 @@
 Mirnull test mode at codes 609 and 620
 * TEST = 1, no sensor, 10 pF on TXS and SENSE; the null of the 1.5 pF Ctest is at 614.4
-.param code1=609 code2=620 tswitch=5u ratio=0 cp=10p ctxs=10p test=1 mode=0 start_code=492 tstart=1
+.param code1=609 code2=620 tswitch=5u ratio=0 cp=10p ctxs=10p test=1 test_low=0 mode=0 start_code=492 tstart=1
 .include $ROOT/benches/harness.inc
 vline line_s 0 0
 

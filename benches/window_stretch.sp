@@ -1,6 +1,6 @@
 Mirnull window at codes 715 and 717
 * as the window bench, one code nearer the balance at 716.2 on each side
-.param code1=715 code2=717 tswitch=5u ratio=0.8743 cp=10p ctxs=0 test=0 mode=0 start_code=492 tstart=1
+.param code1=715 code2=717 tswitch=5u ratio=0.8743 cp=10p ctxs=0 test=0 test_low=0 mode=0 start_code=492 tstart=1
 .include $ROOT/benches/harness.inc
 vline line_s 0 0
 

@@ -8,7 +8,7 @@
 + C9B C8B C7B C6B C5B C4B C3B C2B C1B C0B TS0B TS1B
 + TS2B TS3B TS4B SMP1B SMP2B SMP3B SMP5B SMP6B SMP7B BOTN1B BOTN2B BOTN3B
 + BOTN5B BOTN6B BOTN7B TOPN1B TOPN2B TOPN3B TOPN5B TOPN6B TOPN7B XFR1B XFR2B XFR3B
-+ XFR5B XFR6B XFR7B PH1NB PH2B EMPTYNB TRACKB SHAREB LATCHB
++ XFR5B XFR6B XFR7B PH1NB PH2B EMPTYNB TRACKB SHAREB LATCHB TESTLOW TESTLOWB
 
 * pads, estimates
 cpads SENSE VSS 1p                                   $ pad and ESD estimate
@@ -62,13 +62,15 @@ xls_emptyn VDD VSS EMPTYN EMPTYNB hemptyn lsup
 xls_track VDD VSS TRACK TRACKB htrack lsup
 xls_share VDD VSS SHARE SHAREB hshare lsup
 xls_latch VDD VSS LATCH LATCHB hlatch lsup
+xls_testlow VDD VSS TESTLOW TESTLOWB htestlow lsup
 
 * switch drives
 xph VDD VSS hsmp1 hsmp2 hsmp3 hsmp5 hsmp6 hsmp7 hxfrb1 hxfrb2 hxfrb3 hxfrb5 hxfrb6 hxfrb7
 + top1 top2 top3 top5 top6 top7 bot1 bot2 bot3 bot5 bot6 bot7 hts0 hts1 hts2 hts3 hts4 hph1n hph2 hemptyn htrack hshare hlatch TEST
 + samp1 sampb1 samp2 sampb2 samp3 sampb3 samp5 sampb5 samp6 sampb6 samp7 sampb7 xf1 xf2 xf3 xf5 xf6 xf7
 + topb1 topb2 topb3 topb5 topb6 topb7 botb1 botb2 botb3 botb5 botb6 botb7
-+ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
++ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb
++ htestlow full fullb phases
 
 * bias and references
 xbias VDD VSS EN ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
@@ -86,7 +88,7 @@ xmux2 VDD VSS t4 t3 t2 t1 t0 s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 tx2in txmux
 xbuf2 VDD VSS ib1 tx2in tx2 txbuf
 
 * bridge, X is the sense pin itself
-xbr VDD VSS tx1 tx2 SENSE TXS testo testb vmid_x bridge
+xbr VDD VSS tx1 tx2 SENSE TXS testo testb vmid_x full fullb bridge
 
 * paths; the 0.7 weights add EXT to the integrator
 * Every path samples X on its P side, and the negative weights cross their outputs into the share, so

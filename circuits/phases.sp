@@ -83,7 +83,7 @@ xo S SB VDD VSS phases_inv
 + TS0 TS1 TS2 TS3 TS4 PH1N PH2 EMPTYN TRACK SHARE LATCH TEST
 + SD1 SDB1 SD2 SDB2 SD3 SDB3 SD5 SDB5 SD6 SDB6 SD7 SDB7 XF1 XF2 XF3 XF5 XF6 XF7
 + TOPB1 TOPB2 TOPB3 TOPB5 TOPB6 TOPB7 BOTB1 BOTB2 BOTB3 BOTB5 BOTB6 BOTB7
-+ S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4 CM1 CM1B CM2 CM2B EMP EMPB TRK TRKB SHR SHRB LAT TESTO TESTB
++ S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4 CM1 CM1B CM2 CM2B EMP EMPB TRK TRKB SHR SHRB LAT TESTO TESTB TESTLOW FULL FULLB
 
 * per-path drives
 xp1 VDD VSS SAMP1 XFERB1 TOP1 BOT1 SD1 SDB1 XF1 TOPB1 BOTB1 phases_path
@@ -109,6 +109,9 @@ xf5 LATCH latb VDD VSS phases_inv
 xf6 latb LAT VDD VSS phases_inv
 
 * test select
+* TESTO joins Ctest's small group, FULL its large group as well unless the low setting is selected.
 xe1 TEST TESTB VDD VSS phases_inv
 xe2 TESTB TESTO VDD VSS phases_inv
+xe3 TESTB TESTLOW FULL VDD VSS phases_nor
+xe4 FULL FULLB VDD VSS phases_inv
 .ends phases

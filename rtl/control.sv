@@ -4,7 +4,8 @@
 // is decoded into its own register so that it changes only on the clock edge that starts its slot.
 // At each frame end the latch decision is registered and the code takes its next value: CODE_IN in
 // hold mode, or in convert mode a walk from the start-code register in steps of 64, 16, 4 and 1 (four
-// frames each), after which RESULT is the sum of the next eight codes.
+// frames each), after which RESULT is the sum of the next eight codes. TEST_LOW selects the low test
+// setting and, like CODE_IN in hold mode, is taken only at a frame start.
 
 module control (
   input  logic        CLK,
@@ -14,6 +15,7 @@ module control (
   input  logic [9:0]  CODE_IN,
   input  logic [9:0]  START_CODE,
   input  logic        DEC,
+  input  logic        TEST_LOW,
   output logic [9:0]  CODE,
   output logic [7:0]  SLOT,
   output logic        RUN,
@@ -34,6 +36,7 @@ module control (
   output logic        CMFB2,
   output logic        CLEAR_N,
   output logic        TRACK,
+  output logic        LOW_SETTING,
   // complements of the lines that cross into the analog supply, one for each level shifter
   output logic [9:0]  CODE_N,
   output logic        SHARE_N,
@@ -46,7 +49,8 @@ module control (
   output logic        CMFB1,
   output logic        CMFB2_N,
   output logic        CLEAR,
-  output logic        TRACK_N
+  output logic        TRACK_N,
+  output logic        LOW_SETTING_N
 );
 
   localparam logic [9:0] START_CODE_RESET = 10'd492;
@@ -223,9 +227,19 @@ module control (
     end
   end
 
+  // test setting
+  logic low;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N)
+      low <= 1'b0;
+    else if (frame_start)
+      low <= TEST_LOW;
+  end
+
   // level shifter complements
   // The level shifters take both polarities, so they need no input inverter of their own. Every
-  // complement but CODE_N comes from a register and can be its inverted output.
+  // complement but CODE_N and LOW_SETTING_N come from a register and can be its inverted output.
   assign CODE_N      = ~CODE;
   assign SHARE_N     = ~SHARE;
   assign LATCH_N     = ~LATCH;
@@ -238,9 +252,11 @@ module control (
   assign CMFB2_N     = ~CMFB2;
   assign CLEAR       = ~CLEAR_N;
   assign TRACK_N     = ~TRACK;
+  assign LOW_SETTING_N = ~LOW_SETTING;
 
-  // Show CODE_IN (or the start code in convert mode) straight through while in reset, because the
-  // analog benches take their operating point at the first code before any clock edge.
+  // Show CODE_IN (or the start code in convert mode) and TEST_LOW straight through while in reset,
+  // because the analog benches take their operating point at the first code before any clock edge.
   assign CODE = RUN ? code : (MODE ? start_code : CODE_IN);
+  assign LOW_SETTING = RUN ? low : TEST_LOW;
 
 endmodule
