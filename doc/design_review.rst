@@ -68,7 +68,10 @@ First review
      - A TEST switch in series with SENSE moves the null by up to 17.6 LSB.
      - major
      - Nothing in series with SENSE; Ctest joins X through a T-switch in TEST only.
-     - ``bridge.sp``; ``testmode`` and ``window``. The bridge switches at ss_cold are not run yet.
+     - ``bridge.sp``; ``testmode`` and ``window``. A block run of the bridge schematic at ss, 3.0 V,
+       -40 C, wcs (a 10 mV step on TX1 with X held at 0.4 to 1.6 V) gave Ron C of 0.6 to 1.1 ns
+       for Ctest's small group and 0.6 to 1.4 ns for its large one. The TXS switch at ss_cold is not
+       run yet.
 
 Second review
 -------------
@@ -102,7 +105,13 @@ Second review
      - major
      - A second test setting with 5 of Ctest's 15 units (null at 204.8), the other ten on their own
        T-switch.
-     - Not built yet (pending).
+     - In the circuit, RTL and benches: ``bridge.sp`` joins 5 units in TEST and the other 10 only
+       without the low setting, each open group with its plate on TX1. TEST_LOW is registered at a
+       frame start (``tests/test_control.py``). The ``testmode_low`` bench (codes 203 and 207,
+       ``make long``) decided up and down at tt with a threshold of 204.98, and ``testmode`` still
+       decided up at 609 and down at 620 (614.65), runs TL1 and T7 in the README on the extracted
+       path. Neither setting has a run at ss_hot or ff_cold since the split, so the project's rows
+       test_low_up_203 and test_low_down_207 are pending with the test rows for their cost.
    * - DR12
      - Nothing defined DEC's polarity, and no whole-circuit bench let a decision move the code, so an
        inverted decision would pass every row and walk to the wrong end on silicon.

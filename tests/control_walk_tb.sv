@@ -18,6 +18,8 @@ module control_walk_tb;
   logic [4:0]  tap;
   logic [5:0]  path_samp, path_bot_n, path_top_n, path_xfer;
   logic        cmfb1_n, cmfb2, clear_n, track;
+  logic        test_low = 1'b0;
+  logic        low_setting;
 
   control dut (
     .CLK(clk), .RST_N(rst_n), .START(start), .MODE(mode), .CODE_IN(code_in),
@@ -25,7 +27,7 @@ module control_walk_tb;
     .SAMPLE(sample), .EMPTY(empty), .SHARE(share), .LATCH(latch), .DONE(done),
     .RESULT(result), .DEC_OUT(dec_out), .TAP(tap), .PATH_SAMP(path_samp), .PATH_BOT_N(path_bot_n),
     .PATH_TOP_N(path_top_n), .PATH_XFER(path_xfer), .CMFB1_N(cmfb1_n), .CMFB2(cmfb2), .CLEAR_N(clear_n),
-    .TRACK(track)
+    .TRACK(track), .TEST_LOW(test_low), .LOW_SETTING(low_setting)
   );
 
   // switch lines
@@ -73,10 +75,10 @@ module control_walk_tb;
   endtask
 
   function automatic int unknown_bits();
-    logic [73:0] outputs;
+    logic [74:0] outputs;
     int count = 0;
     outputs = {code, slot, run, sample, empty, share, latch, done, result, dec_out,
-               tap, path_samp, path_bot_n, path_top_n, path_xfer, cmfb1_n, cmfb2, clear_n, track};
+               tap, path_samp, path_bot_n, path_top_n, path_xfer, cmfb1_n, cmfb2, clear_n, track, low_setting};
     foreach (outputs[i])
       if ($isunknown(outputs[i])) count++;
     return count;
@@ -90,6 +92,8 @@ module control_walk_tb;
   bit  frame_end = 1'b0;
   event frame_started;
   logic [9:0] code_in_at_edge;
+  logic       test_low_at_edge;
+  logic       low_before;
   logic       dec_at_edge;
   logic [9:0] code_before;
   logic       dec_out_before;
@@ -97,6 +101,8 @@ module control_walk_tb;
 
   always @(posedge clk) begin
     code_in_at_edge = code_in;
+    test_low_at_edge = test_low;
+    low_before = low_setting;
     dec_at_edge = dec;
     code_before = code;
     dec_out_before = dec_out;
@@ -136,9 +142,11 @@ module control_walk_tb;
           check(dec_out === dec_at_edge, "DEC_OUT takes DEC at the frame end");
         if (!mode)
           check(code === code_in_at_edge, "hold: CODE takes CODE_IN at the frame start");
+        check(low_setting === test_low_at_edge, "LOW_SETTING takes TEST_LOW at the frame start");
       end else begin
         check(code === code_before, "CODE only changes at a frame start");
         check(dec_out === dec_out_before, "DEC_OUT only changes at a frame end");
+        check(low_setting === low_before, "LOW_SETTING only changes at a frame start");
       end
     end
   end
@@ -234,8 +242,13 @@ module control_walk_tb;
     check(tap === 5'b00100 && cmfb1_n === 1'b0 && cmfb2 === 1'b0 && clear_n === 1'b0 && track === 1'b0,
           "mid tap, first CMFB phase and EMPTY in reset");
     code_in = 10'd333;
+    test_low = 1'b1;
     #5;
     check(code === 10'd333, "hold: CODE follows CODE_IN changes in reset");
+    check(low_setting === 1'b1, "LOW_SETTING follows TEST_LOW in reset");
+    test_low = 1'b0;
+    #5;
+    check(low_setting === 1'b0, "LOW_SETTING follows TEST_LOW back in reset");
     code_in = 10'd714;
     repeat (3) @(negedge clk);
     reset_unknowns += unknown_bits();
@@ -248,15 +261,24 @@ module control_walk_tb;
     // hold mode windows
     @(negedge clk);
     code_in = 10'd719;
+    test_low = 1'b1;
     check(code === 10'd714, "hold: CODE waits for the frame start");
+    check(low_setting === 1'b0, "LOW_SETTING waits for the frame start");
     for (int window = 0; window < 3; window++) begin
       do @(negedge clk); while (!(latch));
       hold_dec = window[0] ? 1'b0 : 1'b1;
       wait_frame_start();
       check(code === 10'd719, "hold: new CODE_IN taken at the frame start");
+      check(low_setting === 1'b1, "LOW_SETTING taken at the frame start");
       check(dec_out === (window[0] ? 1'b0 : 1'b1), $sformatf("hold: DEC_OUT of window %0d", window));
       hold_dec = ~hold_dec;
     end
+    repeat (40) @(negedge clk);
+    test_low = 1'b0;
+    @(negedge clk);
+    check(low_setting === 1'b1, "LOW_SETTING holds through the frame");
+    wait_frame_start();
+    check(low_setting === 1'b0, "LOW_SETTING cleared at the frame start");
 
     // reset again, now in convert mode
     @(negedge clk);

@@ -57,3 +57,27 @@ def test_bench_catches_a_transfer_outside_the_window(tmp_path):
     broken.write_text(text.replace(good, "PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5;"))
     log = run_bench(tmp_path, [SOURCES[0], broken])
     assert figure(log, "failures") > 0
+
+
+def test_bench_catches_a_test_setting_taken_mid_frame(tmp_path):
+    # A low setting that follows TEST_LOW at once, instead of at the frame start, must be caught.
+    broken = tmp_path / "control_broken.sv"
+    text = SOURCES[1].read_text()
+    good = "assign LOW_SETTING = RUN ? low : TEST_LOW;"
+    assert good in text
+    broken.write_text(text.replace(good, "assign LOW_SETTING = TEST_LOW;"))
+    log = run_bench(tmp_path, [SOURCES[0], broken])
+    assert figure(log, "failures") > 0
+
+
+def test_bench_catches_an_unknown_test_setting_in_reset(tmp_path):
+    # A setting register without reset, shown while in reset, must count as unknown.
+    broken = tmp_path / "control_broken.sv"
+    text = SOURCES[1].read_text()
+    reset = "    if (!RST_N)\n      low <= 1'b0;\n    else if (frame_start)\n"
+    shown = "assign LOW_SETTING = RUN ? low : TEST_LOW;"
+    assert reset in text and shown in text
+    text = text.replace(reset, "    if (frame_start)\n").replace(shown, "assign LOW_SETTING = low;")
+    broken.write_text(text)
+    log = run_bench(tmp_path, [SOURCES[0], broken])
+    assert figure(log, "reset_unknowns") > 0

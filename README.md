@@ -11,9 +11,10 @@ F. Maloberti and C. Fiocchi, "A Capacitive Sensor Interface for High-Resolution 
 Environments" (Sections III and IV).
 
 ```
- REFP ─┬─ refladder ─ L0..L4 ─► txmux ─► txbuf ─┬─ TXS switch (open in TEST) ─ TXS ─ Cs ─┐
- REFN ─┤                                        └─ Ctest 1.5 pF ─ T-switch (TEST) ───────┤
-       └─ dac (R-2R) ─► dacbuf ─► tx2ladder ─► txmux ─► txbuf ─ Cf 2 pF ─────────────────┤ X = SENSE
+ REFP ─┬─ refladder ─ L0..L4 ─► txmux ─► txbuf ─┬─ TXS switch (open in TEST) ─ TXS ─ Cs ───┐
+ REFN ─┤                                        ├─ Ctest 0.5 pF ─ T-switch (TEST) ─────────┤
+       │                                        └─ Ctest 1.0 pF ─ T-switch (TEST, not low) ┤
+       └─ dac (R-2R) ─► dacbuf ─► tx2ladder ─► txmux ─► txbuf ─ Cf 2 pF ───────────────────┤ X = SENSE
  X ─► path x6 (Cu, integrator, SC CMFB) ─► share ─► preamp ─► latch ─► lsdown ─► control  (Cp, tone)
  control (CLK 16 MHz, VDDD) ─► lsup ─► phases ─► switches, taps, code
  bias ─► every amplifier
@@ -27,6 +28,27 @@ integrators, P1 to P16 integrate, and P17 shares the six outputs onto the preamp
 latch. Every path samples X in every period, so X carries the same load in P0 and P17 as in the
 window, but only the samples of P1 to P16 reach the integrators. DEC = 1 means the code is below the
 balance, and the walk steps up.
+
+A tester reads the part without a sensor in TEST, which opens the switch between TX1 and the TXS pad
+and joins Ctest to X in place of Cs. Ctest is 15 of Cf's 100 fF units in a group of 5 and a group of
+10, each joined to X through its own T-switch (a series pair with its middle node shunted to VMID_X).
+An open group has its plate tied to TX1, so it holds no charge and pumps nothing into VMID_X. The two
+test settings give two nulls from capacitor ratios alone, and from them the tester separates offset
+from gain. For example, a part that reads 624.4 in the full setting may carry +10 LSB of offset or
++1.6% of gain, and the low setting then reads 214.8 or 208.1. TEST_LOW is registered like CODE_IN in
+hold mode, so the setting changes only at a frame start, and it passes straight through while the
+logic is in reset.
+
+| pin | level | function |
+|---|---|---|
+| TEST | analog (VDD) | test mode: TXS switch open, Ctest on X |
+| TEST_LOW | logic (VDDD) | low test setting, taken at the next frame start |
+
+| setting | Ctest on X | null code |
+|---|---|---|
+| normal (TEST = 0) | none | 819.2 Cs/Cf |
+| full (TEST = 1, TEST_LOW = 0) | 15 units, 1.5 pF | 614.4 |
+| low (TEST = 1, TEST_LOW = 1) | 5 units, 0.5 pF | 204.8 |
 
 ## Results
 
@@ -49,7 +71,9 @@ Runs:
 - **W5**: `signoff sim signoff/mirnull.toml window` at tt, ss_hot and ff_cold at 5545977, before
   chgtol 1e-15 went into the harness. **W6**: the same at tt and ff_cold with it (e53c03e's circuit).
 - **T5**, **T6**: `signoff sim benches/long.toml testmode`, T5 at ss_hot without chgtol 1e-15
-  (aa067e6), T6 at tt with it.
+  (aa067e6), T6 at tt with it. Both predate the split of Ctest.
+- **T7**, **TL1**: `signoff sim benches/long.toml testmode` and `testmode_low` at tt on a9ee14c, the
+  first circuit with Ctest in groups of 5 and 10 units, run side by side.
 - **I5**: `signoff sim benches/long.toml interferer` at ss_hot (aa067e6, without chgtol 1e-15). The
   same run at tt stopped with 'timestep too small' at 21.9 us.
 - **O**: the offset bench, 30 samples at each corner, on the schematic path with the CMFB phase pair
@@ -63,8 +87,13 @@ Runs:
 | window at 714 / 719, mV | | +0.243 / -0.266 | +0.270 / -0.264 | +0.236 / none | C2, extracted |
 | threshold code (ideal 716.2) | | 716.38 | 716.53 | | C2, extracted |
 | X's drift over the window at 714 / 719, mV | | +4.2 / -4.3 | +5.6 / -4.9 | | C2, extracted |
-| test_up_609, test_down_620 | 1 | 1, 1 | 1, 1 | not run | T6, T5, extracted |
-| testmode threshold code (ideal 614.4) | | 614.65 | 614.88 | | T6, T5, extracted |
+| test_up_609, test_down_620 | 1 | 1, 1 | 1, 1 | not run | T7, T5, extracted |
+| testmode window at 609 / 620, mV | | +0.622 / -0.589 | | | T7, extracted |
+| testmode threshold code (ideal 614.4) | | 614.65 | 614.88 | | T7, T5, extracted |
+| test_low_up_203, test_low_down_207 (the project's rows) | 1 | 1, 1 | not run | not run | TL1, extracted |
+| low setting window at 203 / 207, mV | | +0.213 / -0.217 | | | TL1, extracted |
+| low setting threshold code (ideal 204.8) | | 204.98 | | | TL1, extracted |
+| X's drift over the window at 609 / 620 and 203 / 207, mV | | +4.2 / -4.5, +4.2 / -4.3 | | | T7, TL1, extracted |
 | rejection_2m6 | >= 26 dB | run stops | 29.3 | not run | I5, extracted |
 | no_clip in the whole circuit | <= 0.6 V | run stops | 0.098 | not run | I5, extracted |
 | no_clip on the drawn path alone (path_tone) | <= 0.6 V | 0.093 | 0.092 | 0.099 | C2, extracted |
@@ -86,8 +115,10 @@ decided up. The offset sigma fell from O to C2, with the extracted path and the 
 between, and which of the two lowered it was not looked into. Every block bench met its rows at the
 six crossings (X). The whole-circuit decks use
 trapezoidal integration, reltol 1e-3, chgtol 1e-15, rshunt 1e12 and KLU. No log of C2, W5, W6, T5,
-T6 or I5 says 'Transient op started'. The testmode, interferer, stretch and convert benches run
-outside CI, and ff_cold has no testmode or interferer run yet. The stretch windows, interferer_4m and
+T6, T7, TL1 or I5 says 'Transient op started', and neither T7 nor TL1 says 'timestep too small'.
+T7 gave the same threshold as T6 (614.65), so splitting Ctest did not move the full setting. The
+testmode, testmode_low, interferer, stretch and convert benches run outside CI, ss_hot and ff_cold
+have no run of the low setting yet, and ff_cold has no testmode or interferer run. The stretch windows, interferer_4m and
 the convert frame were not run on the current circuit.
 
 CPU in C2, one thread a run, from the processes' own CPU time:
@@ -102,8 +133,10 @@ CPU in C2, one thread a run, from the processes' own CPU time:
 | txbuf_loop, dacbuf_loop, ota_loop, bias_startup, each | under 0.3 | under 0.3 | under 0.3 |
 
 The whole of C2 used 155.5 CPU-minutes, with the builds, the tests, DRC, LVS and the extraction. A
-testmode run costs 35 to 41 CPU-minutes and an interferer run about 68, so they run through
-`make long` (pending), together with the stretch windows and the convert frame.
+testmode run costs 35 to 41 CPU-minutes in CI and an interferer run about 68, so they run through
+`make long` (pending), together with the low test setting, the stretch windows and the convert
+frame. T7 and TL1 took 20.3 and 19.2 CPU-minutes on a machine where testmode costs about half of
+what T5 and T6 took.
 
 Not built yet: the real-number model (inl, code_noise, model_agreement), the logic bench around it and
 the OpenROAD flow (setup_slack, hold_slack, route_clean). Each stands in `signoff/pending` with its
@@ -131,8 +164,8 @@ Run the tests, the whole sign-off and the list of open items, as CI does:
 `make extract` writes the netlist that every bench simulates (Magic's extraction with each
 transistor's fingers joined, `build/layout/path_extracted.spice`). `make check` runs both first.
 
-`make long` runs the whole-circuit benches that CI has no CPU time for (testmode, the stretch windows,
-both interferer benches and the convert-mode frame), at typical unless `CORNER` names others.
+`make long` runs the whole-circuit benches that CI has no CPU time for (testmode in both settings,
+the stretch windows, both interferer benches and the convert-mode frame), at typical unless `CORNER` names others.
 `make crossings` runs each block's short bench at the crossings of the corner ranges, which
 `doc/crossings.rst` tables.
 
