@@ -5,7 +5,7 @@
 * LSB at X, an estimate for the drift's bias
 * Besides the bridge's capacitors, X carries Cp, its 1 pF pad, about 0.25 pF of wiring and one sampling
 * capacitor at a time.
-blsbx lsbx 0 v = {0.5*1.25/1024*cf_kit/((1 + ratio + 0.75*test)*cf_kit + cp + 1.45p)}
+blsbx lsbx 0 v = {0.5*1.25/1024*cf_kit/((1 + ratio + (0.75 - 0.5*test_low)*test)*cf_kit + cp + 1.45p)}
 
 .control
 set numdgt=10

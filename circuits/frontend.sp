@@ -8,7 +8,7 @@
 + C9B C8B C7B C6B C5B C4B C3B C2B C1B C0B TS0B TS1B
 + TS2B TS3B TS4B SMP1B SMP2B SMP3B SMP5B SMP6B SMP7B BOTN1B BOTN2B BOTN3B
 + BOTN5B BOTN6B BOTN7B TOPN1B TOPN2B TOPN3B TOPN5B TOPN6B TOPN7B XFR1B XFR2B XFR3B
-+ XFR5B XFR6B XFR7B PH1NB PH2B EMPTYNB TRACKB SHAREB LATCHB
++ XFR5B XFR6B XFR7B PH1NB PH2B EMPTYNB TRACKB SHAREB LATCHB TESTLOW TESTLOWB
 
 * pads, estimates
 cpads SENSE VSS 1p                                   $ pad and ESD estimate
@@ -66,6 +66,7 @@ xls_emptyn VDD VSS EMPTYN EMPTYNB hemptyn lsup
 xls_track VDD VSS TRACK TRACKB htrack lsup
 xls_share VDD VSS SHARE SHAREB hshare lsup
 xls_latch VDD VSS LATCH LATCHB hlatch lsup
+xls_testlow VDD VSS TESTLOW TESTLOWB htestlow lsup
 
 * logic lines
 cw_smp1 SMP1 VSS 0.110p                  $ 726 um M3 + 40 um M2, logic to the drive strip
@@ -210,7 +211,8 @@ xph VDD VSS hsmp1 hsmp2 hsmp3 hsmp5 hsmp6 hsmp7 hxfrb1 hxfrb2 hxfrb3 hxfrb5 hxfr
 + top1 top2 top3 top5 top6 top7 bot1 bot2 bot3 bot5 bot6 bot7 hts0 hts1 hts2 hts3 hts4 hph1n hph2 hemptyn htrack hshare hlatch TEST
 + samp1 sampb1 samp2 sampb2 samp3 sampb3 samp5 sampb5 samp6 sampb6 samp7 sampb7 xf1 xf2 xf3 xf5 xf6 xf7
 + topb1 topb2 topb3 topb5 topb6 topb7 botb1 botb2 botb3 botb5 botb6 botb7
-+ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb phases
++ s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 cm1 cm1b cm2 cm2b emp empb trk trkb shr shrb lat testo testb
++ htestlow full fullb phases
 
 * switch drive lines
 cw_cm1 cm1 VSS 0.296p                    $ 1370 um M3 + 635 um M2, six paths
@@ -259,8 +261,13 @@ cw_s3 s3 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxe
 cw_sb3 sb3 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
 cw_s4 s4 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
 cw_sb4 sb4 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
-cw_testo testo VSS 0.001p                $ 1 um M3 + 4 um M2, test select
-cw_testb testb VSS 0.001p                $ 1 um M3 + 4 um M2, test select
+cw_testo testo VSS 0.001p                $ 1 um M3 + 8 um M2, test select
+cw_testb testb VSS 0.001p                $ 1 um M3 + 8 um M2, test select
+cw_full full VSS 0.001p                  $ 1 um M3 + 8 um M2, large test group
+cw_fullb fullb VSS 0.001p                $ 1 um M3 + 8 um M2, large test group
+cw_htestlow htestlow VSS 0.001p          $ 8 um M3, inside the test select
+cw_testlow TESTLOW VSS 0.097p            $ 613 um M3 + 60 um M2, logic to the test select
+cw_testlowb TESTLOWB VSS 0.097p          $ 613 um M3 + 60 um M2, logic to the test select
 cw_trk trk VSS 0.033p                    $ 190 um M3 + 40 um M2, share and preamp
 cw_trkb trkb VSS 0.033p                  $ 190 um M3 + 40 um M2, share and preamp
 cw_shr shr VSS 0.033p                    $ 190 um M3 + 40 um M2, share and preamp
@@ -296,7 +303,7 @@ cw_ib3 ib3 VSS 0.141p                    $ 780 um M3 + 190 um M2, preamp
 xmux1 VDD VSS l0 l1 l2 l3 l4 s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 tx1in txmux
 xbuf1 VDD VSS ib0 tx1in tx1 txbuf
 cw_tx1in tx1in VSS 0.021p                $ 138 um M3 + 5 um M2, mux to buffer
-cw_tx1 tx1 VSS 0.004p                    $ 10 um M3 + 14 um M2, buffer to bridge
+cw_tx1 tx1 VSS 0.004p                    $ 10 um M3 + 15 um M2, buffer to bridge
 
 * transmitter 2, taps in reverse order
 xdac VDD VSS REFP REFN hc9 hc8 hc7 hc6 hc5 hc4 hc3 hc2 hc1 hc0 hcb9 hcb8 hcb7 hcb6 hcb5 hcb4 hcb3 hcb2 hcb1 hcb0 vd dac
@@ -315,8 +322,8 @@ cw_vd vd VSS 0.043p                      $ 190 um M3 + 102 um M2, DAC to buffer
 cw_vdb vdb VSS 0.002p                    $ 5 um M3 + 6 um M2, buffer to ladder 2
 
 * bridge, X is the sense pin itself
-xbr VDD VSS tx1 tx2 SENSE TXS testo testb vmid_x bridge
-cw_sense sense VSS 0.245p                $ 1370 um M3 + 314 um M2, X, six paths
+xbr VDD VSS tx1 tx2 SENSE TXS testo testb vmid_x full fullb bridge
+cw_sense sense VSS 0.245p                $ 1370 um M3 + 313 um M2, X, six paths
 
 * paths; the 0.7 weights add EXT to the integrator
 * Every path samples X on its P side, and the negative weights cross their outputs into the share, so

@@ -52,7 +52,7 @@ BLOCKS = {
     "dacbuf": ([("dacbuf", 1)], 120, (420, 235)),
     "dac": ([("dac", 1), ("lsup_bare", 10)], 180, (350, 120)),
     "bias": ([("bias", 1)], 60, (560, 235)),
-    "testsel": ([("phases_inv", 2)], 8, (121, 280)),
+    "testsel": ([("phases_inv", 3), ("phases_nor", 1), ("lsup", 1)], 8, (121, 280)),
     "central": ([("phases_cmfb", 1), ("phases_drive", 2), ("phases_share", 1), ("phases_inv", 2),
                  ("lsup", 6)], 50, (1100, 250)),
     "share": ([("share", 1)], 150, (1170, 190)),
@@ -286,6 +286,15 @@ def nets(rects):
         "test select")
     add("testb", [("testsel", "left"), ("bridge", "right", 0.9)], pin(rects, "testsel", "left")[1],
         "test select")
+    add("full", [("testsel", "left"), ("bridge", "right", 0.9)], pin(rects, "testsel", "left")[1],
+        "large test group")
+    add("fullb", [("testsel", "left"), ("bridge", "right", 0.9)], pin(rects, "testsel", "left")[1],
+        "large test group")
+    add("htestlow", [("testsel", "left", 0.3), ("testsel", "right", 0.3)],
+        pin(rects, "testsel", "left", 0.3)[1], "inside the test select")
+    for suffix in ("", "B"):
+        add(f"TESTLOW{suffix}", [("logic", "top", 0.05), ("testsel", "bottom")], LOGIC,
+            "logic to the test select")
 
     # decision
     for net in ("trk", "trkb", "shr", "shrb"):
