@@ -399,3 +399,29 @@ deck with 0.3 pF ran to its end. Nothing in the circuit had changed but the 55 f
 step control failure of the whole-circuit runs again. The bench now limits the step to 1 ns as the
 whole-circuit decks do. It then ran at tt, ss_hot and ff_cold, and no_clip came to 0.093, 0.093 and
 0.095 V (0.093, 0.092 and 0.099 V in run C2), for 46 to 52 CPU-seconds a corner against 37 before.
+
+The window at ff_cold stopped in its second window
+--------------------------------------------------
+With chgtol 1e-15 the window bench at ff_cold still stopped with 'timestep too small' at 12.72 us,
+after its first window had decided up, and so did the window at Cs/Cf = 1.0 and testmode at ff_cold.
+A step that crosses a whole gate edge fails Newton there, and without voltage limiting in PSP103 the
+iterate runs away to NaN (see the section on the stops above). Every whole-circuit deck now limits its
+time step to 1 ns (``tran 5n T 0 1n``), and the harness says so. The window at ff_cold then ran to its
+end at c34b341, before the wire estimates went in (run W7 in the README): up at 714 (+0.237 mV) and
+down at 719 (-0.239 mV), threshold 716.49, in 20.0 CPU-minutes on an 8-core machine where C2's
+stopped run would have cost less than half of what it did in C2. No log of it says 'Transient op
+started'.
+
+The offset bench referred through an assumed gain
+-------------------------------------------------
+The preamplifier's and the latch's offsets were referred to the input through 116 uV per code at the
+preamplifier's input (tt), computed from the ideal path gains and 0.3 pF of preamplifier input on the
+6 pF share node, while the two windows of run C2 gave about 102 uV per code. Each offset sample now
+measures the two gains itself. The path run samples 1 mV at X in its second period, so P1 gives the
+offset's step and P2 less P1 the gain. A fifth part shares a 10 mV step on all six inputs into the
+preamplifier's input, with the preamplifier released from its reset as in P17. Without mismatch the
+path gains 0.0950 to 0.0992 a period against 0.1, and the share 0.919 to 0.945 against 0.952, so one
+LSB at the preamplifier's input is 100 to 121 uV over the six crossings (``doc/crossings.rst``), and
+110 to 112 uV at tt in two mismatch samples. The path's input offset is now divided by its own gain
+as well. The rest of the difference from the window runs is not in these blocks, and X's drift within
+a window (RV14) is the largest term we know of that the block runs leave out.
