@@ -408,9 +408,9 @@ A step that crosses a whole gate edge fails Newton there, and without voltage li
 iterate runs away to NaN (see the section on the stops above). Every whole-circuit deck now limits its
 time step to 1 ns (``tran 5n T 0 1n``), and the harness says so. The window at ff_cold then ran to its
 end at c34b341, before the wire estimates went in (run W7 in the README): up at 714 (+0.237 mV) and
-down at 719 (-0.239 mV), threshold 716.49, in 20.0 CPU-minutes on an 8-core machine where C2's
-stopped run would have cost less than half of what it did in C2. No log of it says 'Transient op
-started'.
+down at 719 (-0.239 mV), threshold 716.49, in 20.0 CPU-minutes on an 8-core machine that runs these
+decks about twice as fast as the machine of C2. Its log says neither 'Transient op started' nor
+'timestep too small'.
 
 The offset bench referred through an assumed gain
 -------------------------------------------------
