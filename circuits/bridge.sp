@@ -58,8 +58,10 @@ xctp CT TEST TX1 VDD sg13_hv_pmos w=2u l=0.4u
 xtxn TX1 TESTB TXS VSS sg13_hv_nmos w=20u l=0.45u ng=2     $ under 300 Ohm from 0.5 to 1.5 V at ss, 125 C
 xtxp TX1 TEST TXS VDD sg13_hv_pmos w=40u l=0.4u ng=4
 
-* X bias, about 1 MOhm
-xrx X VMID_X VSS rhigh w=0.5u l=368u                       $ 736 squares
+* X bias, about 100 kOhm
+* X settles to the level where this resistor carries the samplers' net switch charge. With 1.2 MOhm
+* it took 4 us to get there from the operating point, which ramped X through the first windows.
+xrx X VMID_X VSS rhigh w=0.5u l=30.8u                      $ tau about 1.2 us with the samplers at Cp = 10 pF
 
 * wiring estimates
 cwx X VSS 0.3p                                              $ wire estimate, X to the six paths

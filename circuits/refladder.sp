@@ -34,7 +34,7 @@ XR25 N24  REFP VSS rppd w=2u l=2.8u b=0  $ unit
 XRL0 REFN L0   VSS rppd w=4u l=1u b=0    $ 80 ohm, carries only the mux charge
 
 * mid and common-mode taps
-* Each of these taps has its own rhigh divider from REFN to REFP. Hung off L2 through 100k, the X bias
+* Each of these taps has its own divider from REFN to REFP. Hung off L2 through 100k, the X bias
 * current came back onto the TX1 levels as a slow tail (0.03% of a step at 45 ns), and taps that share
 * a node would pass their kicks to each other.
 XSA  REFN SM1    VSS rhigh w=1u l=147u b=0 $ 200k units, 1.25 uA, for the quiet taps
@@ -43,17 +43,20 @@ XSC  VMID_S SM3  VSS rhigh w=1u l=147u b=0 $ unit
 XSD  SM3  SM4    VSS rhigh w=1u l=147u b=0 $ unit
 XSE  SM4  REFP   VSS rhigh w=1u l=147u b=0 $ unit
 
-XRA  REFN RM1    VSS rhigh w=1u l=36.6u b=0 $ 50k units, 5 uA, for the switched-capacitor load
-XRB  RM1  VMID_R VSS rhigh w=1u l=36.6u b=0 $ 2 of 5 units below the tap, 1.0 V
-XRC  VMID_R RM3  VSS rhigh w=1u l=36.6u b=0 $ unit
-XRD  RM3  RM4    VSS rhigh w=1u l=36.6u b=0 $ unit
-XRE  RM4  REFP   VSS rhigh w=1u l=36.6u b=0 $ unit
+* VMID_R takes the charge of every plate reset and transfer, and the virtual grounds' common mode
+* reaches it through the bottom plates. With 50k units it rose 13 mV in the first window and X followed
+* it through the samplers, so it now has 5k units (design notes, "X followed VMID_R").
+XRA  REFN RM1    VSS rppd w=2u l=38.5u b=0  $ 5k units, 50 uA, for the switched-capacitor load
+XRB  RM1  VMID_R VSS rppd w=2u l=38.5u b=0  $ 2 of 5 units below the tap, 1.0 V
+XRC  VMID_R RM3  VSS rppd w=2u l=38.5u b=0  $ unit
+XRD  RM3  RM4    VSS rppd w=2u l=38.5u b=0  $ unit
+XRE  RM4  REFP   VSS rppd w=2u l=38.5u b=0  $ unit
 
-XXA  REFN XM1    VSS rhigh w=1u l=147u b=0 $ 200k units, like VMID_S
-XXB  XM1  VMID_X VSS rhigh w=1u l=147u b=0 $ 2 of 5 units below the tap, 1.0 V
-XXC  VMID_X XM3  VSS rhigh w=1u l=147u b=0 $ unit
-XXD  XM3  XM4    VSS rhigh w=1u l=147u b=0 $ unit
-XXE  XM4  REFP   VSS rhigh w=1u l=147u b=0 $ unit
+XXA  REFN XM1    VSS rhigh w=1u l=14.7u b=0 $ 22k units, 11 uA: carries the samplers' injection from X's 100k
+XXB  XM1  VMID_X VSS rhigh w=1u l=14.7u b=0 $ 2 of 5 units below the tap, 1.0 V
+XXC  VMID_X XM3  VSS rhigh w=1u l=14.7u b=0 $ unit
+XXD  XM3  XM4    VSS rhigh w=1u l=14.7u b=0 $ unit
+XXE  XM4  REFP   VSS rhigh w=1u l=14.7u b=0 $ unit
 
 XOA  REFN  OM1    VSS rppd w=2u l=15.4u b=0 $ 2k units, 125 uA: the six OTAs load VOCM through EMPTY before their CMFB has settled
 XOB  OM1   OM2    VSS rppd w=2u l=15.4u b=0 $ unit
@@ -64,6 +67,6 @@ XOE  VOCM  REFP   VSS rppd w=2u l=15.4u b=0 $ unit, VOCM is 4 of 5 units up, 1.5
 * decoupling
 XCS  VMID_S VSS cap_cmim w=82u  l=82u    $ 10 pF, quiet tap, only reference-side Cu touch it
 XCR  VMID_R VSS cap_cmim w=115u l=115u   $ 20 pF, a 0.2 pC Cu reset kick gives 10 mV
-XCX  VMID_X VSS cap_cmim w=115u l=115u   $ 20 pF, holds against X swinging through the 1M bias resistor
+XCX  VMID_X VSS cap_cmim w=115u l=115u   $ 20 pF, holds against X swinging through the 100k bias resistor
 XCO  VOCM   VSS cap_cmim w=115u l=115u   $ 20 pF, six CMFB and share resets
 .ends refladder
