@@ -31,7 +31,7 @@ vtestb testbs 0 {vdd}
 rtestb testbs testb 1k
 xbr vdd vss tx1 tx2 x txs test testb vmidx test testb bridge
 cpad x vss 1p                                     $ sense pad and ESD, as estimated in the frontend
-cwx x vss 0.245p                                  $ X's line to the six paths, as estimated in the frontend
+cwx x vss 0.246p                                  $ X's line to the six paths, as estimated in the frontend
 cs txs x {ratio*cf_kit}
 cp x line {cp}
 vline lines 0 sin(0 0.8 2.6meg)

@@ -261,10 +261,10 @@ cw_s3 s3 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxe
 cw_sb3 sb3 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
 cw_s4 s4 VSS 0.004p                      $ 24 um M3 + 4 um M2, taps to both muxes
 cw_sb4 sb4 VSS 0.004p                    $ 24 um M3 + 4 um M2, taps to both muxes
-cw_testo testo VSS 0.001p                $ 1 um M3 + 8 um M2, test select
-cw_testb testb VSS 0.001p                $ 1 um M3 + 8 um M2, test select
-cw_full full VSS 0.001p                  $ 1 um M3 + 8 um M2, large test group
-cw_fullb fullb VSS 0.001p                $ 1 um M3 + 8 um M2, large test group
+cw_testo testo VSS 0.002p                $ 1 um M3 + 11 um M2, test select
+cw_testb testb VSS 0.002p                $ 1 um M3 + 11 um M2, test select
+cw_full full VSS 0.002p                  $ 1 um M3 + 11 um M2, large test group
+cw_fullb fullb VSS 0.002p                $ 1 um M3 + 11 um M2, large test group
 cw_htestlow htestlow VSS 0.001p          $ 8 um M3, inside the test select
 cw_testlow TESTLOW VSS 0.097p            $ 613 um M3 + 60 um M2, logic to the test select
 cw_testlowb TESTLOWB VSS 0.097p          $ 613 um M3 + 60 um M2, logic to the test select
@@ -279,21 +279,21 @@ xbias VDD VSS EN ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
 xref VDD VSS REFP REFN l0 l1 l2 l3 l4 vmid_s vmid_r vmid_x vocm refladder
 
 * bias and reference lines
-cw_vmid_s vmid_s VSS 0.265p              $ 1370 um M3 + 442 um M2, six paths
-cw_vmid_r vmid_r VSS 0.252p              $ 1370 um M3 + 356 um M2, six paths
-cw_vocm vocm VSS 0.283p                  $ 1370 um M3 + 555 um M2, six paths, share, preamp
+cw_vmid_s vmid_s VSS 0.266p              $ 1370 um M3 + 445 um M2, six paths
+cw_vmid_r vmid_r VSS 0.252p              $ 1370 um M3 + 359 um M2, six paths
+cw_vocm vocm VSS 0.284p                  $ 1370 um M3 + 558 um M2, six paths, share, preamp
 cw_ib4 ib4 VSS 0.113p                    $ 553 um M3 + 215 um M2, path 1
 cw_ib5 ib5 VSS 0.035p                    $ 5 um M3 + 215 um M2, path 2
 cw_ib6 ib6 VSS 0.111p                    $ 543 um M3 + 215 um M2, path 3
 cw_ib7 ib7 VSS 0.074p                    $ 279 um M3 + 215 um M2, path 5
 cw_ib8 ib8 VSS 0.072p                    $ 269 um M3 + 215 um M2, path 6
 cw_ib9 ib9 VSS 0.151p                    $ 817 um M3 + 215 um M2, path 7
-cw_l0 l0 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
-cw_l1 l1 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
-cw_l2 l2 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
-cw_l3 l3 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
-cw_l4 l4 VSS 0.035p                      $ 179 um M3 + 61 um M2, ladder to mux 1
-cw_vmid_x vmid_x VSS 0.005p              $ 22 um M3 + 11 um M2, ladder to bridge
+cw_l0 l0 VSS 0.036p                      $ 179 um M3 + 64 um M2, ladder to mux 1
+cw_l1 l1 VSS 0.036p                      $ 179 um M3 + 64 um M2, ladder to mux 1
+cw_l2 l2 VSS 0.036p                      $ 179 um M3 + 64 um M2, ladder to mux 1
+cw_l3 l3 VSS 0.036p                      $ 179 um M3 + 64 um M2, ladder to mux 1
+cw_l4 l4 VSS 0.036p                      $ 179 um M3 + 64 um M2, ladder to mux 1
+cw_vmid_x vmid_x VSS 0.005p              $ 22 um M3 + 14 um M2, ladder to bridge
 cw_ib0 ib0 VSS 0.073p                    $ 440 um M3 + 65 um M2, buffer 1
 cw_ib1 ib1 VSS 0.067p                    $ 395 um M3 + 65 um M2, buffer 2
 cw_ib2 ib2 VSS 0.025p                    $ 110 um M3 + 60 um M2, DAC buffer
@@ -303,7 +303,7 @@ cw_ib3 ib3 VSS 0.141p                    $ 780 um M3 + 190 um M2, preamp
 xmux1 VDD VSS l0 l1 l2 l3 l4 s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 tx1in txmux
 xbuf1 VDD VSS ib0 tx1in tx1 txbuf
 cw_tx1in tx1in VSS 0.021p                $ 138 um M3 + 5 um M2, mux to buffer
-cw_tx1 tx1 VSS 0.004p                    $ 10 um M3 + 15 um M2, buffer to bridge
+cw_tx1 tx1 VSS 0.003p                    $ 10 um M3 + 12 um M2, buffer to bridge
 
 * transmitter 2, taps in reverse order
 xdac VDD VSS REFP REFN hc9 hc8 hc7 hc6 hc5 hc4 hc3 hc2 hc1 hc0 hcb9 hcb8 hcb7 hcb6 hcb5 hcb4 hcb3 hcb2 hcb1 hcb0 vd dac
@@ -317,13 +317,13 @@ cw_t2 t2 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
 cw_t3 t3 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
 cw_t4 t4 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
 cw_tx2in tx2in VSS 0.018p                $ 117 um M3 + 5 um M2, mux to buffer
-cw_tx2 tx2 VSS 0.010p                    $ 55 um M3 + 12 um M2, buffer to bridge
+cw_tx2 tx2 VSS 0.010p                    $ 55 um M3 + 13 um M2, buffer to bridge
 cw_vd vd VSS 0.043p                      $ 190 um M3 + 102 um M2, DAC to buffer
 cw_vdb vdb VSS 0.002p                    $ 5 um M3 + 6 um M2, buffer to ladder 2
 
 * bridge, X is the sense pin itself
 xbr VDD VSS tx1 tx2 SENSE TXS testo testb vmid_x full fullb bridge
-cw_sense sense VSS 0.245p                $ 1370 um M3 + 313 um M2, X, six paths
+cw_sense sense VSS 0.246p                $ 1370 um M3 + 317 um M2, X, six paths
 
 * paths; the 0.7 weights add EXT to the integrator
 * Every path samples X on its P side, and the negative weights cross their outputs into the share, so

@@ -57,15 +57,15 @@ The lines that fan out to all six paths come to 0.25 to 0.37 pF:
 ==============  ===========  ===========  ==========  ===============================
 line            Metal3 (um)  Metal2 (um)  C (pF)      driver
 ==============  ===========  ===========  ==========  ===============================
-X (sense)       1370         314          0.245       transmitters through Cs and Cf
-VMID_S, VMID_R  1370         442, 356     0.27, 0.25  ladder taps, 10 and 20 pF
-VOCM            1370         555          0.28        ladder tap, 20 pF
+X (sense)       1370         317          0.246       transmitters through Cs and Cf
+VMID_S, VMID_R  1370         445, 359     0.27, 0.25  ladder taps, 10 and 20 pF
+VOCM            1370         558          0.28        ladder tap, 20 pF
 CM1, CM2        1370         635, 640     0.30        ``phases_drive``
 CM1B, CM2B      1370         822, 828     0.33        ``phases_drive``
 EMPTY, EMPTYB   1370         381, 1097    0.26, 0.37  ``phases_drive``
 ==============  ===========  ===========  ==========  ===============================
 
-X's estimate used to sit in the bridge as 0.3 pF and now sits in the frontend as 0.245 pF. The
+X's estimate used to sit in the bridge as 0.3 pF and now sits in the frontend as 0.246 pF. The
 path outputs run 0.03 to 0.19 pF to the share, longest from path 1. The VDDD lines to each drive
 strip carry 0.02 to 0.11 pF (path 1 is the farthest), the tap select lines 0.07 pF and the code
 lines 0.06 pF.

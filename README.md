@@ -78,7 +78,7 @@ Runs:
   same run at tt stopped with 'timestep too small' at 21.9 us.
 - **O**: the offset bench, 30 samples at each corner, on the schematic path with the CMFB phase pair
   and the old share drive.
-- **W7**: `signoff sim signoff/mirnull.toml window` at tt, after VMID_R, VMID_X and X's bias resistor
+- **D6**: `signoff sim signoff/mirnull.toml window` at tt, after VMID_R, VMID_X and X's bias resistor
   were made stiffer against the first frame's start (design notes). Both rows met, +0.274 and
   -0.279 mV, threshold 716.48, X's drift -0.49 and -0.33 mV, 17.2 CPU-minutes on a machine about
   twice as fast as C2's. The other rows of the table are C2's, on the circuit before that change.
