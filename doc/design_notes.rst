@@ -22,8 +22,9 @@ The integrators had no DC output common mode at the operating point
 EMPTY first shorted OUTP to OUTN. At DC the CMFB capacitors are open, so the output common mode rested
 on a balance of currents and the solver failed. EMPTY now returns both outputs to VOCM. The OTAs then
 pulled the 250 kOhm VOCM divider down by 1 V at the operating point, so VOCM got its own 10 kOhm rppd
-divider (125 uA from the reference); the operating point now holds it within 70 mV, and the CMFB
-removes the rest during P0.
+divider (125 uA from the reference); the operating point now holds it within about 0.1 V. VOCM stays
+low through P0 and recovers only when EMPTY opens, which the section on X following VMID_R below
+traces to the first window.
 
 The co-simulated logic reads 0 at the operating point
 -----------------------------------------------------
