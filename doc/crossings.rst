@@ -84,10 +84,11 @@ crossings, with the wire estimates of the front end's floorplan on every line it
 offset bench ran one sample without mismatch, so offset_lsb is the systematic threshold offset
 (path_lsb the drawn path's share of it) and lsb_x_uv the LSB at node X in microvolts; the offset row's
 limit of 16 LSB applies to the sigma under mismatch at the CI corners, not to these figures. The drawn
-path's systematic offset of 1.0 to 2.2 LSB is discussed in the design notes. The offset rows were made
-again at 5973620, after the offset bench began to measure its path and share gains, by the same
-command for the offset bench alone; lsb_loop_uv is the LSB at the preamplifier's input through those
-gains.
+path's systematic offset of 1.0 to 2.2 LSB is discussed in the design notes. The offset and drive rows
+were made again at 4f3b554, with the floorplan's wire estimates, both test settings and the stiffer
+mid taps in, by the same command for those two benches alone. By then the offset bench measured its
+path and share gains, and lsb_loop_uv is the LSB at the preamplifier's input through them; lsb_x_uv
+takes X's wire estimate and one sampling capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +165,7 @@ gains.
      - 4.19
      - 6.08
      - 6.13
-     - 4.23
+     - 4.22
    * - tap_overlap_ns
      - >= 1
      - 4.03
@@ -207,33 +208,33 @@ gains.
      - 0.39 / 0.40
    * - offset_lsb
      - none
-     - 1.03
-     - 2.20
-     - 1.90
-     - 1.16
-     - 1.32
-     - 1.79
-   * - path_lsb
-     - none
      - 1.04
      - 2.22
      - 1.92
      - 1.17
-     - 1.34
+     - 1.33
      - 1.80
+   * - path_lsb
+     - none
+     - 1.05
+     - 2.24
+     - 1.94
+     - 1.18
+     - 1.35
+     - 1.82
    * - lsb_x_uv
      - none
-     - 86.79
-     - 74.81
-     - 74.79
-     - 86.80
-     - 86.82
-     - 74.77
+     - 85.98
+     - 74.08
+     - 74.06
+     - 85.99
+     - 86.02
+     - 74.04
    * - lsb_loop_uv
      - none
-     - 120.92
-     - 99.91
-     - 102.20
-     - 120.75
-     - 121.00
-     - 101.10
+     - 119.80
+     - 98.94
+     - 101.20
+     - 119.62
+     - 119.87
+     - 100.11
