@@ -498,5 +498,6 @@ preamplifier's input, with the preamplifier released from its reset as in P17. W
 path gains 0.0950 to 0.0992 a period against 0.1, and the share 0.919 to 0.945 against 0.952, so one
 LSB at the preamplifier's input is 100 to 121 uV over the six crossings (``doc/crossings.rst``), and
 110 to 112 uV at tt in two mismatch samples. The path's input offset is now divided by its own gain
-as well. The rest of the difference from the window runs is not in these blocks, and X's drift within
-a window (RV14) is the largest term we know of that the block runs leave out.
+as well. In run C3, after X's drift was repaired, the mean over the 30 samples was 111.6, 120.9 and
+102.1 uV at tt, ss_hot and ff_cold, and the slope of the two windows 112.6, 123.5 and 100.5 uV per
+code, so the two now agree within 3%. C2's 102 uV at tt was low because of the drift.

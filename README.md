@@ -37,7 +37,9 @@ test settings give two nulls from capacitor ratios alone, and from them the test
 from gain. For example, a part that reads 624.4 in the full setting may carry +10 LSB of offset or
 +1.6% of gain, and the low setting then reads 214.8 or 208.1. TEST_LOW is registered like CODE_IN in
 hold mode, so the setting changes only at a frame start, and it passes straight through while the
-logic is in reset.
+logic is in reset. Each setting has its own testmode bench (`testmode` at 609 and 620, `testmode_low`
+at 203 and 207), because a bench must start from the operating point at its first code: a jump of
+400 codes inside one run would bias the next window by about 0.014 LSB per code.
 
 | pin | level | function |
 |---|---|---|
@@ -57,94 +59,94 @@ and says whether it comes from the schematic or from the drawn path's extraction
 27 C), ss_hot (ss, 3.0 V, 125 C, wcs R and C), ff_cold (ff, 3.6 V, -40 C, bcs R and C).
 
 One integrator path is drawn (`layout/path.py`, 264 um by 282 um, `doc/path_layout.png`), and every
-whole-circuit bench simulates the six paths from its extraction. The other blocks are schematics. The
-drawn path has an offset of its own that the schematic lacks. While the negative paths crossed their
-inputs it added six times in the share and every window decided down. They now cross their outputs
-into the share, so the offset cancels in pairs, and the thresholds are back at the balance (design
-notes).
+whole-circuit bench simulates the six paths from its extraction. The other blocks are schematics, and
+every net between blocks carries a wire estimate from a floorplan of the front end (`doc/floorplan.rst`).
+The drawn path has an offset of its own that the schematic lacks, so the negative paths cross their
+outputs into the share and the offset cancels in pairs (design notes).
 
 Runs:
 
-- **C2**: `.ci/run` on a clean clone of e53c03e with an empty HOME. 156 tests passed,
-  `signoff/mirnull.toml` SIGNOFF OPEN, `signoff/path.toml` SIGNOFF PASS, 155.5 CPU-minutes and
-  48.5 minutes on 8 cores.
-- **W5**: `signoff sim signoff/mirnull.toml window` at tt, ss_hot and ff_cold at 5545977, before
-  chgtol 1e-15 went into the harness. **W6**: the same at tt and ff_cold with it (e53c03e's circuit).
-- **T5**, **T6**: `signoff sim benches/long.toml testmode`, T5 at ss_hot without chgtol 1e-15
-  (aa067e6), T6 at tt with it. Both predate the split of Ctest.
-- **T7**, **TL1**: `signoff sim benches/long.toml testmode` and `testmode_low` at tt on a9ee14c, the
-  first circuit with Ctest in groups of 5 and 10 units, run side by side.
-- **I5**: `signoff sim benches/long.toml interferer` at ss_hot (aa067e6, without chgtol 1e-15). The
-  same run at tt stopped with 'timestep too small' at 21.9 us.
-- **O**: the offset bench, 30 samples at each corner, on the schematic path with the CMFB phase pair
-  and the old share drive.
-- **D6**: `signoff sim signoff/mirnull.toml window` at tt, after VMID_R, VMID_X and X's bias resistor
-  were made stiffer against the first frame's start (design notes). Both rows met, +0.274 and
-  -0.279 mV, threshold 716.48, X's drift -0.49 and -0.33 mV, 17.2 CPU-minutes on a machine about
-  twice as fast as C2's. The other rows of the table are C2's, on the circuit before that change.
-- **X**: `make crossings` at 6cf6b82 (`doc/crossings.rst`), with a later run of the drive bench alone.
+- **C3**: `.ci/run` on a clean clone of 6801502 with an empty HOME, on an 8-core machine while four
+  runs of L1 were still going. 174 tests passed, `signoff/mirnull.toml` SIGNOFF OPEN,
+  `signoff/path.toml` SIGNOFF PASS, 88.0 CPU-minutes in all (from `time` over the whole of
+  `.ci/run`) and 25.2 minutes.
+- **L1**: `signoff sim benches/long.toml` at 4f3b554 (the circuit of C3): testmode, testmode_low,
+  interferer and convert at tt, ss_hot and ff_cold, window_stretch and interferer_4m at tt, all 14
+  runs side by side on the same machine.
+- **W7**: the window bench at ff_cold at c34b341, the first run with the 1 ns step limit, before the
+  wire estimates (design notes). **W8**: the window bench at the three corners at 1d7c76c, with the
+  wire estimates and both test settings but before the mid taps were made stiffer.
+- **D1** to **D6**: the runs that found the cause of X's drift (design notes).
+- **C2**: `.ci/run` on e53c03e, the last circuit without the step limit (the window at ff_cold
+  stopped at 12.72 us), on a machine that ran the same decks about half as fast.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| main_tt | 1 | 1 | | | C2, extracted |
-| up_714, down_719 (latch fired, decision and sign agree) | 1 | 1, 1 | 1, 1 | first window up, then the run stops at 12.72 us | C2, extracted |
-| window at 714 / 719, mV | | +0.243 / -0.266 | +0.270 / -0.264 | +0.236 / none | C2, extracted |
-| threshold code (ideal 716.2) | | 716.38 | 716.53 | | C2, extracted |
-| X's drift over the window at 714 / 719, mV | | +4.2 / -4.3 | +5.6 / -4.9 | | C2, extracted |
-| test_up_609, test_down_620 | 1 | 1, 1 | 1, 1 | not run | T7, T5, extracted |
-| testmode window at 609 / 620, mV | | +0.622 / -0.589 | | | T7, extracted |
-| testmode threshold code (ideal 614.4) | | 614.65 | 614.88 | | T7, T5, extracted |
-| test_low_up_203, test_low_down_207 (the project's rows) | 1 | 1, 1 | not run | not run | TL1, extracted |
-| low setting window at 203 / 207, mV | | +0.213 / -0.217 | | | TL1, extracted |
-| low setting threshold code (ideal 204.8) | | 204.98 | | | TL1, extracted |
-| X's drift over the window at 609 / 620 and 203 / 207, mV | | +4.2 / -4.5, +4.2 / -4.3 | | | T7, TL1, extracted |
-| rejection_2m6 | >= 26 dB | run stops | 29.3 | not run | I5, extracted |
-| no_clip in the whole circuit | <= 0.6 V | run stops | 0.098 | not run | I5, extracted |
-| no_clip on the drawn path alone (path_tone) | <= 0.6 V | 0.093 | 0.092 | 0.099 | C2, extracted |
-| pm_path_cm, drawn common-mode loop | >= 45 deg | 88.9 | 89.1 | 88.9 | C2, extracted |
-| DRC errors / LVS | 0 / match | 0 / match | | | C2 |
-| threshold_offset, sigma over 30 seeds | <= 16 LSB | 7.85 | 7.74 | 8.50 | C2, extracted |
-| the same on the schematic path | <= 16 LSB | 10.38 | 10.01 | 11.17 | O, schematic |
-| supply_current at 3.3 V, 27 C | <= 5.5 mA | 3.12 | 2.76 | 3.58 | C2 |
-| pm_txbuf, 0.5 pF / 4.2 pF | >= 60 deg | 105.2 / 74.2 | 103.2 / 74.1 | 105.2 / 72.3 | C2 |
-| pm_dacbuf, code 100 / 900 | >= 60 deg | 84.7 / 83.7 | 87.6 / 86.8 | 80.2 / 79.0 | C2 |
-| pm_ota | >= 60 deg | 91.6 | 91.3 | 91.2 | C2 |
-| pm_ota_cm | >= 45 deg | 96.4 | 96.3 | 96.9 | C2 |
-| bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C2 |
-| logic_reset | 0 | 0 | | | C2 |
+| main_tt | 1 | 1 | | | C3, extracted |
+| up_714, down_719 (latch fired, decision and sign agree) | 1 | 1, 1 | 1, 1 | 1, 1 | C3, extracted |
+| window at 714 / 719, mV | | +0.272 / -0.291 | +0.348 / -0.269 | +0.227 / -0.276 | C3, extracted |
+| threshold code (ideal 716.2) | | 716.42 | 716.82 | 716.26 | C3, extracted |
+| X's drift against VMID_S over the window at 714 / 719, mV | | +0.80 / -0.11 | +0.69 / -0.07 | +1.20 / -0.10 | C3, extracted |
+| its bias of the window at 714 / 719, LSB (estimate) | | -0.20 / +0.03 | -0.16 / +0.02 | -0.33 / +0.03 | C3, extracted |
+| test_up_609, test_down_620 | 1 | 1, 1 | 1, 1 | 1, 1 | L1, extracted |
+| testmode window at 609 / 620, mV | | +0.662 / -0.592 | +0.799 / -0.568 | +0.570 / -0.562 | L1, extracted |
+| testmode threshold code (ideal 614.4) | | 614.81 | 615.43 | 614.54 | L1, extracted |
+| test_low_up_203, test_low_down_207 (the project's rows) | 1 | 1, 1 | 1, 1 | 1, 1 | L1, extracted |
+| low setting window at 203 / 207, mV | | +0.244 / -0.244 | +0.318 / -0.217 | +0.200 / -0.233 | L1, extracted |
+| low setting threshold code (ideal 204.8) | | 205.00 | 205.38 | 204.85 | L1, extracted |
+| rejection_2m6 | >= 26 dB | 29.33 | 29.32 | 29.39 | L1, extracted |
+| no_clip in the whole circuit | <= 0.6 V | 0.092 | 0.098 | 0.123 | L1, extracted |
+| convert frame from 492: first decision, next code | 1, 556 | 1, 556 | 1, 556 | 1, 556 | L1, extracted |
+| up_715, down_717 (stretch) | 1 | 1, 1 | | | L1, extracted |
+| stretch window at 715 / 717, mV, threshold | | +0.157 / -0.065, 716.41 | | | L1, extracted |
+| rejection_4m (stretch) | >= 40 dB | 58.1 | | | L1, extracted |
+| no_clip on the drawn path alone (path_tone) | <= 0.6 V | 0.093 | 0.093 | 0.095 | C3, extracted |
+| pm_path_cm, drawn common-mode loop | >= 45 deg | 88.9 | 89.1 | 89.0 | C3, extracted |
+| DRC errors / LVS | 0 / match | 0 / match | | | C3 |
+| threshold_offset, sigma over 30 seeds | <= 16 LSB | 8.01 | 7.89 | 8.66 | C3, extracted |
+| one LSB at the preamplifier's input, mean of the 30 offset samples, uV | | 111.6 | 120.9 | 102.1 | C3, extracted |
+| the same from the two windows' slope, uV per code | | 112.6 | 123.5 | 100.5 | C3, extracted |
+| supply_current at 3.3 V, 27 C | <= 5.5 mA | 3.17 | 2.81 | 3.62 | C3 |
+| pm_txbuf, 0.5 pF / 4.2 pF | >= 60 deg | 105.2 / 74.2 | 103.2 / 74.1 | 105.2 / 72.3 | C3 |
+| pm_dacbuf, code 100 / 900 | >= 60 deg | 84.7 / 83.7 | 87.6 / 86.8 | 80.2 / 79.0 | C3 |
+| pm_ota | >= 60 deg | 91.6 | 91.3 | 91.2 | C3 |
+| pm_ota_cm | >= 45 deg | 96.4 | 96.3 | 96.9 | C3 |
+| bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C3 |
+| logic_reset | 0 | 0 | | | C3 |
 
-W5 gave thresholds of 716.39 and 716.52 at tt and ss_hot, so chgtol 1e-15 moved them by about
-0.01 LSB. At ff_cold W5 stopped at 0.85 us, and W6 and C2 at 12.72 us, after the first window had
-decided up. The offset sigma fell from O to C2, with the extracted path and the new share drive in
-between, and which of the two lowered it was not looked into. Every block bench met its rows at the
-six crossings (X). The whole-circuit decks use
-trapezoidal integration, reltol 1e-3, chgtol 1e-15, rshunt 1e12 and KLU. No log of C2, W5, W6, T5,
-T6, T7, TL1 or I5 says 'Transient op started', and neither T7 nor TL1 says 'timestep too small'.
-T7 gave the same threshold as T6 (614.65), so splitting Ctest did not move the full setting. The
-testmode, testmode_low, interferer, stretch and convert benches run outside CI, ss_hot and ff_cold
-have no run of the low setting yet, and ff_cold has no testmode or interferer run. The stretch windows, interferer_4m and
-the convert frame were not run on the current circuit.
+The whole-circuit decks use trapezoidal integration, reltol 1e-3, chgtol 1e-15, rshunt 1e12, KLU and a
+1 ns step limit. With the limit every whole-circuit run of C3, W7, W8 and L1 reached its end, and no
+log of them says 'Transient op started' or 'timestep too small'. X's drift is measured against VMID_S,
+which the paths sample X against, from the averages over P1 and P16; the bias row takes it as a linear
+ramp over the window, so it is an estimate. The drift is what is left of the first frame's start from
+the operating point, and it is largest in the first window (design notes, "X followed VMID_R"). The
+offset bench now measures each sample's path and share gains, and the LSB it refers through agrees
+with the slope of the two windows within 3% at every corner. Every block bench met its rows at the
+six crossings of `doc/crossings.rst`, and the drive and offset benches were run there again on the
+circuit of C3.
 
-CPU in C2, one thread a run, from the processes' own CPU time:
+CPU in C3 on 8 cores, one thread a run, in CPU-minutes. The figures come from polling each ngspice
+process's own CPU time every 5 s, so each run reads up to 5 s low. The other benches took under 0.2.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| window (two windows) | 42.0 | 38.3 | 30.7 (stopped) |
-| offset (30 samples) | 6.8 | 5.9 | 6.8 |
-| supply | 3.6 | 4.0 | 3.7 |
-| path_tone | 1.3 | 1.2 | 1.2 |
-| path_cm_loop | 0.3 | 0.2 | 0.2 |
-| txbuf_loop, dacbuf_loop, ota_loop, bias_startup, each | under 0.3 | under 0.3 | under 0.3 |
+| window (two windows) | 19.8 | 18.5 | 20.0 |
+| offset (30 samples) | 4.8 | 4.9 | 5.1 |
+| supply | 1.8 | 1.7 | 1.8 |
+| path_tone | 0.8 | 0.7 | 0.8 |
 
-The whole of C2 used 155.5 CPU-minutes, with the builds, the tests, DRC, LVS and the extraction. A
-testmode run costs 35 to 41 CPU-minutes in CI and an interferer run about 68, so they run through
-`make long` (pending), together with the low test setting, the stretch windows and the convert
-frame. T7 and TL1 took 20.3 and 19.2 CPU-minutes on a machine where testmode costs about half of
-what T5 and T6 took.
+The whole of C3 used 88.0 CPU-minutes with the builds, the tests, DRC, LVS and the extraction, where
+C2 used 155.5 on a machine about half as fast. L1 took 22 CPU-minutes a corner for testmode and
+for testmode_low (from `time` over each bench's three corners), 40 to 43 for each interferer run,
+22 for the stretch windows, 11 for the convert frame, and 42 for interferer_4m, 14 runs side by side
+on 8 cores. On the machine of C2 a two-window run costs 38 to 42 CPU-minutes, so testmode in both
+settings, the interferer, the stretch windows and the convert frame run through `make long` and their
+rows stay on the open list.
 
-Not built yet: the real-number model (inl, code_noise, model_agreement), the logic bench around it and
-the OpenROAD flow (setup_slack, hold_slack, route_clean). Each stands in `signoff/pending` with its
-reason, as does every row above that is not met.
+Not built yet: the real-number model (inl, code_noise, model_agreement), the polarity input for
+chopped conversions, the logic bench around the model and the OpenROAD flow (setup_slack, hold_slack,
+route_clean). Each stands in `signoff/pending` with its reason, as does every row above that CI does
+not run.
 
 ## Tools
 
@@ -156,7 +158,8 @@ whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every fai
 of open items in `signoff/pending`.
 
 Run one whole-circuit window bench at typical (codes 714 and 719), which prints both decisions, the
-window outputs, X's drift and the interpolated threshold:
+window outputs, X's drift against VMID_S with its estimated bias in LSB, and the interpolated
+threshold:
 
     make window
 
