@@ -38,8 +38,9 @@ from gain. For example, a part that reads 624.4 in the full setting may carry +1
 +1.6% of gain, and the low setting then reads 214.8 or 208.1. TEST_LOW is registered like CODE_IN in
 hold mode, so the setting changes only at a frame start, and it passes straight through while the
 logic is in reset. Each setting has its own testmode bench (`testmode` at 609 and 620, `testmode_low`
-at 203 and 207), because a bench must start from the operating point at its first code: a jump of
-400 codes inside one run would bias the next window by about 0.014 LSB per code.
+at 203 and 207), because a bench must start from the operating point at its first code. TX2's mid
+level moves with the code, so a jump of 400 codes inside one run would leave X settling into the next
+window (DR6 in the design review).
 
 | pin | level | function |
 |---|---|---|
