@@ -178,6 +178,10 @@ ctx2 tx2in 0 0.2p                $ txbuf input, estimate
 
 .csparam vdd_c={vdd} tedge2_c={tedge2}
 
+* KLU, because with the sparse solver the operating point at ff_cold fails once the lines carry their
+* wire estimates and falls back to a transient one
+.option klu
+
 .control
 * ngspice takes the print step as its largest step: 0.2 ns keeps a corner near 10 CPU-seconds and
 * moves the margins by less than 0.05 ns against 0.02 ns.

@@ -501,3 +501,11 @@ LSB at the preamplifier's input is 100 to 121 uV over the six crossings (``doc/c
 as well. In run C3, after X's drift was repaired, the mean over the 30 samples was 111.6, 120.9 and
 102.1 uV at tt, ss_hot and ff_cold, and the slope of the two windows 112.6, 123.5 and 100.5 uV per
 code, so the two now agree within 3%. C2's 102 uV at tt was low because of the drift.
+
+The drive bench's operating point failed at ff_cold
+---------------------------------------------------
+Once the drive bench carried the floorplan's wire estimates, and again once the phases cell gained the
+test setting's gates, its operating point at ff_cold failed with the sparse solver (gmin and source
+stepping) and fell back to a transient one. Each change alone was enough, and neither had moved a
+figure. The bench now uses KLU like the offset bench, and its operating point converges at the three
+corners and the six crossings. Every timing figure agrees with the sparse runs within 5 ps.
