@@ -239,7 +239,7 @@ module control (
 
   // level shifter complements
   // The level shifters take both polarities, so they need no input inverter of their own. Every
-  // complement but CODE_N and LOW_SETTING_N come from a register and can be its inverted output.
+  // complement but CODE_N and LOW_SETTING_N comes from a register and can be its inverted output.
   assign CODE_N      = ~CODE;
   assign SHARE_N     = ~SHARE;
   assign LATCH_N     = ~LATCH;
