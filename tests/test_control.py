@@ -19,24 +19,27 @@ def test_walk_and_frame(tmp_path):
     assert figure(log, "reset_unknowns") == 0
 
 
+def broken_log(tmp_path, *changes):
+    """The bench's log on a copy of the control with each (good, bad) text replaced."""
+    text = SOURCES[1].read_text()
+    for good, bad in changes:
+        assert good in text
+        text = text.replace(good, bad)
+    broken = tmp_path / "control_broken.sv"
+    broken.write_text(text)
+    return run_bench(tmp_path, [SOURCES[0], broken])
+
+
 def test_bench_catches_a_wrong_step(tmp_path):
     # A walk that starts with steps of 32 instead of 64 must be caught.
-    broken = tmp_path / "control_broken.sv"
-    text = SOURCES[1].read_text()
-    assert "step = 7'd64;" in text
-    broken.write_text(text.replace("step = 7'd64;", "step = 7'd32;"))
-    log = run_bench(tmp_path, [SOURCES[0], broken])
+    log = broken_log(tmp_path, ("step = 7'd64;", "step = 7'd32;"))
     assert figure(log, "failures") > 0
 
 
 def test_bench_catches_a_late_bottom_plate(tmp_path):
     # Bottom plates that stay in reset one slot into the transfer must be caught.
-    broken = tmp_path / "control_broken.sv"
-    text = SOURCES[1].read_text()
-    assert "PATH_BOT_N[j] <= !(age == 3'd0 || age == 3'd7);" in text
-    broken.write_text(text.replace("PATH_BOT_N[j] <= !(age == 3'd0 || age == 3'd7);",
-                                   "PATH_BOT_N[j] <= !(age <= 3'd1 || age == 3'd7);"))
-    log = run_bench(tmp_path, [SOURCES[0], broken])
+    log = broken_log(tmp_path, ("PATH_BOT_N[j] <= !(age == 3'd0 || age == 3'd7);",
+                                "PATH_BOT_N[j] <= !(age <= 3'd1 || age == 3'd7);"))
     assert figure(log, "failures") > 0
 
 
@@ -50,34 +53,22 @@ def test_figure_missing_or_garbled_fails():
 
 def test_bench_catches_a_transfer_outside_the_window(tmp_path):
     # Paths sample in every period; a sample from P0 or P17 that reaches the integrator must be caught.
-    broken = tmp_path / "control_broken.sv"
-    text = SOURCES[1].read_text()
-    good = "PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5 && path_counts[j];"
-    assert good in text
-    broken.write_text(text.replace(good, "PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5;"))
-    log = run_bench(tmp_path, [SOURCES[0], broken])
+    log = broken_log(tmp_path, ("PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5 && path_counts[j];",
+                                "PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5;"))
     assert figure(log, "failures") > 0
 
 
 def test_bench_catches_a_test_setting_taken_mid_frame(tmp_path):
     # A low setting that follows TEST_LOW at once, instead of at the frame start, must be caught.
-    broken = tmp_path / "control_broken.sv"
-    text = SOURCES[1].read_text()
-    good = "assign LOW_SETTING = RUN ? low : TEST_LOW;"
-    assert good in text
-    broken.write_text(text.replace(good, "assign LOW_SETTING = TEST_LOW;"))
-    log = run_bench(tmp_path, [SOURCES[0], broken])
+    log = broken_log(tmp_path, ("assign LOW_SETTING = RUN ? low : TEST_LOW;",
+                                "assign LOW_SETTING = TEST_LOW;"))
     assert figure(log, "failures") > 0
 
 
 def test_bench_catches_an_unknown_test_setting_in_reset(tmp_path):
     # A setting register without reset, shown while in reset, must count as unknown.
-    broken = tmp_path / "control_broken.sv"
-    text = SOURCES[1].read_text()
-    reset = "    if (!RST_N)\n      low <= 1'b0;\n    else if (frame_start)\n"
-    shown = "assign LOW_SETTING = RUN ? low : TEST_LOW;"
-    assert reset in text and shown in text
-    text = text.replace(reset, "    if (frame_start)\n").replace(shown, "assign LOW_SETTING = low;")
-    broken.write_text(text)
-    log = run_bench(tmp_path, [SOURCES[0], broken])
+    log = broken_log(tmp_path,
+                     ("    if (!RST_N)\n      low <= 1'b0;\n    else if (frame_start)\n",
+                      "    if (frame_start)\n"),
+                     ("assign LOW_SETTING = RUN ? low : TEST_LOW;", "assign LOW_SETTING = low;"))
     assert figure(log, "reset_unknowns") > 0
