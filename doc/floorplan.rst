@@ -86,7 +86,8 @@ strong drivers and no transistor was added:
   against its limit of 17.5 ns, so the muxes moved next to the tap cells (16.75 ns).
 - The DAC's bare shifters sit at the DAC, and their lines carry at most 10 fF.
 
-The front end has 897 PSP devices with the drawn paths, before and after the estimates.
+The front end had 897 PSP devices with the drawn paths, before and after the estimates. The low test
+setting added 20 (its T-switch and plate ties, two gates in phases and one level shifter).
 
 Drive bench with the estimates
 ------------------------------
