@@ -71,6 +71,9 @@ Runs:
   runs of L1 were still going. 174 tests passed, `signoff/mirnull.toml` SIGNOFF OPEN,
   `signoff/path.toml` SIGNOFF PASS, 88.0 CPU-minutes in all (from `time` over the whole of
   `.ci/run`) and 25.2 minutes.
+- **C4**: `.ci/run` again on a clean clone of b0fc468 (the same circuit and benches, with later
+  documents, the drive bench's solver option and a test clean-up), with nothing else running. It
+  gave the same thresholds as C3 and used 80.5 CPU-minutes in 21.1 minutes.
 - **L1**: `signoff sim benches/long.toml` at 4f3b554 (the circuit of C3): testmode, testmode_low,
   interferer and convert at tt, ss_hot and ff_cold, window_stretch and interferer_4m at tt, all 14
   runs side by side on the same machine.
