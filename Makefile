@@ -4,15 +4,25 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/mirnull.toml
 CORNER  ?= tt
 
-.PHONY: all rtl layout extract floorplan test window long crossings signoff check pending clean
+.PHONY: all rtl model layout extract floorplan test window long crossings signoff check pending clean
 
 all: rtl
 
-rtl: build/rtl/control_cosim.vvp
+rtl: build/rtl/control_cosim.vvp model
 
 build/rtl/control_cosim.vvp: rtl/control.sv benches/control_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# The model bench runs about a million slots a run, which Icarus takes 25 s over and Verilator under
+# 2 s, so that bench runs the same sources built by Verilator; the window bench and the tests use Icarus.
+MODEL_SOURCES := model/mirnull_model.sv model/model_tb.sv rtl/control.sv
+model: build/model/model_tb
+
+build/model/model_tb: $(MODEL_SOURCES)
+	rm -rf build/model/obj
+	verilator --binary --timing -Wno-PINMISSING --top-module model_tb -Mdir build/model/obj -o ../model_tb \
+	  -j 2 $(MODEL_SOURCES)
 
 # one drawn path: the kit's PCells from KLayout, placed and wired by gdstk
 # gdstk lives in a virtual environment under build/, because the system Python refuses pip.

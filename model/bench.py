@@ -1,0 +1,315 @@
+#!/usr/bin/env python3
+"""The model's benches: whole conversions at a corner (model), and the window bench's agreement (window)."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import parameters as model_parameters  # noqa: E402
+
+SOURCES = [ROOT / "model" / "mirnull_model.sv", ROOT / "model" / "model_tb.sv", ROOT / "rtl" / "control.sv"]
+# the same sources built by Verilator (make model), for the model bench's million slots
+VERILATED = ROOT / "build" / "model" / "model_tb"
+
+# conversions of the model bench
+INL_RATIOS = [0.2 + 0.8 * k / 63 for k in range(64)]
+INL_CP = (0.0, 10e-12)
+TESTER_CP = 10e-12
+TRIM_CONVERSIONS = 16
+NOISE_RATIOS = (0.5, 1.0)
+NOISE_CONVERSIONS = 16
+START_CODE = 492
+
+
+def icarus(workdir, sources=SOURCES):
+    """The model compiled by Icarus into workdir, as the command that runs it."""
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not (iverilog and vvp):
+        raise RuntimeError("iverilog and vvp must be installed")
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    compiled = Path(workdir) / "model.vvp"
+    run = subprocess.run([iverilog, "-g2012", "-o", str(compiled), *map(str, sources)],
+                         capture_output=True, text=True)
+    if run.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {run.stderr.strip()}")
+    return [vvp, "-n", str(compiled)]
+
+
+def verilated(binary=VERILATED, sources=SOURCES):
+    """The model as Verilator built it, which must be newer than every source."""
+    if not binary.exists():
+        raise RuntimeError(f"{binary} is missing; make model builds it")
+    stale = [source.name for source in sources if source.stat().st_mtime > binary.stat().st_mtime]
+    if stale:
+        raise RuntimeError(f"{binary} is older than {', '.join(stale)}; make model builds it again")
+    return [str(binary)]
+
+
+def convert_job(number, ratio, cp, test=0, low=0, chop=1, polarity=0, start=START_CODE, noise=0, seed=1,
+                offset=0.0):
+    return (f"convert {number} {ratio:.9f} {cp:.6e} {test} {low} {chop} {polarity} {start} {noise} {seed} "
+            f"{offset:.9e}")
+
+
+def window_job(number, ratio, cp, code1, code2, test=0, low=0, polarity=0):
+    return f"window {number} {ratio:.9f} {cp:.6e} {test} {low} {polarity} {code1} {code2}"
+
+
+RESULT_KEYS = {"convert": {"result", "walk1", "frames"}, "window": {"output_1", "output_2", "drift_1", "drift_2"}}
+
+
+def parse_results(text, jobs):
+    """One result per job, in job order, as dicts of numbers."""
+    results = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        parts = line.split()
+        if not parts:
+            continue
+        if len(parts) < 4 or len(parts) % 2 != 0:
+            raise ValueError(f"results line {number} is garbled: {line!r}")
+        kind, job = parts[0], parts[1]
+        try:
+            values = {parts[k]: float(parts[k + 1]) for k in range(2, len(parts), 2)}
+            job = int(job)
+        except ValueError:
+            raise ValueError(f"results line {number} is garbled: {line!r}") from None
+        if kind not in RESULT_KEYS or set(values) != RESULT_KEYS[kind]:
+            raise ValueError(f"results line {number} is garbled: {line!r}")
+        if not all(math.isfinite(value) for value in values.values()):
+            raise ValueError(f"results line {number} is not finite: {line!r}")
+        if job in results:
+            raise ValueError(f"job {job} has two results")
+        results[job] = dict(values, kind=kind)
+    wanted = [int(job.split()[1]) for job in jobs]
+    missing = [job for job in wanted if job not in results]
+    if missing:
+        raise ValueError(f"no result for jobs {missing[:5]}{'...' if len(missing) > 5 else ''}")
+    return [results[job] for job in wanted]
+
+
+def run_model(command, parameters, jobs, workdir):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    parameter_file = workdir / "parameters.txt"
+    job_file = workdir / "jobs.txt"
+    result_file = workdir / "results.txt"
+    model_parameters.write(parameters, parameter_file)
+    job_file.write_text("\n".join(jobs) + "\n")
+    result_file.unlink(missing_ok=True)
+    run = subprocess.run([*command, f"+parameters={parameter_file}", f"+jobs={job_file}",
+                          f"+results={result_file}"],
+                         capture_output=True, text=True, timeout=900)
+    (workdir / "model.log").write_text(run.stdout + run.stderr)
+    log = run.stdout + run.stderr
+    if run.returncode != 0 or "FATAL" in log or "ERROR" in log or not result_file.exists():
+        raise RuntimeError(f"the model run failed: {log.strip()[-400:]}")
+    return parse_results(result_file.read_text(), jobs)
+
+
+def block_parameters(workdir):
+    import blocks
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    figures = blocks.run_blocks(header, netlist, workdir)
+    return model_parameters.from_blocks(figures), figures
+
+
+# the model bench
+
+def conversion_jobs(seed_base):
+    jobs = []
+    for cp in INL_CP:
+        for ratio in INL_RATIOS:
+            jobs.append(convert_job(len(jobs), ratio, cp))
+    for low in (1, 0):
+        for k in range(TRIM_CONVERSIONS):
+            jobs.append(convert_job(len(jobs), 0.0, TESTER_CP, test=1, low=low, noise=1,
+                                    seed=seed_base + len(jobs)))
+    for ratio in NOISE_RATIOS:
+        for k in range(NOISE_CONVERSIONS):
+            jobs.append(convert_job(len(jobs), ratio, TESTER_CP, chop=0, noise=1, seed=seed_base + len(jobs)))
+    return jobs
+
+
+def conversion_figures(results, parameters, temperature_k):
+    count = len(INL_RATIOS)
+    inl_runs = results[:2 * count]
+    trim_runs = results[2 * count:2 * count + 2 * TRIM_CONVERSIONS]
+    noise_runs = results[2 * count + 2 * TRIM_CONVERSIONS:]
+    for run in results[:2 * count + 2 * TRIM_CONVERSIONS]:
+        if run["frames"] != 44:
+            raise ValueError(f"a chopped conversion took {run['frames']:g} frames, not 44")
+
+    figures = {}
+    for label, key in (("", "result"), ("plain_", "walk1")):
+        low = [run[key] / 8 for run in trim_runs[:TRIM_CONVERSIONS]]
+        full = [run[key] / 8 for run in trim_runs[TRIM_CONVERSIONS:]]
+        coefficients = measure.trim(low, full)
+        worst = (0.0, 0.0)
+        for index, cp in enumerate(INL_CP):
+            runs = inl_runs[index * count:(index + 1) * count]
+            error = measure.worst_error(INL_RATIOS, [run[key] / 8 for run in runs], coefficients)
+            figures[f"inl_{label}cp{round(cp * 1e12)}_lsb"] = error[0]
+            worst = max(worst, error)
+        figures[f"inl_{label}lsb"] = worst[0]
+        figures[f"inl_{label}ratio"] = worst[1]
+        figures[f"trim_{label}gain"] = coefficients[0]
+        figures[f"trim_{label}offset_lsb"] = coefficients[1]
+
+    groups = [[run["result"] / 8 for run in noise_runs[k * NOISE_CONVERSIONS:(k + 1) * NOISE_CONVERSIONS]]
+              for k in range(len(NOISE_RATIOS))]
+    figures["noise_lsb"] = measure.pooled_rms(groups)
+    figures["noise_chopped_lsb"] = measure.pooled_rms(
+        [[run["result"] / 8 for run in trim_runs[:TRIM_CONVERSIONS]],
+         [run["result"] / 8 for run in trim_runs[TRIM_CONVERSIONS:]]])
+    figures.update(noise_terms(parameters, temperature_k))
+    return figures
+
+
+def noise_terms(parameters, temperature_k, ratio=1.0, cp=TESTER_CP):
+    """Each term's rms per window in LSB, an estimate from .noise and kT/C at the corner."""
+    lsb_x, lsb_window = model_parameters.scale(parameters, ratio, cp)
+    gains = model_parameters.path_gains(parameters)
+    share = parameters["share_gain"] / 6
+    sample_ktc = math.sqrt(4 * model_parameters.BOLTZMANN * temperature_k / parameters["cu"])
+    ota = math.sqrt(max(parameters["sample_noise"] ** 2 - sample_ktc ** 2, 0.0))
+    spread = share * math.sqrt(16 * sum(g * g for g in gains))
+    terms = {
+        "noise_path_ktc_lsb": spread * sample_ktc / lsb_window,
+        "noise_path_ota_lsb": spread * ota / lsb_window,
+        "noise_share_lsb": parameters["share_noise"] / lsb_window,
+        "noise_preamp_lsb": parameters["preamp_noise"] / lsb_window,
+        "noise_latch_lsb": parameters["latch_noise"] / parameters["preamp_gain"] / lsb_window,
+    }
+    terms["noise_window_lsb"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return terms
+
+
+def seed_base():
+    text = os.environ.get("SIGNOFF_SEED", "")
+    if text and not text.isdigit():
+        raise ValueError(f"SIGNOFF_SEED is {text!r}, not a number")
+    return 1000 * (int(text) if text else 0) + 1
+
+
+def model_bench():
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp())
+    parameters, blocks = block_parameters(workdir)
+    jobs = conversion_jobs(seed_base())
+    results = run_model(verilated(), parameters, jobs, workdir)
+    figures = conversion_figures(results, parameters, blocks["temp_k"])
+    lsb_x, _ = model_parameters.scale(parameters, 0.8743, TESTER_CP)
+    figures["offset_lsb"] = offset_lsb(parameters, lsb_x)
+    return figures
+
+
+def offset_lsb(parameters, lsb_x):
+    """The model's threshold offset (paths, preamplifier and latch) in LSB at X."""
+    gains = model_parameters.path_gains(parameters)
+    at_x = parameters["path_offset"] * sum(gains) / sum(g * w for g, w in zip(gains, model_parameters.WEIGHTS))
+    lsb_x_window = model_parameters.scale(parameters, 0.8743, TESTER_CP)[1]
+    return (at_x / lsb_x + (parameters["preamp_offset"] + parameters["latch_offset"] / parameters["preamp_gain"])
+            / lsb_x_window)
+
+
+# the walk's reach with the offset at three sigma (design review DR2)
+
+REACH_RATIOS = [0.2 + 0.05 * k for k in range(17)]
+
+
+def reach_jobs(parameters, sigma_lsb):
+    """Plain and chopped walks from 492 and from a START_CODE recentred by the offset, at +-3 sigma."""
+    _, lsb_window = model_parameters.scale(parameters, 0.8743, TESTER_CP)
+    jobs, cases = [], []
+    for sign in (1, -1):
+        offset = 3 * sigma_lsb * sign * lsb_window
+        shift = round(3 * sigma_lsb * sign)
+        for start_label, start in (("492", START_CODE), ("recentred", START_CODE + shift)):
+            for chop in (0, 1):
+                label = f"{'chopped' if chop else 'plain'}_{start_label}_{'plus' if sign > 0 else 'minus'}"
+                for ratio in REACH_RATIOS:
+                    cases.append((label, ratio, offset, chop))
+                    jobs.append(convert_job(len(jobs), ratio, TESTER_CP, chop=chop, start=start, offset=offset))
+    return jobs, cases
+
+
+def reach_figures(parameters, cases, results):
+    """Each case's worst error over the ratios, against the balance (chopped) or the balance moved by the
+    offset (plain), in LSB."""
+    worst = {}
+    for (label, ratio, offset, chop), run in zip(cases, results):
+        _, lsb_window = model_parameters.scale(parameters, ratio, TESTER_CP)
+        expected = 819.2 * ratio + (0.0 if chop else offset / lsb_window)
+        key = "walk1" if not chop else "result"
+        error = abs(run[key] / 8 - expected)
+        worst[label] = max(worst.get(label, 0.0), error)
+    return {f"reach_{label}_lsb": value for label, value in worst.items()}
+
+
+def reach_bench(sigma_lsb):
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp())
+    parameters, _ = block_parameters(workdir)
+    jobs, cases = reach_jobs(parameters, sigma_lsb)
+    results = run_model(verilated(), parameters, jobs, workdir)
+    return reach_figures(parameters, cases, results)
+
+
+# the window bench's post
+
+def window_post(path):
+    import figures as window_figures
+    values = window_figures.read_values(path)
+    figures = window_figures.window(values)
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp())
+    parameters, _ = block_parameters(workdir / "model")
+    codes = [window_figures.window_code(values, index) for index in window_figures.WINDOWS]
+    jobs = [window_job(0, window_figures.need(values, "ratio"), window_figures.need(values, "cp"), *codes)]
+    result = run_model(icarus(workdir / "model"), parameters, jobs, workdir / "model")[0]
+    transistor = [window_figures.need(values, f"output_{index}") for index in window_figures.WINDOWS]
+    model = [result["output_1"], result["output_2"]]
+    worst, lsb, differences = measure.agreement(codes, transistor, model)
+    figures["agreement_lsb"] = worst
+    figures["model_window_lsb_uv"] = 1e6 * lsb
+    drifts = [result["drift_1"], result["drift_2"]]
+    for code, output, difference, drift in zip(codes, model, differences, drifts):
+        figures[f"model_{code}_mv"] = 1e3 * output
+        figures[f"model_minus_{code}_lsb"] = difference
+        figures[f"model_x_drift_{code}_mv"] = 1e3 * drift
+    return figures
+
+
+def main(argv):
+    try:
+        if argv[1:] == ["model"]:
+            figures = model_bench()
+        elif len(argv) == 3 and argv[1] == "reach":
+            figures = reach_bench(float(argv[2]))
+        elif len(argv) == 3 and argv[1] == "window":
+            path = argv[2]
+            if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
+                path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+            figures = window_post(path)
+        else:
+            print("usage: bench.py model | bench.py reach SIGMA_LSB | bench.py window FILE", file=sys.stderr)
+            return 2
+    except (OSError, ValueError, RuntimeError, subprocess.SubprocessError) as error:
+        print(f"bench.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
