@@ -94,10 +94,20 @@ module control (
   end
 
   // switch lines
-  localparam logic [17:0] PATH_SLOTS = {3'd7, 3'd6, 3'd5, 3'd3, 3'd2, 3'd1};
+  // Bit j of ageN is high when path j sampled N slots ago. The ages are constant bit selections of
+  // the one-hot slot, repeated to wrap, because Icarus ran a loop over the paths three times slower.
+  logic [15:0] slot_hot;
+  logic [5:0]  age0, age1, age6, age7;
+  logic        in_window;
+  logic [4:0]  tap_next;
+  logic [5:0]  path_counts;
 
-  logic [4:0] tap_next;
-  logic [5:0] path_counts;
+  assign slot_hot  = {2{8'd1 << slot_next}};
+  assign age0      = {slot_hot[7],  slot_hot[6],  slot_hot[5],  slot_hot[3],  slot_hot[2], slot_hot[1]};
+  assign age1      = {slot_hot[8],  slot_hot[7],  slot_hot[6],  slot_hot[4],  slot_hot[3], slot_hot[2]};
+  assign age6      = {slot_hot[13], slot_hot[12], slot_hot[11], slot_hot[9],  slot_hot[8], slot_hot[7]};
+  assign age7      = {slot_hot[14], slot_hot[13], slot_hot[12], slot_hot[10], slot_hot[9], slot_hot[8]};
+  assign in_window = period_next >= 5'd1 && period_next <= 5'd16;
 
   always_comb begin
     case (slot_next)
@@ -111,34 +121,29 @@ module control (
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      TAP       <= 5'b00100;
-      PATH_SAMP <= 6'd0;
-      PATH_BOT_N <= 6'd0;
-      PATH_TOP_N <= 6'd0;
-      PATH_XFER  <= 6'd0;
+      TAP         <= 5'b00100;
+      PATH_SAMP   <= 6'd0;
+      PATH_BOT_N  <= 6'd0;
+      PATH_TOP_N  <= 6'd0;
+      PATH_XFER   <= 6'd0;
       path_counts <= 6'd0;
-      CMFB1_N    <= 1'b0;
-      CMFB2      <= 1'b0;
-      CLEAR_N    <= 1'b0;
-      TRACK      <= 1'b0;
+      CMFB1_N     <= 1'b0;
+      CMFB2       <= 1'b0;
+      CLEAR_N     <= 1'b0;
+      TRACK       <= 1'b0;
     end else begin
-      TAP   <= tap_next;
+      TAP     <= tap_next;
       CMFB1_N <= slot_next[0];
       CMFB2   <= slot_next[0];
       CLEAR_N <= period_next != 5'd0;
-      TRACK <= period_next != 5'd0 && !(period_next == LAST_PERIOD && slot_next >= 3'd5);
+      TRACK   <= period_next != 5'd0 && !(period_next == LAST_PERIOD && slot_next >= 3'd5);
       // Every path samples X in every period, so X carries the same load through P0 and P17 as
       // through the window; only samples taken in P1..P16 are transferred to the integrators.
-      for (int j = 0; j < 6; j++) begin
-        logic [2:0] age;
-        age = slot_next - PATH_SLOTS[3*j +: 3];
-        if (age == 3'd0)
-          path_counts[j] <= period_next >= 5'd1 && period_next <= 5'd16;
-        PATH_SAMP[j] <= age == 3'd0;
-        PATH_BOT_N[j] <= !(age == 3'd0 || age == 3'd7);
-        PATH_TOP_N[j] <= age < 3'd2;
-        PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5 && path_counts[j];
-      end
+      path_counts <= (path_counts & ~age0) | (age0 & {6{in_window}});
+      PATH_SAMP   <= age0;
+      PATH_BOT_N  <= ~(age0 | age7);
+      PATH_TOP_N  <= age0 | age1;
+      PATH_XFER   <= ~(age0 | age1 | age6 | age7) & path_counts;
     end
   end
 

@@ -38,8 +38,8 @@ def test_bench_catches_a_wrong_step(tmp_path):
 
 def test_bench_catches_a_late_bottom_plate(tmp_path):
     # Bottom plates that stay in reset one slot into the transfer must be caught.
-    log = broken_log(tmp_path, ("PATH_BOT_N[j] <= !(age == 3'd0 || age == 3'd7);",
-                                "PATH_BOT_N[j] <= !(age <= 3'd1 || age == 3'd7);"))
+    log = broken_log(tmp_path, ("PATH_BOT_N  <= ~(age0 | age7);",
+                                "PATH_BOT_N  <= ~(age0 | age1 | age7);"))
     assert figure(log, "failures") > 0
 
 
@@ -53,8 +53,8 @@ def test_figure_missing_or_garbled_fails():
 
 def test_bench_catches_a_transfer_outside_the_window(tmp_path):
     # Paths sample in every period; a sample from P0 or P17 that reaches the integrator must be caught.
-    log = broken_log(tmp_path, ("PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5 && path_counts[j];",
-                                "PATH_XFER[j] <= age >= 3'd2 && age <= 3'd5;"))
+    log = broken_log(tmp_path, ("PATH_XFER   <= ~(age0 | age1 | age6 | age7) & path_counts;",
+                                "PATH_XFER   <= ~(age0 | age1 | age6 | age7);"))
     assert figure(log, "failures") > 0
 
 
