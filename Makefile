@@ -55,7 +55,7 @@ window: rtl
 
 # whole-circuit benches that CI has no CPU time for, at typical by default (CORNER=tt,ss_hot,ff_cold
 # for all three); record what they print
-LONG := testmode testmode_low window_stretch interferer interferer_4m convert
+LONG := testmode testmode_low window_stretch window_polarity interferer interferer_4m convert
 long: rtl
 	$(SIGNOFF) sim benches/long.toml $(LONG) --corner $(CORNER)
 

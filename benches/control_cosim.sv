@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // d_cosim lists each vector's nodes from the highest bit down.
-//   IN:   [25] TEST_LOW  [24:15] START_CODE  [14:5] CODE_IN  [4] DEC  [3] MODE  [2] START  [1] RST_N  [0] CLK
+//   IN:   [27] CHOP  [26] POLARITY  [25] TEST_LOW  [24:15] START_CODE  [14:5] CODE_IN  [4] DEC  [3] MODE  [2] START  [1] RST_N  [0] CLK
 //   SW:   [31:26] PATH_XFER  [25:20] PATH_TOP_N  [19:14] PATH_BOT_N  [13:8] PATH_SAMP (paths 7 6 5 3 2 1)
 //         [7:3] TAP  [2] CMFB2  [1] CMFB1_N  [0] CLEAR_N
 //   OUT:  [15] LOW_SETTING  [14] DONE  [13] DEC_OUT  [12] LATCH  [11] SHARE  [10] TRACK  [9:0] CODE
@@ -12,7 +12,7 @@
 // and RESULT, SLOT and the frame lines that the analog side does not use are left out.
 
 module control_cosim (
-  input  logic [25:0] IN,
+  input  logic [27:0] IN,
   output logic [31:0] SW,
   output logic [15:0] OUT,
   output logic [31:0] SW_N,
@@ -32,6 +32,8 @@ module control_cosim (
     .CODE_IN    (IN[14:5]),
     .START_CODE (IN[24:15]),
     .TEST_LOW   (IN[25]),
+    .POLARITY   (IN[26]),
+    .CHOP       (IN[27]),
     .CODE       (OUT[9:0]),
     .SLOT       (slot),
     .RUN        (run),

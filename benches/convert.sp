@@ -2,7 +2,7 @@ Mirnull convert mode, first step of the walk
 * Cs/Cf = 0.8743 (balance near code 716), Cp = 10 pF. START is high through reset, so the first frame
 * runs at the start code 492 after reset. Its decision must be DEC = 1, code below the balance, and the
 * code must step up by 64 to 556 at the frame end.
-.param code1=492 code2=492 tswitch=1u ratio=0.8743 cp=10p ctxs=0 test=0 test_low=0 mode=1 start_code=492 tstart=5n
+.param code1=492 code2=492 tswitch=1u ratio=0.8743 cp=10p ctxs=0 test=0 test_low=0 mode=1 start_code=492 tstart=5n polarity=0 chop=0
 .include $ROOT/benches/harness.inc
 vline line_s 0 0
 

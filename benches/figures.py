@@ -126,14 +126,18 @@ WEIGHTS = {1: 0.7, 2: 1.0, 3: 0.7, 5: -0.7, 6: -1.0, 7: -0.7}
 DRIFT_SLOTS = 120
 
 
-def drift_bias_lsb(drift, lsb_x):
-    """A window's output moved by a linear drift of X, in LSB, positive toward up."""
+def drift_bias_lsb(drift, lsb_x, sign=1.0):
+    """A window's output moved by a linear drift of X, in LSB, positive toward up.
+
+    sign is the output's sign for up, -1 at polarity 1: the ramp's output keeps its sign while the
+    transmitters' steps are negated.
+    """
     if not lsb_x > 0.0:
         raise ValueError(f"lsb_x is {lsb_x:g}, not a positive voltage")
     ramp = drift / DRIFT_SLOTS
     ramp_gain = sum(weight * slot for slot, weight in WEIGHTS.items())
     code_gain = sum(weight * weight for weight in WEIGHTS.values())
-    return ramp * ramp_gain / (lsb_x * code_gain)
+    return sign * ramp * ramp_gain / (lsb_x * code_gain)
 
 
 # Window decisions
@@ -168,11 +172,20 @@ def window_code(values, index):
     return int(code)
 
 
+def output_sign(values):
+    """The window output's sign for up: at polarity 1 both transmitters are negated."""
+    polarity = need(values, "polarity")
+    if polarity not in (0.0, 1.0):
+        raise ValueError(f"polarity is {polarity:g}, not 0 or 1")
+    return 1.0 - 2.0 * polarity
+
+
 def window(values):
     vdd = need(values, "vdd")
     vddd = need(values, "vddd")
     if vdd <= 0.0 or vddd <= 0.0:
         raise ValueError("vdd and vddd must be positive")
+    sign = output_sign(values)
     lsb_x = need(values, "lsb_x")
     codes = [window_code(values, index) for index in WINDOWS]
     if len(set(codes)) != len(codes):
@@ -187,14 +200,14 @@ def window(values):
         output = need(values, f"output_{index}")
         on_low = need(values, f"on_low_{index}")
         op_low = need(values, f"op_low_{index}")
-        decided = window_decided(expect == 1.0, output, need(values, f"decision_{index}"),
+        decided = window_decided(expect == 1.0, sign * output, need(values, f"decision_{index}"),
                                  on_low, op_low, vdd, vddd)
         drift = need(values, f"x_end_{index}") - need(values, f"x_start_{index}")
 
         figures[f"{'up' if expect == 1.0 else 'down'}_{code}"] = int(decided)
         figures[f"window_{code}_mv"] = 1e3 * output
         figures[f"x_drift_{code}_mv"] = 1e3 * drift
-        figures[f"drift_bias_{code}_lsb"] = drift_bias_lsb(drift, lsb_x)
+        figures[f"drift_bias_{code}_lsb"] = drift_bias_lsb(drift, lsb_x, sign)
         figures[f"fired_{code}"] = int(latch_fired(on_low, op_low, vdd))
         all_decided = all_decided and decided
 

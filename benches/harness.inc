@@ -39,11 +39,14 @@ vclk clk_s 0 pulse(0 {vddd} 31.25n 0.2n 0.2n 31.05n 62.5n)
 rclk clk_s clk 50
 
 * control inputs: hold mode, CODE_IN moves from code1 to code2 at tswitch
-* Every deck sets test_low (the low test setting) itself, because a default here would override it.
+* Every deck sets test_low (the low test setting), polarity and chop itself, because a default here
+* would override the deck's.
 vrst rst_s 0 pwl(0 0 20n 0 20.2n {vddd})
 rrst rst_s rst 50
 vmode mode 0 {mode*vddd}
 vtestlow testlow 0 {test_low*vddd}
+vpolarity polarity 0 {polarity*vddd}
+vchop chop 0 {chop*vddd}
 vstart start 0 pwl(0 0 {tstart} 0 {tstart+0.2n} {vddd} {tstart+100n} {vddd} {tstart+100.2n} 0)
 .func bit(c, i) {floor(c/2**i) - 2*floor(c/2**(i+1))}
 vci9 ci9 0 pwl(0 {vddd*bit(code1,9)} {tswitch} {vddd*bit(code1,9)} {tswitch+0.2n} {vddd*bit(code2,9)})
@@ -66,8 +69,8 @@ vsc3 sc3 0 {vddd*bit(start_code,3)}
 vsc2 sc2 0 {vddd*bit(start_code,2)}
 vsc1 sc1 0 {vddd*bit(start_code,1)}
 vsc0 sc0 0 {vddd*bit(start_code,0)}
-ain [testlow sc9 sc8 sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0 ci9 ci8 ci7 ci6 ci5 ci4 ci3 ci2 ci1 ci0 mode start rst clk]
-+ [dtestlow dsc9 dsc8 dsc7 dsc6 dsc5 dsc4 dsc3 dsc2 dsc1 dsc0 dci9 dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dmode dstart drst dclk] tologic
+ain [chop polarity testlow sc9 sc8 sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0 ci9 ci8 ci7 ci6 ci5 ci4 ci3 ci2 ci1 ci0 mode start rst clk]
++ [dchop dpolarity dtestlow dsc9 dsc8 dsc7 dsc6 dsc5 dsc4 dsc3 dsc2 dsc1 dsc0 dci9 dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dmode dstart drst dclk] tologic
 .model tologic adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * control logic in Icarus
@@ -76,7 +79,7 @@ ain [testlow sc9 sc8 sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0 ci9 ci8 ci7 ci6 ci5 ci4 ci3
 * step after the cut can end one rounding error past the bridges' breakpoint; ngspice then drops the
 * breakpoint, crosses the 0.2 ns edges of a dozen lines in one 1.3 ns step, and the failed Newton
 * iteration leaves NaN as the start of every retry, so the run stops with 'timestep too small'.
-acontrol [dtestlow dsc9 dsc8 dsc7 dsc6 dsc5 dsc4 dsc3 dsc2 dsc1 dsc0 dci9 dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 ddec dmode dstart drst dclk]
+acontrol [dchop dpolarity dtestlow dsc9 dsc8 dsc7 dsc6 dsc5 dsc4 dsc3 dsc2 dsc1 dsc0 dci9 dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 ddec dmode dstart drst dclk]
 + [dxfr7 dxfr6 dxfr5 dxfr3 dxfr2 dxfr1 dtopn7 dtopn6 dtopn5 dtopn3 dtopn2 dtopn1 dbotn7 dbotn6 dbotn5 dbotn3 dbotn2 dbotn1
 +  dsmp7 dsmp6 dsmp5 dsmp3 dsmp2 dsmp1 dts4 dts3 dts2 dts1 dts0 dph2 dph1n demptyn
 +  dlow ddone ddecout dlatch dshare dtrack dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0

@@ -4,7 +4,7 @@ Mirnull interferer rejection at 2.6 MHz
 * the 1.6 Vpp tone, which starts from zero at 9093.75 ns, where the carrier also crosses zero, and
 * advances 0.4 cycles (144 deg) a window. figures.py separates the windows' common DC output from the
 * tone and scales the carrier by 4 to 1.6 Vpp.
-.param code1=716 code2=716 tswitch=1u ratio=0.8743 cp=10p ctxs=0 test=0 test_low=0 mode=0 start_code=492 tstart=1
+.param code1=716 code2=716 tswitch=1u ratio=0.8743 cp=10p ctxs=0 test=0 test_low=0 mode=0 start_code=492 tstart=1 polarity=0 chop=0
 .param tpeak=218.75n tbound=9093.75n
 .include $ROOT/benches/harness.inc
 bline line_s 0 v = time < tbound ? 0.2*cos(2*pi*2e6*(time - tpeak)) : 0.8*sin(2*pi*2.6e6*(time - tbound))

@@ -2,7 +2,7 @@ Mirnull interferer rejection at 4 MHz
 * As the 2.6 MHz bench, with a 1.6 Vpp tone at 4 MHz. A window holds exactly 36 of its cycles, so the
 * tone's phase is moved on by 90 deg in P0 of window 3 and again in P0 of window 4, where the carrier
 * part of the source is long gone; windows 2 to 4 see it at 0, 90 and 180 deg.
-.param code1=716 code2=716 tswitch=1u ratio=0.8743 cp=10p ctxs=0 test=0 test_low=0 mode=0 start_code=492 tstart=1
+.param code1=716 code2=716 tswitch=1u ratio=0.8743 cp=10p ctxs=0 test=0 test_low=0 mode=0 start_code=492 tstart=1 polarity=0 chop=0
 .param tpeak=218.75n tbound=9093.75n tjump1=18125n tjump2=27125n
 .include $ROOT/benches/harness.inc
 bline line_s 0 v = time < tbound ? 0.2*cos(2*pi*2e6*(time - tpeak)) :

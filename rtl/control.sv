@@ -4,8 +4,9 @@
 // is decoded into its own register so that it changes only on the clock edge that starts its slot.
 // At each frame end the latch decision is registered and the code takes its next value: CODE_IN in
 // hold mode, or in convert mode a walk from the start-code register in steps of 64, 16, 4 and 1 (four
-// frames each), after which RESULT is the sum of the next eight codes. TEST_LOW selects the low test
-// setting and, like CODE_IN in hold mode, is taken only at a frame start.
+// frames each), after which RESULT is the sum of the next eight codes. At POLARITY 1 the taps are
+// mirrored and the decision is inverted, and a chopped conversion (CHOP) adds a second walk at polarity 1
+// from the first walk's mean in steps of 16, 4 and 1, with RESULT the mean of the two sums.
 
 module control (
   input  logic        CLK,
@@ -16,6 +17,8 @@ module control (
   input  logic [9:0]  START_CODE,
   input  logic        DEC,
   input  logic        TEST_LOW,
+  input  logic        POLARITY,
+  input  logic        CHOP,
   output logic [9:0]  CODE,
   output logic [7:0]  SLOT,
   output logic        RUN,
@@ -57,6 +60,7 @@ module control (
   localparam logic [4:0] LAST_PERIOD = 5'd17;
   localparam logic [4:0] WALK_FRAMES = 5'd16;
   localparam logic [4:0] LAST_FRAME = 5'd23;
+  localparam logic [4:0] SECOND_WALK_FRAME = 5'd4;
 
   // frame counters
   logic [2:0] slot;
@@ -70,6 +74,14 @@ module control (
   assign frame_start = frame_end || !RUN;
   assign slot_next   = RUN ? slot + 3'd1 : 3'd0;
   assign period_next = frame_start ? 5'd0 : (slot == 3'd7 ? period + 5'd1 : period);
+
+  // polarity of the frame
+  // Like the test setting, POLARITY goes straight through in reset and is otherwise taken at a frame
+  // start, but a chopped conversion sets its own.
+  logic frame_polarity;
+  logic polarity;
+
+  assign polarity = RUN ? frame_polarity : POLARITY;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -132,7 +144,7 @@ module control (
       CLEAR_N     <= 1'b0;
       TRACK       <= 1'b0;
     end else begin
-      TAP     <= tap_next;
+      TAP     <= polarity ? {tap_next[0], tap_next[1], tap_next[2], tap_next[3], tap_next[4]} : tap_next;
       CMFB1_N <= slot_next[0];
       CMFB2   <= slot_next[0];
       CLEAR_N <= period_next != 5'd0;
@@ -169,11 +181,18 @@ module control (
   // walk step
   logic [4:0]  frame;
   logic        busy;
+  logic        chopped;
+  logic        second_walk;
   logic [12:0] sum;
+  logic [12:0] first_sum;
+  logic [12:0] walk_sum;
+  logic [12:0] walk_mean;
+  logic [13:0] both_sums;
   logic [9:0]  code;
   logic [6:0]  step;
   logic [10:0] code_up;
   logic [9:0]  code_walked;
+  logic        decision;
 
   always_comb begin
     if (frame < 5'd4)       step = 7'd64;
@@ -184,28 +203,42 @@ module control (
 
   assign code_up = {1'b0, code} + {4'd0, step};
 
-  assign code_walked = DEC ? (code_up[10] ? 10'd1023 : code_up[9:0])
-                           : (code < {3'd0, step} ? 10'd0 : code - {3'd0, step});
+  // At polarity 1 the analog decision is inverted, so a decision of 1 always means below the balance.
+  assign decision = DEC ^ polarity;
+
+  assign code_walked = decision ? (code_up[10] ? 10'd1023 : code_up[9:0])
+                                : (code < {3'd0, step} ? 10'd0 : code - {3'd0, step});
+
+  // sums of a walk's eight codes
+  assign walk_sum  = sum + {3'd0, code};
+  assign walk_mean = (walk_sum + 13'd4) >> 3;
+  assign both_sums = {1'b0, first_sum} + {1'b0, walk_sum} + 14'd1;
 
   // code, decision and result
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      code          <= START_CODE_RESET;
-      start_pending <= 1'b0;
-      busy          <= 1'b0;
-      frame         <= 5'd0;
-      sum           <= 13'd0;
-      DONE          <= 1'b0;
-      RESULT        <= 13'd0;
-      DEC_OUT       <= 1'b0;
+      code           <= START_CODE_RESET;
+      start_pending  <= 1'b0;
+      busy           <= 1'b0;
+      chopped        <= 1'b0;
+      second_walk    <= 1'b0;
+      frame          <= 5'd0;
+      sum            <= 13'd0;
+      first_sum      <= 13'd0;
+      frame_polarity <= 1'b0;
+      DONE           <= 1'b0;
+      RESULT         <= 13'd0;
+      DEC_OUT        <= 1'b0;
     end else begin
       if (start_rise && MODE)
         start_pending <= 1'b1;
 
       if (frame_end)
-        DEC_OUT <= DEC;
+        DEC_OUT <= decision;
 
       if (frame_start) begin
+        frame_polarity <= POLARITY;
+
         if (!MODE) begin
           code <= CODE_IN;
           busy <= 1'b0;
@@ -213,17 +246,32 @@ module control (
           code          <= start_code;
           start_pending <= 1'b0;
           busy          <= 1'b1;
+          chopped       <= CHOP;
+          second_walk   <= 1'b0;
           frame         <= 5'd0;
           sum           <= 13'd0;
           DONE          <= 1'b0;
+          if (CHOP)
+            frame_polarity <= 1'b0;
         end else if (busy) begin
-          if (frame >= WALK_FRAMES)
-            sum <= sum + {3'd0, code};
-          if (frame == LAST_FRAME) begin
-            RESULT <= sum + {3'd0, code};
+          // The second walk is the first one from its fifth frame on, so it reuses the frame
+          // count and the step table.
+          if (frame == LAST_FRAME && chopped && !second_walk) begin
+            first_sum      <= walk_sum;
+            second_walk    <= 1'b1;
+            code           <= walk_mean[9:0];
+            frame          <= SECOND_WALK_FRAME;
+            sum            <= 13'd0;
+            frame_polarity <= 1'b1;
+          end else if (frame == LAST_FRAME) begin
+            RESULT <= chopped ? both_sums[13:1] : walk_sum;
             DONE   <= 1'b1;
             busy   <= 1'b0;
           end else begin
+            if (frame >= WALK_FRAMES)
+              sum <= walk_sum;
+            if (chopped)
+              frame_polarity <= second_walk;
             code  <= code_walked;
             frame <= frame + 5'd1;
           end

@@ -72,3 +72,18 @@ def test_bench_catches_an_unknown_test_setting_in_reset(tmp_path):
                       "    if (frame_start)\n"),
                      ("assign LOW_SETTING = RUN ? low : TEST_LOW;", "assign LOW_SETTING = low;"))
     assert figure(log, "reset_unknowns") > 0
+
+
+def test_bench_catches_a_second_walk_at_polarity_0(tmp_path):
+    # A chopped conversion whose second walk keeps polarity 0 settles twice on N + offset.
+    log = broken_log(tmp_path, ("            frame_polarity <= 1'b1;\n", ""),
+                     ("frame_polarity <= second_walk;", "frame_polarity <= 1'b0;"))
+    failed = [line for line in log.splitlines() if line.startswith("FAIL")]
+    assert figure(log, "failures") > 0
+    assert any("chopped" in line and "RESULT" in line for line in failed)
+
+
+def test_bench_catches_a_decision_not_inverted(tmp_path):
+    # Mirrored taps with the decision's sense left as at polarity 0 walk away from the balance.
+    log = broken_log(tmp_path, ("assign decision = DEC ^ polarity;", "assign decision = DEC;"))
+    assert figure(log, "failures") > 0

@@ -236,8 +236,8 @@ def test_drift_bias_needs_a_positive_lsb(lsb_x):
         figures.drift_bias_lsb(4e-3, lsb_x)
 
 
-def window_values(first, second):
-    values = {"vdd": VDD, "vddd": VDDD, "lsb_x": LSB_X}
+def window_values(first, second, polarity=0):
+    values = {"vdd": VDD, "vddd": VDDD, "lsb_x": LSB_X, "polarity": float(polarity)}
     for index, (code, window) in enumerate([first, second], 1):
         values[f"code_{index}"] = code
         values[f"expect_{index}"] = 1.0 if window["expect_up"] else 0.0
@@ -270,6 +270,44 @@ def test_window_figures_in_both_orders(first, second):
     assert all(FIGURE_NAME.fullmatch(name) for name in printed)
 
 
+# At polarity 1 the same decisions come with outputs of the opposite sign.
+UP_NEGATED = {**UP, "output": -0.36e-3}
+DOWN_NEGATED = {**DOWN, "output": 0.16e-3}
+
+
+@pytest.mark.parametrize("first, second", [((714, UP_NEGATED), (719, DOWN_NEGATED)),
+                                           ((719, DOWN_NEGATED), (714, UP_NEGATED))])
+def test_window_figures_at_polarity_1_in_both_orders(first, second):
+    printed = figures.window(window_values(first, second, polarity=1))
+    assert printed["up_714"] == 1
+    assert printed["down_719"] == 1
+    assert printed["decided"] == 1
+    assert printed["window_714_mv"] == pytest.approx(-0.36)
+    assert printed["window_719_mv"] == pytest.approx(0.16)
+    assert printed["threshold_code"] == pytest.approx(714 + 5 * 0.36 / 0.52)
+    # the drift's output keeps its sign, so toward up it counts the other way
+    assert printed[f"drift_bias_{second[0]}_lsb"] == pytest.approx(-figures.drift_bias_lsb(-2e-3, LSB_X))
+    assert printed[f"drift_bias_{second[0]}_lsb"] < 0.0
+
+
+@pytest.mark.parametrize("first, second", [((714, UP_NEGATED), (719, DOWN_NEGATED)),
+                                           ((719, DOWN_NEGATED), (714, UP_NEGATED))])
+def test_window_at_polarity_1_needs_the_polarity(first, second):
+    # outputs of polarity 1 read at polarity 0 disagree with both decisions
+    printed = figures.window(window_values(first, second, polarity=0))
+    assert printed["up_714"] == 0
+    assert printed["down_719"] == 0
+    assert printed["decided"] == 0
+
+
+@pytest.mark.parametrize("first, second", [((714, UP), (719, DOWN)), ((719, DOWN), (714, UP))])
+def test_window_at_polarity_0_read_at_polarity_1_fails(first, second):
+    printed = figures.window(window_values(first, second, polarity=1))
+    assert printed["up_714"] == 0
+    assert printed["down_719"] == 0
+    assert printed["decided"] == 0
+
+
 UNFIRED = {**DOWN, "on_low": 3.29, "op_low": 3.29}
 WRONG_SIGN = {**UP, "output": -0.36e-3}
 
@@ -296,6 +334,7 @@ def test_unfired_latch_is_reported():
 @pytest.mark.parametrize("name, value", [
     ("expect_1", 0.5), ("expect_2", 2.0), ("code_1", 714.5), ("code_2", -1.0), ("code_2", 714.0),
     ("vdd", 0.0), ("vddd", -1.2), ("lsb_x", 0.0), ("lsb_x", -81e-6),
+    ("polarity", 0.5), ("polarity", 2.0), ("polarity", -1.0),
 ])
 def test_window_rejects_bad_values(name, value):
     values = window_values((714, UP), (719, DOWN))
@@ -357,6 +396,32 @@ def test_command_window():
         "decided": 1, "threshold_code": 714 + 5 * 0.364 / 0.524,
         "drift_bias_714_lsb": 0.2743, "drift_bias_719_lsb": 0.6983,
     }, abs=1e-3)
+
+
+def test_command_window_at_polarity_1(tmp_path):
+    # the case file's outputs negated, with the polarity line that says so
+    text = (CASES / "window_windows.txt").read_text()
+    text = text.replace("polarity 0", "polarity 1")
+    text = text.replace("output_1 = 3.64", "output_1 = -3.64").replace("output_2 = -1.6", "output_2 = 1.6")
+    path = tmp_path / "windows.txt"
+    path.write_text(text)
+    printed = printed_figures(run("window", path))
+    assert printed["up_714"] == 1
+    assert printed["down_719"] == 1
+    assert printed["decided"] == 1
+    assert printed["window_714_mv"] == pytest.approx(-0.364)
+    assert printed["drift_bias_714_lsb"] == pytest.approx(-0.2743, abs=1e-3)
+
+
+@pytest.mark.parametrize("line", ["", "polarity one\n", "polarity 0.5\n", "polarity 1\npolarity 1\n"])
+def test_command_window_polarity_missing_or_garbled(tmp_path, line):
+    text = (CASES / "window_windows.txt").read_text().replace("polarity 0\n", line)
+    path = tmp_path / "windows.txt"
+    path.write_text(text)
+    result = run("window", path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("figures.py: ")
 
 
 def test_command_window_latch_never_fired():
