@@ -20,7 +20,7 @@ MODEL_SOURCES := model/mirnull_model.sv model/model_tb.sv rtl/control.sv
 model: build/model/model_tb
 
 build/model/model_tb: $(MODEL_SOURCES)
-	rm -rf build/model/obj
+	rm -rf build/model/obj && mkdir -p build/model/obj
 	verilator --binary --timing -Wno-PINMISSING --top-module model_tb -Mdir build/model/obj -o ../model_tb \
 	  -j 2 $(MODEL_SOURCES)
 

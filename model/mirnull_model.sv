@@ -172,10 +172,20 @@ module mirnull_model (
     return vdb_of_code;
   endfunction
 
+  // xorshift32 rather than $random, so that Icarus and Verilator draw the same numbers
+  bit [31:0] noise_state;
+
+  function automatic real uniform();
+    noise_state = noise_state ^ (noise_state << 13);
+    noise_state = noise_state ^ (noise_state >> 17);
+    noise_state = noise_state ^ (noise_state << 5);
+    return (noise_state + 1.0) / 4294967297.0;
+  endfunction
+
   function automatic real gauss(input real sigma);
     real u1, u2;
-    u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
-    u2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+    u1 = uniform();
+    u2 = uniform();
     return sigma * $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
   endfunction
 
@@ -323,6 +333,7 @@ module mirnull_model (
   // operating point: nothing switches, so X rests on VMID_X and the taps on their dividers
   task automatic start();
     vdb_known = 1'b0;
+    noise_state = seed == 0 ? 32'd1 : seed;
     derive();
     vx = p.vmid_x;
     vs = p.vmid_s;
