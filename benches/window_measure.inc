@@ -7,9 +7,13 @@
 * capacitor at a time.
 blsbx lsbx 0 v = {0.5*1.25/1024*cf_kit/((1 + ratio + (0.75 - 0.5*test_low)*test)*cf_kit + cp + 1.45p)}
 
+* the sensor's setting, for the model's run over the same windows
+bratio ratio_set 0 v = {ratio}
+bcp cp_set 0 v = {cp*1e12}
+
 .control
 set numdgt=10
-save v(lsbx) v(decout) v(xfe.shp) v(xfe.shn) v(vddd) v(vdda) v(sense) v(xfe.vmid_s) v(xfe.xlatch.on)
+save v(lsbx) v(ratio_set) v(cp_set) v(decout) v(xfe.shp) v(xfe.shn) v(vddd) v(vdda) v(sense) v(xfe.vmid_s) v(xfe.xlatch.on)
 + v(xfe.xlatch.op)
 tran 5n 18.2u 0 1n
 let window_out = v(xfe.shp) - v(xfe.shn)
@@ -31,8 +35,11 @@ meas tran x_end_2 avg x_sampled from=17.03125u to=17.53125u
 let vdd = v(vdda)[0]
 let lsb_x = v(lsbx)[0]
 let vddd = v(vddd)[0]
+let ratio = v(ratio_set)[0]
+let cp_pf = v(cp_set)[0]
 
 print output_1 output_2 decision_1 decision_2 >> windows.txt
 print on_low_1 op_low_1 on_low_2 op_low_2 >> windows.txt
 print x_start_1 x_end_1 x_start_2 x_end_2 vdd vddd lsb_x >> windows.txt
+print ratio cp_pf >> windows.txt
 .endc

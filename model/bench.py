@@ -122,7 +122,8 @@ def block_parameters(workdir):
     if not header or not netlist:
         raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
     figures = blocks.run_blocks(header, netlist, workdir)
-    return model_parameters.from_blocks(figures), figures
+    sample = bool(os.environ.get("SIGNOFF_SEED", ""))
+    return model_parameters.from_blocks(figures, sample=sample), figures
 
 
 # the model bench
@@ -274,7 +275,9 @@ def window_post(path):
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp())
     parameters, _ = block_parameters(workdir / "model")
     codes = [window_figures.window_code(values, index) for index in window_figures.WINDOWS]
-    jobs = [window_job(0, window_figures.need(values, "ratio"), window_figures.need(values, "cp"), *codes)]
+    polarity = window_figures.need(values, "polarity")
+    jobs = [window_job(0, window_figures.need(values, "ratio"), 1e-12 * window_figures.need(values, "cp_pf"),
+                       *codes, polarity=int(polarity))]
     result = run_model(icarus(workdir / "model"), parameters, jobs, workdir / "model")[0]
     transistor = [window_figures.need(values, f"output_{index}") for index in window_figures.WINDOWS]
     model = [result["output_1"], result["output_2"]]

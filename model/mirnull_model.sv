@@ -21,7 +21,8 @@ class model_parameters;
   real cwire;           // X's line to the six paths
 
   // reference taps, V and Ohm and F (block run: reference ladder op and kit formula)
-  real refn;            // REFN, the bench reference
+  real refn;            // REFN at the blocks
+  real ref_span;        // REFP - REFN at the blocks
   real vmid_s;          // VMID_S divider
   real vmid_r;          // VMID_R divider
   real vmid_x;          // VMID_X divider
@@ -33,8 +34,11 @@ class model_parameters;
   real c_x;             // of VMID_X
   real r_bias;          // X's bias resistor to VMID_X (block run: bridge op)
 
-  // transmitters, V (block run: txmux and txbuf transient, second period at the sample instant)
-  real tx1_level_0;     // TX1 in slot k of the normal sequence
+  // Levels are fractions of their own run's span, because each block run loads the references
+  // through their 10 Ohm differently.
+
+  // transmitters (block run: txmux and txbuf transient, second period at the sample instant)
+  real tx1_level_0;     // TX1 in slot k of the normal sequence, of REFP - REFN above REFN
   real tx1_level_1;
   real tx1_level_2;
   real tx1_level_3;
@@ -42,7 +46,7 @@ class model_parameters;
   real tx1_level_5;
   real tx1_level_6;
   real tx1_level_7;
-  real tx2_level_0;     // TX2 in slot k at the reference DAC output
+  real tx2_level_0;     // TX2 in slot k, of the buffered DAC output above REFN
   real tx2_level_1;
   real tx2_level_2;
   real tx2_level_3;
@@ -50,11 +54,10 @@ class model_parameters;
   real tx2_level_5;
   real tx2_level_6;
   real tx2_level_7;
-  real tx2_vdb_ref;     // buffered DAC output of that run
 
-  // DAC and its buffer, V (block run: DAC op with the sample's mismatch, DAC buffer op)
-  real dac_zero;        // VD - REFN at code 0
-  real dac_weight_0;    // VD step of each bit alone
+  // DAC and its buffer (block run: DAC op with the sample's mismatch, DAC buffer op)
+  real dac_zero;        // VD - REFN at code 0, of REFP - REFN
+  real dac_weight_0;    // VD step of each bit alone, of REFP - REFN
   real dac_weight_1;
   real dac_weight_2;
   real dac_weight_3;
@@ -64,8 +67,8 @@ class model_parameters;
   real dac_weight_7;
   real dac_weight_8;
   real dac_weight_9;
-  real dacbuf_offset0;  // VDB - VD at code 0, by the line through the two measured codes
-  real dacbuf_slope;    // change of VDB - VD per code
+  real dacbuf_offset0;  // VDB - VD at code 0, by the line through the two measured codes, V
+  real dacbuf_slope;    // change of VDB - VD per code, V
 
   // paths, from the extracted path (block run: one path with its drive)
   real path_gain10;     // output per period per volt at X, 10-unit integrator
@@ -163,9 +166,10 @@ module mirnull_model (
   function automatic real dac_out(input logic [9:0] code);
     real vd;
     if (vdb_known && code == vdb_code) return vdb_of_code;
-    vd = p.refn + p.dac_zero;
+    vd = p.dac_zero;
     for (int i = 0; i < 10; i++)
       if (code[i]) vd = vd + dac_weight[i];
+    vd = p.refn + p.ref_span * vd;
     vdb_of_code = vd + p.dacbuf_offset0 + p.dacbuf_slope * code;
     vdb_code = code;
     vdb_known = 1'b1;
@@ -217,6 +221,7 @@ module mirnull_model (
         else if (name == "cpad") p.cpad = value;
         else if (name == "cwire") p.cwire = value;
         else if (name == "refn") p.refn = value;
+        else if (name == "ref_span") p.ref_span = value;
         else if (name == "vmid_s") p.vmid_s = value;
         else if (name == "vmid_r") p.vmid_r = value;
         else if (name == "vmid_x") p.vmid_x = value;
@@ -243,7 +248,6 @@ module mirnull_model (
         else if (name == "tx2_level_5") p.tx2_level_5 = value;
         else if (name == "tx2_level_6") p.tx2_level_6 = value;
         else if (name == "tx2_level_7") p.tx2_level_7 = value;
-        else if (name == "tx2_vdb_ref") p.tx2_vdb_ref = value;
         else if (name == "dac_zero") p.dac_zero = value;
         else if (name == "dac_weight_0") p.dac_weight_0 = value;
         else if (name == "dac_weight_1") p.dac_weight_1 = value;
@@ -305,6 +309,7 @@ module mirnull_model (
     vmid_x = p.vmid_x;
     tx1_level = '{p.tx1_level_0, p.tx1_level_1, p.tx1_level_2, p.tx1_level_3,
                   p.tx1_level_4, p.tx1_level_5, p.tx1_level_6, p.tx1_level_7};
+    for (int k = 0; k < 8; k++) tx1_level[k] = p.refn + p.ref_span * tx1_level[k];
     tx2_level = '{p.tx2_level_0, p.tx2_level_1, p.tx2_level_2, p.tx2_level_3,
                   p.tx2_level_4, p.tx2_level_5, p.tx2_level_6, p.tx2_level_7};
     dac_weight = '{p.dac_weight_0, p.dac_weight_1, p.dac_weight_2, p.dac_weight_3, p.dac_weight_4,
@@ -365,8 +370,8 @@ module mirnull_model (
 
   task tx2_levels();
     real span;
-    span = (dac_out(CODE) - p.refn) / (p.tx2_vdb_ref - p.refn);
-    for (int k = 0; k < 8; k++) tx2_now[k] = p.refn + (tx2_level[k] - p.refn) * span;
+    span = dac_out(CODE) - p.refn;
+    for (int k = 0; k < 8; k++) tx2_now[k] = p.refn + tx2_level[k] * span;
     tx2_rest = 0.5 * (tx2_now[0] + tx2_now[4]);
     tx2_code = CODE;
     tx2_known = 1'b1;

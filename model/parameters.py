@@ -72,7 +72,7 @@ def ideal(temperature_k=300.15):
     parameters = {
         "cf": 20 * unit, "cts": 5 * unit, "ctl": 10 * unit, "cu": 200e-15, "cint_unit": 200e-15,
         "csh": 1e-12, "cpad": 1e-12, "cwire": 0.25e-12,
-        "refn": 0.5, "vmid_s": 1.0, "vmid_r": 1.0, "vmid_x": 1.0,
+        "refn": 0.5, "ref_span": 1.25, "vmid_s": 1.0, "vmid_r": 1.0, "vmid_x": 1.0,
         "r_s": 240e3, "r_r": 6e3, "r_x": 26.4e3, "c_s": 10e-12, "c_r": 20e-12, "c_x": 20e-12,
         "r_bias": 100e3,
         "dac_zero": 0.0, "dacbuf_offset0": 0.0, "dacbuf_slope": 0.0,
@@ -80,15 +80,13 @@ def ideal(temperature_k=300.15):
         "q_x": 0.0, "q_s": 0.0, "vg_start": 0.0, "vg_tau": 7e-6,
         "share_gain": 1.0, "preamp_gain": 40.0, "preamp_offset": 0.0, "latch_offset": 0.0,
     }
-    tx1 = [1.0, 1.35, 1.5, 1.35, 1.0, 0.65, 0.5, 0.65]
-    fractions = [0.5, 0.15, 0.0, 0.15, 0.5, 0.85, 1.0, 0.85]
-    vdb = 0.5 + 716 * CODE_STEP
+    tx1 = [0.4, 0.68, 0.8, 0.68, 0.4, 0.12, 0.0, 0.12]
+    tx2 = [0.5, 0.15, 0.0, 0.15, 0.5, 0.85, 1.0, 0.85]
     for k in range(8):
         parameters[f"tx1_level_{k}"] = tx1[k]
-        parameters[f"tx2_level_{k}"] = 0.5 + fractions[k] * (vdb - 0.5)
-    parameters["tx2_vdb_ref"] = vdb
+        parameters[f"tx2_level_{k}"] = tx2[k]
     for i in range(10):
-        parameters[f"dac_weight_{i}"] = CODE_STEP * 2**i
+        parameters[f"dac_weight_{i}"] = 2**i / 1024
     kt = BOLTZMANN * temperature_k
     parameters["sample_noise"] = math.sqrt(4 * kt / parameters["cu"])
     parameters["share_noise"] = math.sqrt(2 * kt / (6 * parameters["csh"]))
@@ -106,8 +104,14 @@ def need(figures, name):
     return value
 
 
-def from_blocks(figures, frontend=FRONTEND):
-    """Model parameters from one set of block-run figures at a corner (and sample)."""
+def from_blocks(figures, sample=False, frontend=FRONTEND):
+    """Model parameters from one set of block-run figures at a corner, or at a corner's mismatch sample.
+
+    The six drawn paths share one layout, so at nominal their offsets are equal and cancel where the
+    negative paths cross into the share; the model then carries none. In a mismatch sample the one
+    simulated path's offset is taken whole as the six paths' random offset, as the threshold_offset
+    row takes it, which counts the layout's own offset as if it were random.
+    """
     parameters = dict(frontend_capacitors(frontend))
     for name in ("cf", "cu", "csh"):
         parameters[name] = need(figures, f"{name}_f")
@@ -115,21 +119,24 @@ def from_blocks(figures, frontend=FRONTEND):
     parameters["ctl"] = need(figures, "ctl_f")
     parameters["cint_unit"] = need(figures, "cint_unit_f")
 
-    parameters["refn"] = need(figures, "ref_l0_v")
+    # each run's levels as fractions of its own reference span
+    refn, refp = need(figures, "tx_refn_v"), need(figures, "tx_refp_v")
+    parameters["refn"] = refn
+    parameters["ref_span"] = refp - refn
+    vdb = need(figures, "tx2_vdb_v")
+    for k in range(8):
+        parameters[f"tx1_level_{k}"] = (need(figures, f"tx1_level_{k}_v") - refn) / (refp - refn)
+        parameters[f"tx2_level_{k}"] = (need(figures, f"tx2_level_{k}_v") - refn) / (vdb - refn)
+    dac_span = need(figures, "dac_refp_v") - need(figures, "dac_refn_v")
+    parameters["dac_zero"] = need(figures, "dac_zero_v") / dac_span
+    for i in range(10):
+        parameters[f"dac_weight_{i}"] = need(figures, f"dac_w{i}_v") / dac_span
     for tap in ("s", "r", "x"):
         parameters[f"vmid_{tap}"] = need(figures, f"ref_vmid_{tap}_v")
         parameters[f"r_{tap}"] = need(figures, f"ref_r{tap}_ohm")
         parameters[f"c_{tap}"] = need(figures, f"ref_c{tap}_f")
     parameters["r_bias"] = need(figures, "rx_ohm")
 
-    for k in range(8):
-        parameters[f"tx1_level_{k}"] = need(figures, f"tx1_level_{k}_v")
-        parameters[f"tx2_level_{k}"] = need(figures, f"tx2_level_{k}_v")
-    parameters["tx2_vdb_ref"] = need(figures, "tx2_vdb_v")
-
-    parameters["dac_zero"] = need(figures, "dac_zero_v")
-    for i in range(10):
-        parameters[f"dac_weight_{i}"] = need(figures, f"dac_w{i}_v")
     low, high = need(figures, "dacbuf_offset_204_v"), need(figures, "dacbuf_offset_819_v")
     parameters["dacbuf_slope"] = (high - low) / (819 - 204)
     parameters["dacbuf_offset0"] = low - 204 * parameters["dacbuf_slope"]
@@ -139,7 +146,8 @@ def from_blocks(figures, frontend=FRONTEND):
         raise ValueError(f"path gains {gain10:g} and {gain7:g} must be positive")
     parameters["path_gain10"] = gain10
     parameters["path_gain7"] = gain7
-    parameters["path_offset"] = six_path_offset(need(figures, "path_offset_v"), gain10, gain7)
+    offset = need(figures, "path_offset_v")
+    parameters["path_offset"] = six_path_offset(offset, gain10, gain7) if sample else 0.0
     parameters["q_x"] = need(figures, "q_x_c")
     parameters["q_s"] = need(figures, "q_s_c")
     parameters["vg_start"], parameters["vg_tau"] = virtual_ground_decay(
@@ -189,7 +197,8 @@ def scale(parameters, ratio, cp, test=False, low=False):
     ctest = (parameters["cts"] + (0.0 if low else parameters["ctl"])) if test else 0.0
     cs = 0.0 if test else ratio * parameters["cf"]
     ctotal = cs + parameters["cf"] + ctest + cp + parameters["cpad"] + parameters["cwire"] + parameters["cu"]
-    step = sum(parameters[f"dac_weight_{i}"] * 2**i for i in range(10)) / sum(4**i for i in range(10))
+    step = parameters["ref_span"] * sum(parameters[f"dac_weight_{i}"] * 2**i for i in range(10)) / sum(
+        4**i for i in range(10))
     lsb_x = 0.5 * step * parameters["cf"] / ctotal
     gains = path_gains(parameters)
     lsb_window = parameters["share_gain"] * 16 * sum(g * w for g, w in zip(gains, WEIGHTS)) / 6 * lsb_x

@@ -147,8 +147,9 @@ def block_figures():
     ideal = parameters.ideal()
     figures = {
         "cf_f": ideal["cf"], "cts_f": ideal["cts"], "ctl_f": ideal["ctl"], "cu_f": ideal["cu"],
-        "csh_f": ideal["csh"], "cint_unit_f": ideal["cint_unit"], "ref_l0_v": 0.5,
-        "rx_ohm": ideal["r_bias"], "tx2_vdb_v": ideal["tx2_vdb_ref"], "dac_zero_v": 0.0,
+        "csh_f": ideal["csh"], "cint_unit_f": ideal["cint_unit"], "tx_refn_v": 0.5, "tx_refp_v": 1.75,
+        "rx_ohm": ideal["r_bias"], "tx2_vdb_v": 1.374, "dac_zero_v": 0.0, "dac_refn_v": 0.501,
+        "dac_refp_v": 1.749,
         "dacbuf_offset_204_v": 1e-3, "dacbuf_offset_819_v": 2.23e-3,
         "path_gain": 0.1, "path_gain7": 0.1 / 0.7, "path_offset_v": 0.0, "q_x_c": 0.0, "q_s_c": 0.0,
         "vg_start_v": 0.0, "vg_p2_v": 0.0, "share_gain": 1.0, "preamp_gain": 40.0,
@@ -160,19 +161,31 @@ def block_figures():
         figures[f"ref_r{tap}_ohm"] = ideal[f"r_{tap}"]
         figures[f"ref_c{tap}_f"] = ideal[f"c_{tap}"]
     for k in range(8):
-        figures[f"tx1_level_{k}_v"] = ideal[f"tx1_level_{k}"]
-        figures[f"tx2_level_{k}_v"] = ideal[f"tx2_level_{k}"]
+        figures[f"tx1_level_{k}_v"] = 0.5 + 1.25 * ideal[f"tx1_level_{k}"]
+        figures[f"tx2_level_{k}_v"] = 0.5 + 0.874 * ideal[f"tx2_level_{k}"]
     for i in range(10):
-        figures[f"dac_w{i}_v"] = ideal[f"dac_weight_{i}"]
+        figures[f"dac_w{i}_v"] = 1.248 * ideal[f"dac_weight_{i}"]
     return figures
 
 
 def test_from_blocks_known_answers():
     converted = parameters.from_blocks(block_figures())
+    ideal = parameters.ideal()
+    # every level is a fraction of its own run's span, whatever that run's references drooped to
+    for name in ("tx1_level_2", "tx2_level_5", "dac_weight_9", "dac_weight_0"):
+        assert converted[name] == pytest.approx(ideal[name])
     assert converted["dacbuf_slope"] == pytest.approx(1.23e-3 / 615)
     assert converted["dacbuf_offset0"] + 204 * converted["dacbuf_slope"] == pytest.approx(1e-3)
     assert converted["sample_noise"] == pytest.approx(parameters.ideal()["sample_noise"])
     assert sorted(converted) == sorted(parameters.field_names())
+
+
+def test_path_offset_only_in_a_mismatch_sample():
+    figures = dict(block_figures(), path_offset_v=1e-3)
+    assert parameters.from_blocks(figures)["path_offset"] == 0.0
+    sampled = parameters.from_blocks(figures, sample=True)["path_offset"]
+    assert sampled == pytest.approx(parameters.six_path_offset(1e-3, 0.1, 0.1 / 0.7))
+    assert sampled > 0.0
 
 
 def test_from_blocks_refuses_a_missing_or_bad_figure():
