@@ -509,3 +509,12 @@ test setting's gates, its operating point at ff_cold failed with the sparse solv
 stepping) and fell back to a transient one. Each change alone was enough, and neither had moved a
 figure. The bench now uses KLU like the offset bench, and its operating point converges at the three
 corners and the six crossings. Every timing figure agrees with the sparse runs within 5 ps.
+
+The OTA's noise bench fell back to a transient operating point
+---------------------------------------------------------------
+``.noise`` needs the sparse solver, because KLU does not support it. With both CMFB phases open, the
+plates of the OTA's refresh capacitors float, the sparse solver found the matrix singular at
+``xota.sap``, gmin and source stepping failed, and ngspice took a transient operating point instead.
+The noise bench in the model's block runs (``model/blocks.sp``) now holds PH1 on. Its switches touch
+only the refresh capacitors, which the open PH2 switches keep away from the outputs and CMN, so the
+trap of the fully-on switch's negative thermal noise does not reach the OTA's output.

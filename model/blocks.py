@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "model" / "blocks.sp"
 PHASES = ROOT / "circuits" / "phases.sp"
+FIXTURES = ROOT / "benches" / "offset_parts.inc"
 DECK = "blocks.sp"
 LOG = "blocks.log"
 
@@ -43,6 +44,7 @@ def write_deck(header, netlist, workdir):
         f".include {Path(header).resolve()}\n",
         f".include {Path(netlist).resolve()}\n",
         f".include {PHASES}\n",
+        f".include {FIXTURES}\n",
         BODY.read_text(),
         ".end\n",
     ]

@@ -1,7 +1,9 @@
 * Block runs for the real-number model, each block on its own in one part
-* ngspice draws the mismatch of every device in every .if branch, taken or not, so each device keeps
-* its draw whichever part runs.
-.param part=1 step=0 xstep=0 periods=2
+* Parts 1 to 5 are the offset bench's fixtures (latch, preamplifier, DAC buffer, path and share),
+* which the driver reads in ahead of this file; parts 3 and 4 add their own devices here. ngspice
+* draws the mismatch of every device in every .if branch, taken or not, in the order of the deck, so
+* each device keeps its draw whichever part runs, and the fixtures draw as in the offset bench.
+.param part=1 step=0 periods=1 xstep=0
 .param ratio=0.8743
 
 * chgtol as in the whole-circuit harness, because the path's switch charges are a few fC against
@@ -11,57 +13,19 @@
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 vvss vss 0 0
+vmids vmids 0 1.0
+vmidr vmidr 0 1.0
+vx x 0 pwl(0 1.0 375n 1.0 375.2n {1.0+xstep})
+vocm vocm 0 1.5
 
 * kit capacitance of a square cap_cmim of side a (um) and its temperature factor
 .func cmim(a) {cap_carea*a*a + 40e-18*4*a}
 .param cf_kit = {20*cmim(8.1)}
 .func ctemp(t) {1 + 3.6e-6*(t - 27) + 2e-9*(t - 27)**2}
 
-* latch alone, for its threshold and the operating point of its input pair
-* Both latches start from Q low, because a symmetric latch at a failed operating point would start
-* metastable.
-.if (part == 1)
-vlocm1 locm1 0 1.5
-vlp lp 0 1.5
-vln ln 0 1.5
-vlclk lclks 0 pulse(0 {vdd} 5n 0.5n 0.5n 40n 100n)
-rlclk lclks lclk 100
-xlatch vdd vss lp ln lclk lq lqb latch
-.ic v(lq)=0
-.endif
-
-* preamplifier with zero or stepped input, as in the offset bench
-.if (part == 2)
-vocm2 vocm2 0 1.5
-ipb ibp vss 10u
-vpin pins 0 pwl(0 1.5 1002n 1.5 1002.5n {1.5+step/2})
-vnin nins 0 pwl(0 1.5 1002n 1.5 1002.5n {1.5-step/2})
-rpin pins pin 2k
-rnin nins nin 2k
-cpin pin vss 6p
-cnin nin vss 6p
-vaz azs 0 pwl(0 {vdd} 1000n {vdd} 1000.5n 0)
-vazb azbs 0 pwl(0 0 1000n 0 1000.5n {vdd})
-raz azs paz 100
-razb azbs pazb 100
-xpre vdd vss ibp vocm2 pin nin pop pon paz pazb preamp
-xpload vdd vss pop pon vss plq plqb latch
-.ic v(plq)=0
-.endif
-
-* operating points: the DAC buffer loaded by the TX2 ladder with VD from a source, and the reference
-* ladder
+* reference ladder beside the DAC buffer, with 1 uA into one mid tap at a time for its Thevenin
+* resistance
 .if (part == 3)
-idb ibd vss 10u
-vrefn3 refns3 0 0.5
-rrefn3 refns3 refn3 10
-vdac vds 0 {0.5 + 716*1.25/1024}
-rdac vds vd3 1k
-xdbuf vdd vss ibd vd3 vdb3 dacbuf
-xlad vdd vss vdb3 refn3 t0 t1 t2 t3 t4 tx2ladder
-
-
-* reference ladder, with 1 uA into one mid tap at a time for its Thevenin resistance
 vrefp7 refps7 0 1.75
 rrefp7 refps7 refp7 10
 vrefn7 refns7 0 0.5
@@ -73,12 +37,60 @@ xref vdd vss refp7 refn7 l0 l1 l2 l3 l4 vmid_s vmid_r vmid_x vocm7 refladder
 bcs ref_cs 0 v = {cmim(82)}*ctemp(temper)
 bcr ref_cr 0 v = {cmim(115)}*ctemp(temper)
 bcx ref_cx 0 v = {cmim(115)}*ctemp(temper)
+.endif
 
+* two more paths on the offset bench's path drive: the 7-unit connection on a stepped X of its own,
+* and a 10-unit one on a steady X for the charges, each with its own VMID_S
+* With these two, the shared lines carry two paths more than the chip's six.
+.if (part == 4)
+vmids7 vmids7 0 1.0
+vx7 x7 0 pwl(0 1.0 375n 1.0 375.2n {1.0+xstep})
+vmidsq vmidsq 0 1.0
+vxq xq 0 1.0
 
+* 7-unit path on X, EXT to VOCM
+rsamp7 samps samp7 1k
+rsampb7 sampbs sampb7 1k
+rbotn7 botns botn7 1k
+rbotnb7 botnbs botnb7 1k
+rtopn7 topns topn7 1k
+rtopnb7 topnbs topnb7 1k
+rxfer7 xfers xfer7 1k
+rxferb7 xferbs xferb7 1k
+xlssamp7 vdd vss samp7 sampb7 hsamp7 lsup
+xlsbotn7 vdd vss botn7 botnb7 hbotn7 bot7 lsup_bare
+xlstopn7 vdd vss topn7 topnb7 htopn7 top7 lsup_bare
+xlsxfer7 vdd vss xfer7 xferb7 hxfer7 hxferb7 lsup_bare
+xdrive7 vdd vss hsamp7 hxferb7 top7 bot7 sd7 sdb7 xf7 topb7 botb7 phases_path
+iab7 iba7 vss 10u
+xpath7 vdd vss iba7 x7 vmids7 vmidr vocm bop bon vocm vocm sd7 sdb7 bot7 botb7 top7 topb7 xf7 emp empb
++ cm1 cm1b cm2 cm2b path
+xshp7 bop vss cap_cmim w=25.77u l=25.77u
+xshn7 bon vss cap_cmim w=25.77u l=25.77u
+
+* 10-unit path on the steady X
+rsampq samps sampq 1k
+rsampbq sampbs sampbq 1k
+rbotnq botns botnq 1k
+rbotnbq botnbs botnbq 1k
+rtopnq topns topnq 1k
+rtopnbq topnbs topnbq 1k
+rxferq xfers xferq 1k
+rxferbq xferbs xferbq 1k
+xlssampq vdd vss sampq sampbq hsampq lsup
+xlsbotnq vdd vss botnq botnbq hbotnq botq lsup_bare
+xlstopnq vdd vss topnq topnbq htopnq topq lsup_bare
+xlsxferq vdd vss xferq xferbq hxferq hxferbq lsup_bare
+xdriveq vdd vss hsampq hxferbq topq botq sdq sdbq xfq topbq botbq phases_path
+iabq ibaq vss 10u
+xpathq vdd vss ibaq xq vmidsq vmidr vocm cop con cop con sdq sdbq botq botbq topq topbq xfq emp empb
++ cm1 cm1b cm2 cm2b path
+xshpq cop vss cap_cmim w=25.77u l=25.77u
+xshnq con vss cap_cmim w=25.77u l=25.77u
 .endif
 
 * DAC alone, every bit from a source at VDD level, named by its weight
-.if (part == 4)
+.if (part == 6)
 vrefp6 refps6 0 1.75
 rrefp6 refps6 refp6 10
 vrefn6 refns6 0 0.5
@@ -128,7 +140,7 @@ xdac vdd vss refp6 refn6 d512 d256 d128 d64 d32 d16 d8 d4 d2 d1
 .endif
 
 * bridge in normal mode with X 0.1 V above VMID_X, and the kit's capacitances at this corner
-.if (part == 5)
+.if (part == 7)
 vxb xb 0 1.1
 vmidxb midxb 0 1.0
 vtx1b tx1b 0 1.0
@@ -147,154 +159,6 @@ bcsh csh 0 v = {cmim(25.77)}*ctemp(temper)
 bcint cint 0 v = {cmim(11.5)}*ctemp(temper)
 btemp tempk 0 v = temper + 273.15
 
-.endif
-
-* three paths driven as path 1: the 10-unit and 7-unit connections on a stepped X, and a 10-unit
-* one on a steady X for the charges, each with its own X and VMID_S
-* The run starts in slot 0 of P0, jumps to slot 7 and starts P1 at t1; the integrators are empty at
-* the operating point, so the rest of P0 adds nothing. X steps by xstep in the middle of P1, after
-* its sample, so P1 gives the offset and P2 the gain as well.
-.if (part == 6)
-vmids vmids 0 1.0
-vmids7 vmids7 0 1.0
-vmidr vmidr 0 1.0
-vocm vocm 0 1.5
-vx x 0 pwl(0 1.0 375n 1.0 375.2n {1.0+xstep})
-vx7 x7 0 pwl(0 1.0 375n 1.0 375.2n {1.0+xstep})
-vmidsq vmidsq 0 1.0
-vxq xq 0 1.0
-.param s=62.5n e=0.2n t1={2*s}
-vsamp samps 0 pulse(0 {vddd} {t1+s} {e} {e} {s-e} {8*s})
-vbotn botns 0 pwl(0 0 {s} 0 {s+e} {vddd} {2*s} {vddd} {2*s+e} 0 {4*s} 0 {4*s+e} {vddd} {10*s} {vddd} r={2*s})
-vtopn topns 0 pulse(0 {vddd} {t1+s} {e} {e} {2*s-e} {8*s})
-vxfer xfers 0 pulse(0 {vddd} {t1+3*s} {e} {e} {4*s-e} {8*s} {periods})
-vemptyn emptyns 0 pwl(0 0 {t1} 0 {t1+e} {vddd})
-vph1n ph1ns 0 pulse(0 {vddd} {s} {e} {e} {s-e} {2*s})
-vph2 ph2s 0 pulse(0 {vddd} {s} {e} {e} {s-e} {2*s})
-
-* complements, as the logic's inverted outputs
-bsampb sampbs 0 v=v(vddd)-v(samps)
-bbotnb botnbs 0 v=v(vddd)-v(botns)
-btopnb topnbs 0 v=v(vddd)-v(topns)
-bxferb xferbs 0 v=v(vddd)-v(xfers)
-bemptynb emptynbs 0 v=v(vddd)-v(emptyns)
-bph1nb ph1nbs 0 v=v(vddd)-v(ph1ns)
-bph2b ph2bs 0 v=v(vddd)-v(ph2s)
-
-* shared lines
-remptyn emptyns emptyn 1k
-remptynb emptynbs emptynb 1k
-rph1n ph1ns ph1n 1k
-rph1nb ph1nbs ph1nb 1k
-rph2 ph2s ph2 1k
-rph2b ph2bs ph2b 1k
-xlsempty vdd vss emptyn emptynb hemptyn lsup
-xlsph1n vdd vss ph1n ph1nb hph1n lsup
-xlsph2 vdd vss ph2 ph2b hph2 lsup
-xdempty hemptyn emp empb vdd vss phases_drive
-xdcm hph1n hph2 cm1 cm1b cm2 cm2b vdd vss phases_cmfb
-
-* gates of the other three paths and the share block on the shared lines
-xgemp vss emp vss vss sg13_hv_nmos w=16u l=0.45u m=3
-xgemps vss emp vss vss sg13_hv_nmos w=24u l=0.45u
-xgempb vdd empb vdd vdd sg13_hv_pmos w=28u l=0.4u m=3
-xgcm1 vss cm1 vss vss sg13_hv_nmos w=2u l=0.45u m=3
-xgcm1b vdd cm1b vdd vdd sg13_hv_pmos w=2u l=0.4u m=3
-xgcm2 vss cm2 vss vss sg13_hv_nmos w=2u l=0.45u m=3
-xgcm2b vdd cm2b vdd vdd sg13_hv_pmos w=2u l=0.4u m=3
-
-* 10-unit path on X
-rsamp samps samp 1k
-rsampb sampbs sampb 1k
-rbotn botns botn 1k
-rbotnb botnbs botnb 1k
-rtopn topns topn 1k
-rtopnb topnbs topnb 1k
-rxfer xfers xfer 1k
-rxferb xferbs xferb 1k
-xlssamp vdd vss samp sampb hsamp lsup
-xlsbotn vdd vss botn botnb hbotn bot lsup_bare
-xlstopn vdd vss topn topnb htopn top lsup_bare
-xlsxfer vdd vss xfer xferb hxfer hxferb lsup_bare
-xdrive vdd vss hsamp hxferb top bot sd sdb xf topb botb phases_path
-iab iba vss 10u
-xpath vdd vss iba x vmids vmidr vocm aop aon aop aon sd sdb bot botb top topb xf emp empb
-+ cm1 cm1b cm2 cm2b path
-xshp aop vss cap_cmim w=25.77u l=25.77u
-xshn aon vss cap_cmim w=25.77u l=25.77u
-
-* 7-unit path on X, EXT to VOCM
-rsamp7 samps samp7 1k
-rsampb7 sampbs sampb7 1k
-rbotn7 botns botn7 1k
-rbotnb7 botnbs botnb7 1k
-rtopn7 topns topn7 1k
-rtopnb7 topnbs topnb7 1k
-rxfer7 xfers xfer7 1k
-rxferb7 xferbs xferb7 1k
-xlssamp7 vdd vss samp7 sampb7 hsamp7 lsup
-xlsbotn7 vdd vss botn7 botnb7 hbotn7 bot7 lsup_bare
-xlstopn7 vdd vss topn7 topnb7 htopn7 top7 lsup_bare
-xlsxfer7 vdd vss xfer7 xferb7 hxfer7 hxferb7 lsup_bare
-xdrive7 vdd vss hsamp7 hxferb7 top7 bot7 sd7 sdb7 xf7 topb7 botb7 phases_path
-iab7 iba7 vss 10u
-xpath7 vdd vss iba7 x7 vmids7 vmidr vocm bop bon vocm vocm sd7 sdb7 bot7 botb7 top7 topb7 xf7 emp empb
-+ cm1 cm1b cm2 cm2b path
-xshp7 bop vss cap_cmim w=25.77u l=25.77u
-xshn7 bon vss cap_cmim w=25.77u l=25.77u
-
-* 10-unit path on the steady X
-rsampq samps sampq 1k
-rsampbq sampbs sampbq 1k
-rbotnq botns botnq 1k
-rbotnbq botnbs botnbq 1k
-rtopnq topns topnq 1k
-rtopnbq topnbs topnbq 1k
-rxferq xfers xferq 1k
-rxferbq xferbs xferbq 1k
-xlssampq vdd vss sampq sampbq hsampq lsup
-xlsbotnq vdd vss botnq botnbq hbotnq botq lsup_bare
-xlstopnq vdd vss topnq topnbq htopnq topq lsup_bare
-xlsxferq vdd vss xferq xferbq hxferq hxferbq lsup_bare
-xdriveq vdd vss hsampq hxferbq topq botq sdq sdbq xfq topbq botbq phases_path
-iabq ibaq vss 10u
-xpathq vdd vss ibaq xq vmidsq vmidr vocm cop con cop con sdq sdbq botq botbq topq topbq xfq emp empb
-+ cm1 cm1b cm2 cm2b path
-xshpq cop vss cap_cmim w=25.77u l=25.77u
-xshnq con vss cap_cmim w=25.77u l=25.77u
-.endif
-
-* share with a step of xstep on all six inputs, the preamplifier as its load, as in the offset bench
-.if (part == 7)
-vocm5 vocm5 0 1.5
-ips ibs vss 10u
-vshinp shinps 0 {1.5 + xstep/2}
-vshinn shinns 0 {1.5 - xstep/2}
-rshin1p shinps shi1p 1k
-rshin1n shinns shi1n 1k
-rshin2p shinps shi2p 1k
-rshin2n shinns shi2n 1k
-rshin3p shinps shi3p 1k
-rshin3n shinns shi3n 1k
-rshin5p shinps shi5p 1k
-rshin5n shinns shi5n 1k
-rshin6p shinps shi6p 1k
-rshin6n shinns shi6n 1k
-rshin7p shinps shi7p 1k
-rshin7n shinns shi7n 1k
-vtrk trks 0 pwl(0 {vdd} 300n {vdd} 300.5n 0)
-vtrkb trkbs 0 pwl(0 0 300n 0 300.5n {vdd})
-vshr shrs 0 pwl(0 0 302n 0 302.5n {vdd})
-vshrb shrbs 0 pwl(0 {vdd} 302n {vdd} 302.5n 0)
-rtrk trks trk 100
-rtrkb trkbs trkb 100
-rshr shrs shr 100
-rshrb shrbs shrb 100
-xshare vdd vss vocm5 shi1p shi1n shi2p shi2n shi3p shi3n shi5p shi5n shi6p shi6n shi7p shi7n
-+ trk trkb shr shrb vss vdd shp shn share
-xspre vdd vss ibs vocm5 shp shn spop spon shrb shr preamp
-xspload vdd vss spop spon vss sq sqb latch
-.ic v(sq)=0
 .endif
 
 * both transmitters in normal mode on an estimate of X, TX2 at code 716
@@ -504,8 +368,10 @@ tran 2n 1126n
 let pre_out = v(pop) - v(pon)
 meas tran out_up find pre_out at=1124n
 set out_up = "$&out_up"
-alter @vpin[pwl] = [ 0 1.5 1002n 1.5 1002.5n 1.4995 ]
-alter @vnin[pwl] = [ 0 1.5 1002n 1.5 1002.5n 1.5005 ]
+alterparam step = -1m
+reset
+option klu
+save v(pop) v(pon)
 tran 2n 1126n
 let pre_out = v(pop) - v(pon)
 meas tran out_down find pre_out at=1124n
@@ -521,7 +387,6 @@ alterparam step = 0
 reset
 option klu
 op
-set vhigh = "$&v(vdd)"
 set ref_cs = "$&v(ref_cs)"
 set ref_cr = "$&v(ref_cr)"
 set ref_cx = "$&v(ref_cx)"
@@ -555,11 +420,11 @@ alter iinjx dc = 0
 * DAC buffer offset at codes 204 and 819, ladder fractions at 716
 alter vdac dc = 0.7490234375
 op
-let offset = v(vdb3) - v(vd3)
+let offset = v(vdb) - v(vd)
 set dacbuf_offset_204 = "$&offset"
 alter vdac dc = 1.4997558594
 op
-let offset = v(vdb3) - v(vd3)
+let offset = v(vdb) - v(vd)
 set dacbuf_offset_819 = "$&offset"
 alter vdac dc = 1.3740234375
 op
@@ -570,13 +435,13 @@ let frac = (v(t2) - v(t0))/span
 set tx2_frac2 = "$&frac"
 let frac = (v(t3) - v(t0))/span
 set tx2_frac3 = "$&frac"
-let end = v(t0) - v(refn3)
+let end = v(t0) - v(refn)
 set tx2_t0 = "$&end"
-let end = v(t4) - v(vdb3)
+let end = v(t4) - v(vdb)
 set tx2_t4 = "$&end"
 
 * DAC at code 0, each bit alone, 1023 and 716
-alterparam part = 4
+alterparam part = 6
 reset
 option klu
 op
@@ -624,7 +489,7 @@ let weight = $dac_716 - $dac_0
 set dac_code716 = "$&weight"
 
 * X bias resistor and the bridge's capacitances
-alterparam part = 5
+alterparam part = 7
 reset
 option klu
 op
@@ -644,7 +509,7 @@ set cint = "$&v(cint)"
 * about 1% from P1 on, so the periods after P1 add its step; P2's step less P1's is the gain.
 * The charges are taken over one period of P2 that starts and ends 10 ns before a slot edge, where
 * no switch moves. Between edges 20 ns steps do.
-alterparam part = 6
+alterparam part = 4
 alterparam periods = 2
 alterparam xstep = 1m
 reset
@@ -687,7 +552,7 @@ set vg_start = "$&vg_start"
 set vg_p2 = "$&vg_p2"
 
 * share gain into the preamplifier's input, 60 ns after SHARE makes
-alterparam part = 7
+alterparam part = 5
 alterparam xstep = 10m
 reset
 option klu
@@ -765,223 +630,443 @@ let latch_noise = sqrt(4*1.380649e-23*$temp_k/($latch_gm*$latch_t_int))
 set latch_noise = "$&latch_noise"
 
 * figures, each only where its run set it
+* A failed measure leaves its variable empty, and an empty one is not printed.
 if $?dac_zero
-  echo "dac_zero_v = $dac_zero"
+  strcmp blank "$dac_zero" ""
+  if $blank <> 0
+    echo "dac_zero_v = $dac_zero"
+  end
 end
 if $?dac_w0
-  echo "dac_w0_v = $dac_w0"
+  strcmp blank "$dac_w0" ""
+  if $blank <> 0
+    echo "dac_w0_v = $dac_w0"
+  end
 end
 if $?dac_w1
-  echo "dac_w1_v = $dac_w1"
+  strcmp blank "$dac_w1" ""
+  if $blank <> 0
+    echo "dac_w1_v = $dac_w1"
+  end
 end
 if $?dac_w2
-  echo "dac_w2_v = $dac_w2"
+  strcmp blank "$dac_w2" ""
+  if $blank <> 0
+    echo "dac_w2_v = $dac_w2"
+  end
 end
 if $?dac_w3
-  echo "dac_w3_v = $dac_w3"
+  strcmp blank "$dac_w3" ""
+  if $blank <> 0
+    echo "dac_w3_v = $dac_w3"
+  end
 end
 if $?dac_w4
-  echo "dac_w4_v = $dac_w4"
+  strcmp blank "$dac_w4" ""
+  if $blank <> 0
+    echo "dac_w4_v = $dac_w4"
+  end
 end
 if $?dac_w5
-  echo "dac_w5_v = $dac_w5"
+  strcmp blank "$dac_w5" ""
+  if $blank <> 0
+    echo "dac_w5_v = $dac_w5"
+  end
 end
 if $?dac_w6
-  echo "dac_w6_v = $dac_w6"
+  strcmp blank "$dac_w6" ""
+  if $blank <> 0
+    echo "dac_w6_v = $dac_w6"
+  end
 end
 if $?dac_w7
-  echo "dac_w7_v = $dac_w7"
+  strcmp blank "$dac_w7" ""
+  if $blank <> 0
+    echo "dac_w7_v = $dac_w7"
+  end
 end
 if $?dac_w8
-  echo "dac_w8_v = $dac_w8"
+  strcmp blank "$dac_w8" ""
+  if $blank <> 0
+    echo "dac_w8_v = $dac_w8"
+  end
 end
 if $?dac_w9
-  echo "dac_w9_v = $dac_w9"
+  strcmp blank "$dac_w9" ""
+  if $blank <> 0
+    echo "dac_w9_v = $dac_w9"
+  end
 end
 if $?dac_full
-  echo "dac_full_v = $dac_full"
+  strcmp blank "$dac_full" ""
+  if $blank <> 0
+    echo "dac_full_v = $dac_full"
+  end
 end
 if $?dac_code716
-  echo "dac_716_v = $dac_code716"
+  strcmp blank "$dac_code716" ""
+  if $blank <> 0
+    echo "dac_716_v = $dac_code716"
+  end
 end
 if $?dacbuf_offset_204
-  echo "dacbuf_offset_204_v = $dacbuf_offset_204"
+  strcmp blank "$dacbuf_offset_204" ""
+  if $blank <> 0
+    echo "dacbuf_offset_204_v = $dacbuf_offset_204"
+  end
 end
 if $?dacbuf_offset_819
-  echo "dacbuf_offset_819_v = $dacbuf_offset_819"
+  strcmp blank "$dacbuf_offset_819" ""
+  if $blank <> 0
+    echo "dacbuf_offset_819_v = $dacbuf_offset_819"
+  end
 end
 if $?tx2_frac1
-  echo "tx2_frac1 = $tx2_frac1"
+  strcmp blank "$tx2_frac1" ""
+  if $blank <> 0
+    echo "tx2_frac1 = $tx2_frac1"
+  end
 end
 if $?tx2_frac2
-  echo "tx2_frac2 = $tx2_frac2"
+  strcmp blank "$tx2_frac2" ""
+  if $blank <> 0
+    echo "tx2_frac2 = $tx2_frac2"
+  end
 end
 if $?tx2_frac3
-  echo "tx2_frac3 = $tx2_frac3"
+  strcmp blank "$tx2_frac3" ""
+  if $blank <> 0
+    echo "tx2_frac3 = $tx2_frac3"
+  end
 end
 if $?tx2_t0
-  echo "tx2_t0_v = $tx2_t0"
+  strcmp blank "$tx2_t0" ""
+  if $blank <> 0
+    echo "tx2_t0_v = $tx2_t0"
+  end
 end
 if $?tx2_t4
-  echo "tx2_t4_v = $tx2_t4"
+  strcmp blank "$tx2_t4" ""
+  if $blank <> 0
+    echo "tx2_t4_v = $tx2_t4"
+  end
 end
 if $?ref_l0
-  echo "ref_l0_v = $ref_l0"
+  strcmp blank "$ref_l0" ""
+  if $blank <> 0
+    echo "ref_l0_v = $ref_l0"
+  end
 end
 if $?ref_l1
-  echo "ref_l1_v = $ref_l1"
+  strcmp blank "$ref_l1" ""
+  if $blank <> 0
+    echo "ref_l1_v = $ref_l1"
+  end
 end
 if $?ref_l2
-  echo "ref_l2_v = $ref_l2"
+  strcmp blank "$ref_l2" ""
+  if $blank <> 0
+    echo "ref_l2_v = $ref_l2"
+  end
 end
 if $?ref_l3
-  echo "ref_l3_v = $ref_l3"
+  strcmp blank "$ref_l3" ""
+  if $blank <> 0
+    echo "ref_l3_v = $ref_l3"
+  end
 end
 if $?ref_l4
-  echo "ref_l4_v = $ref_l4"
+  strcmp blank "$ref_l4" ""
+  if $blank <> 0
+    echo "ref_l4_v = $ref_l4"
+  end
 end
 if $?ref_vmid_s
-  echo "ref_vmid_s_v = $ref_vmid_s"
+  strcmp blank "$ref_vmid_s" ""
+  if $blank <> 0
+    echo "ref_vmid_s_v = $ref_vmid_s"
+  end
 end
 if $?ref_vmid_r
-  echo "ref_vmid_r_v = $ref_vmid_r"
+  strcmp blank "$ref_vmid_r" ""
+  if $blank <> 0
+    echo "ref_vmid_r_v = $ref_vmid_r"
+  end
 end
 if $?ref_vmid_x
-  echo "ref_vmid_x_v = $ref_vmid_x"
+  strcmp blank "$ref_vmid_x" ""
+  if $blank <> 0
+    echo "ref_vmid_x_v = $ref_vmid_x"
+  end
 end
 if $?ref_vocm
-  echo "ref_vocm_v = $ref_vocm"
+  strcmp blank "$ref_vocm" ""
+  if $blank <> 0
+    echo "ref_vocm_v = $ref_vocm"
+  end
 end
 if $?ref_rs
-  echo "ref_rs_ohm = $ref_rs"
+  strcmp blank "$ref_rs" ""
+  if $blank <> 0
+    echo "ref_rs_ohm = $ref_rs"
+  end
 end
 if $?ref_rr
-  echo "ref_rr_ohm = $ref_rr"
+  strcmp blank "$ref_rr" ""
+  if $blank <> 0
+    echo "ref_rr_ohm = $ref_rr"
+  end
 end
 if $?ref_rx
-  echo "ref_rx_ohm = $ref_rx"
+  strcmp blank "$ref_rx" ""
+  if $blank <> 0
+    echo "ref_rx_ohm = $ref_rx"
+  end
 end
 if $?ref_cs
-  echo "ref_cs_f = $ref_cs"
+  strcmp blank "$ref_cs" ""
+  if $blank <> 0
+    echo "ref_cs_f = $ref_cs"
+  end
 end
 if $?ref_cr
-  echo "ref_cr_f = $ref_cr"
+  strcmp blank "$ref_cr" ""
+  if $blank <> 0
+    echo "ref_cr_f = $ref_cr"
+  end
 end
 if $?ref_cx
-  echo "ref_cx_f = $ref_cx"
+  strcmp blank "$ref_cx" ""
+  if $blank <> 0
+    echo "ref_cx_f = $ref_cx"
+  end
 end
 if $?tx1_level_0
-  echo "tx1_level_0_v = $tx1_level_0"
+  strcmp blank "$tx1_level_0" ""
+  if $blank <> 0
+    echo "tx1_level_0_v = $tx1_level_0"
+  end
 end
 if $?tx1_level_1
-  echo "tx1_level_1_v = $tx1_level_1"
+  strcmp blank "$tx1_level_1" ""
+  if $blank <> 0
+    echo "tx1_level_1_v = $tx1_level_1"
+  end
 end
 if $?tx1_level_2
-  echo "tx1_level_2_v = $tx1_level_2"
+  strcmp blank "$tx1_level_2" ""
+  if $blank <> 0
+    echo "tx1_level_2_v = $tx1_level_2"
+  end
 end
 if $?tx1_level_3
-  echo "tx1_level_3_v = $tx1_level_3"
+  strcmp blank "$tx1_level_3" ""
+  if $blank <> 0
+    echo "tx1_level_3_v = $tx1_level_3"
+  end
 end
 if $?tx1_level_4
-  echo "tx1_level_4_v = $tx1_level_4"
+  strcmp blank "$tx1_level_4" ""
+  if $blank <> 0
+    echo "tx1_level_4_v = $tx1_level_4"
+  end
 end
 if $?tx1_level_5
-  echo "tx1_level_5_v = $tx1_level_5"
+  strcmp blank "$tx1_level_5" ""
+  if $blank <> 0
+    echo "tx1_level_5_v = $tx1_level_5"
+  end
 end
 if $?tx1_level_6
-  echo "tx1_level_6_v = $tx1_level_6"
+  strcmp blank "$tx1_level_6" ""
+  if $blank <> 0
+    echo "tx1_level_6_v = $tx1_level_6"
+  end
 end
 if $?tx1_level_7
-  echo "tx1_level_7_v = $tx1_level_7"
+  strcmp blank "$tx1_level_7" ""
+  if $blank <> 0
+    echo "tx1_level_7_v = $tx1_level_7"
+  end
 end
 if $?tx2_level_0
-  echo "tx2_level_0_v = $tx2_level_0"
+  strcmp blank "$tx2_level_0" ""
+  if $blank <> 0
+    echo "tx2_level_0_v = $tx2_level_0"
+  end
 end
 if $?tx2_level_1
-  echo "tx2_level_1_v = $tx2_level_1"
+  strcmp blank "$tx2_level_1" ""
+  if $blank <> 0
+    echo "tx2_level_1_v = $tx2_level_1"
+  end
 end
 if $?tx2_level_2
-  echo "tx2_level_2_v = $tx2_level_2"
+  strcmp blank "$tx2_level_2" ""
+  if $blank <> 0
+    echo "tx2_level_2_v = $tx2_level_2"
+  end
 end
 if $?tx2_level_3
-  echo "tx2_level_3_v = $tx2_level_3"
+  strcmp blank "$tx2_level_3" ""
+  if $blank <> 0
+    echo "tx2_level_3_v = $tx2_level_3"
+  end
 end
 if $?tx2_level_4
-  echo "tx2_level_4_v = $tx2_level_4"
+  strcmp blank "$tx2_level_4" ""
+  if $blank <> 0
+    echo "tx2_level_4_v = $tx2_level_4"
+  end
 end
 if $?tx2_level_5
-  echo "tx2_level_5_v = $tx2_level_5"
+  strcmp blank "$tx2_level_5" ""
+  if $blank <> 0
+    echo "tx2_level_5_v = $tx2_level_5"
+  end
 end
 if $?tx2_level_6
-  echo "tx2_level_6_v = $tx2_level_6"
+  strcmp blank "$tx2_level_6" ""
+  if $blank <> 0
+    echo "tx2_level_6_v = $tx2_level_6"
+  end
 end
 if $?tx2_level_7
-  echo "tx2_level_7_v = $tx2_level_7"
+  strcmp blank "$tx2_level_7" ""
+  if $blank <> 0
+    echo "tx2_level_7_v = $tx2_level_7"
+  end
 end
 if $?rx
-  echo "rx_ohm = $rx"
+  strcmp blank "$rx" ""
+  if $blank <> 0
+    echo "rx_ohm = $rx"
+  end
 end
 if $?cf
-  echo "cf_f = $cf"
+  strcmp blank "$cf" ""
+  if $blank <> 0
+    echo "cf_f = $cf"
+  end
 end
 if $?cts
-  echo "cts_f = $cts"
+  strcmp blank "$cts" ""
+  if $blank <> 0
+    echo "cts_f = $cts"
+  end
 end
 if $?ctl
-  echo "ctl_f = $ctl"
+  strcmp blank "$ctl" ""
+  if $blank <> 0
+    echo "ctl_f = $ctl"
+  end
 end
 if $?cu
-  echo "cu_f = $cu"
+  strcmp blank "$cu" ""
+  if $blank <> 0
+    echo "cu_f = $cu"
+  end
 end
 if $?csh
-  echo "csh_f = $csh"
+  strcmp blank "$csh" ""
+  if $blank <> 0
+    echo "csh_f = $csh"
+  end
 end
 if $?cint
-  echo "cint_unit_f = $cint"
+  strcmp blank "$cint" ""
+  if $blank <> 0
+    echo "cint_unit_f = $cint"
+  end
 end
 if $?path_offset
-  echo "path_offset_v = $path_offset"
+  strcmp blank "$path_offset" ""
+  if $blank <> 0
+    echo "path_offset_v = $path_offset"
+  end
 end
 if $?path_gain
-  echo "path_gain = $path_gain"
+  strcmp blank "$path_gain" ""
+  if $blank <> 0
+    echo "path_gain = $path_gain"
+  end
 end
 if $?path_gain7
-  echo "path_gain7 = $path_gain7"
+  strcmp blank "$path_gain7" ""
+  if $blank <> 0
+    echo "path_gain7 = $path_gain7"
+  end
 end
 if $?q_x
-  echo "q_x_c = $q_x"
+  strcmp blank "$q_x" ""
+  if $blank <> 0
+    echo "q_x_c = $q_x"
+  end
 end
 if $?q_s
-  echo "q_s_c = $q_s"
+  strcmp blank "$q_s" ""
+  if $blank <> 0
+    echo "q_s_c = $q_s"
+  end
 end
 if $?vg_start
-  echo "vg_start_v = $vg_start"
+  strcmp blank "$vg_start" ""
+  if $blank <> 0
+    echo "vg_start_v = $vg_start"
+  end
 end
 if $?vg_p2
-  echo "vg_p2_v = $vg_p2"
+  strcmp blank "$vg_p2" ""
+  if $blank <> 0
+    echo "vg_p2_v = $vg_p2"
+  end
 end
 if $?share_gain
-  echo "share_gain = $share_gain"
+  strcmp blank "$share_gain" ""
+  if $blank <> 0
+    echo "share_gain = $share_gain"
+  end
 end
 if $?preamp_gain
-  echo "preamp_gain = $preamp_gain"
+  strcmp blank "$preamp_gain" ""
+  if $blank <> 0
+    echo "preamp_gain = $preamp_gain"
+  end
 end
 if $?preamp_offset
-  echo "preamp_offset_v = $preamp_offset"
+  strcmp blank "$preamp_offset" ""
+  if $blank <> 0
+    echo "preamp_offset_v = $preamp_offset"
+  end
 end
 if $?latch_offset
-  echo "latch_offset_v = $latch_offset"
+  strcmp blank "$latch_offset" ""
+  if $blank <> 0
+    echo "latch_offset_v = $latch_offset"
+  end
 end
 if $?ota_noise
-  echo "ota_noise_v2 = $ota_noise"
+  strcmp blank "$ota_noise" ""
+  if $blank <> 0
+    echo "ota_noise_v2 = $ota_noise"
+  end
 end
 if $?preamp_noise
-  echo "preamp_noise_v = $preamp_noise"
+  strcmp blank "$preamp_noise" ""
+  if $blank <> 0
+    echo "preamp_noise_v = $preamp_noise"
+  end
 end
 if $?latch_noise
-  echo "latch_noise_v = $latch_noise"
+  strcmp blank "$latch_noise" ""
+  if $blank <> 0
+    echo "latch_noise_v = $latch_noise"
+  end
 end
 if $?temp_k
-  echo "temp_k = $temp_k"
+  strcmp blank "$temp_k" ""
+  if $blank <> 0
+    echo "temp_k = $temp_k"
+  end
 end
 .endc

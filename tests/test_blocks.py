@@ -61,13 +61,14 @@ def fake_ngspice(folder, body):
     return folder
 
 
-def test_deck_carries_header_netlist_phases_and_body(tmp_path):
+def test_deck_carries_header_netlist_phases_body_and_fixtures(tmp_path):
     deck = blocks.write_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     lines = deck.read_text().splitlines()
     assert lines[0].startswith("*")
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
     assert lines[2] == f".include {tmp_path / 'cells.spice'}"
     assert lines[3] == f".include {ROOT / 'circuits' / 'phases.sp'}"
+    assert lines[4] == f".include {ROOT / 'benches' / 'offset_parts.inc'}"
     assert lines[-1] == ".end"
     assert "$ROOT" not in deck.read_text()
 
