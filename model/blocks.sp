@@ -504,11 +504,14 @@ set csh = "$&v(csh)"
 set cint = "$&v(cint)"
 
 * paths
-* The 10-unit outputs are read at the end of slot 1 of P1 and at the ends of slot 7 of P1 and P2,
-* all in the same CMFB phase. P1 samples 0 V and P2 samples xstep. The offset's step is steady within
-* about 1% from P1 on, so the periods after P1 add its step; P2's step less P1's is the gain.
+* The outputs are read at the end of slot 1 of P1 and at the ends of slot 7 of P1 and P2, all in the
+* same CMFB phase. P1 samples 0 V and P2 samples xstep. As in the offset bench, every later period is
+* taken to add P1's offset step, and P2's step less P1's is the gain. That step is not steady: on the
+* steady path at tt without mismatch it was 21.0, 12.8 and 15.9 uV in P1, P2 and P3, so with a 1 mV
+* step the gain reads 0.0979 where P2's own offset step taken off gives 0.1061.
 * The charges are taken over one period of P2 that starts and ends 10 ns before a slot edge, where
-* no switch moves. Between edges 20 ns steps do.
+* no switch moves, and the virtual grounds at the end of slot 0 of P1, the last instant before the
+* first sample. Between edges 20 ns steps do.
 alterparam part = 4
 alterparam periods = 2
 alterparam xstep = 1m
