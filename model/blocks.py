@@ -18,7 +18,7 @@ LOG = "blocks.log"
 NAMES = (
     ["dac_zero_v"] + [f"dac_w{bit}_v" for bit in range(10)] + ["dac_full_v", "dac_716_v"]
     + ["dacbuf_offset_204_v", "dacbuf_offset_819_v", "tx2_frac1", "tx2_frac2", "tx2_frac3",
-       "tx2_t0_v", "tx2_t4_v"]
+       "tx2_t0_v", "tx2_t4_v", "dac_span_v", "tx_refp_v", "tx_refn_v", "tx2_vdb_v", "cu_x_f"]
     + [f"ref_l{tap}_v" for tap in range(5)]
     + ["ref_vmid_s_v", "ref_vmid_r_v", "ref_vmid_x_v", "ref_vocm_v",
        "ref_rs_ohm", "ref_rr_ohm", "ref_rx_ohm", "ref_cs_f", "ref_cr_f", "ref_cx_f"]

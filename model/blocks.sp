@@ -461,8 +461,12 @@ foreach code 0 1 2 4 8 16 32 64 128 256 512 1023 716
   op
   let level = v(vd6) - v(refn6)
   set dac_$code = "$&level"
+  let level = v(refp6) - v(refn6)
+  set dac_span_$code = "$&level"
 end
 set dac_zero = "$dac_0"
+* reference span at code 0, to which the model scales the weights
+set dac_span = "$dac_span_0"
 let weight = $dac_1 - $dac_0
 set dac_w0 = "$&weight"
 let weight = $dac_2 - $dac_0
@@ -506,18 +510,19 @@ set cint = "$&v(cint)"
 * paths
 * The outputs are read at the end of slot 1 of P1 and at the ends of slot 7 of P1 and P2, all in the
 * same CMFB phase. P1 samples 0 V and P2 samples xstep. As in the offset bench, every later period is
-* taken to add P1's offset step, and P2's step less P1's is the gain. That step is not steady: on the
-* steady path at tt without mismatch it was 21.0, 12.8 and 15.9 uV in P1, P2 and P3, so with a 1 mV
-* step the gain reads 0.0979 where P2's own offset step taken off gives 0.1061.
+* taken to add P1's offset step, and P2's step less P1's is the gain. That step is not steady (21.0,
+* 12.8 and 15.9 uV in P1, P2 and P3 on the steady path at tt), so the step at X is 10 mV rather than
+* the offset bench's 1 mV: with 1 mV the gain read 0.0979, and with 10 mV 0.1053, within 1% of P2's
+* own offset step taken off (0.1061).
 * The charges are taken over one period of P2 that starts and ends 10 ns before a slot edge, where
 * no switch moves, and the virtual grounds at the end of slot 0 of P1, the last instant before the
 * first sample. Between edges 20 ns steps do.
 alterparam part = 4
 alterparam periods = 2
-alterparam xstep = 1m
+alterparam xstep = 10m
 reset
 option klu
-save v(aop) v(aon) v(bop) v(bon) v(xpathq.vgp) v(xpathq.vgn) i(vxq) i(vmidsq)
+save v(aop) v(aon) v(bop) v(bon) v(xpathq.vgp) v(xpathq.vgn) i(vxq) i(vmidsq) i(vx)
 tran 5n 1125n 0 20n
 let s = 62.5n
 let tprev = 4*s - 1n
@@ -529,7 +534,7 @@ meas tran out_end find path_out at=$&tend
 meas tran out_gain find path_out at=$&tgain
 let path_step = out_end - out_prev
 let path_window = out_end + 15*path_step
-let path_gain = (out_gain - out_end - path_step)/1m
+let path_gain = (out_gain - out_end - path_step)/10m
 let path_offset = path_window/(16*path_gain)
 set path_gain = "$&path_gain"
 set path_offset = "$&path_offset"
@@ -538,7 +543,7 @@ meas tran out7_prev find path7_out at=$&tprev
 meas tran out7_end find path7_out at=$&tend
 meas tran out7_gain find path7_out at=$&tgain
 let path7_step = out7_end - out7_prev
-let path_gain7 = (out7_gain - out7_end - path7_step)/1m
+let path_gain7 = (out7_gain - out7_end - path7_step)/10m
 set path_gain7 = "$&path_gain7"
 let tq0 = 10*s - 10n
 let tq1 = 18*s - 10n
@@ -546,6 +551,11 @@ meas tran q_x integ i(vxq) from=$&tq0 to=$&tq1
 meas tran q_s integ i(vmidsq) from=$&tq0 to=$&tq1
 set q_x = "$&q_x"
 set q_s = "$&q_s"
+* The stepped path's sampler draws its charge from 10 mV above VMID_R, so against the steady one it
+* gives the capacitance that a sampler puts on X, parasitics of its top plate and switches included.
+meas tran q_stepped integ i(vx) from=$&tq0 to=$&tq1
+let cu_x = abs(q_stepped - q_x)/10m
+set cu_x = "$&cu_x"
 let vg_cm = (v(xpathq.vgp) + v(xpathq.vgn))/2 - 1.0
 let tstart = 3*s - 1n
 let tp2 = 18*s - 1n
@@ -573,8 +583,15 @@ alterparam part = 8
 alterparam xstep = 0
 reset
 option klu
-save v(txs) v(tx2)
+save v(txs) v(tx2) v(vdb9) v(refp9) v(refn9)
 tran 1n 1000n 0 1n
+* the references and the buffered DAC output of this run, to which the model scales the levels
+meas tran tx_refp find v(refp9) at=990n
+meas tran tx_refn find v(refn9) at=990n
+meas tran tx2_vdb find v(vdb9) at=990n
+set tx_refp = "$&tx_refp"
+set tx_refn = "$&tx_refn"
+set tx2_vdb = "$&tx2_vdb"
 set slot = 0
 while $slot < 8
   let tread = 500n + ($slot + 1)*62.5n - 8.7n
@@ -638,6 +655,36 @@ if $?dac_zero
   strcmp blank "$dac_zero" ""
   if $blank <> 0
     echo "dac_zero_v = $dac_zero"
+  end
+end
+if $?dac_span
+  strcmp blank "$dac_span" ""
+  if $blank <> 0
+    echo "dac_span_v = $dac_span"
+  end
+end
+if $?cu_x
+  strcmp blank "$cu_x" ""
+  if $blank <> 0
+    echo "cu_x_f = $cu_x"
+  end
+end
+if $?tx_refp
+  strcmp blank "$tx_refp" ""
+  if $blank <> 0
+    echo "tx_refp_v = $tx_refp"
+  end
+end
+if $?tx_refn
+  strcmp blank "$tx_refn" ""
+  if $blank <> 0
+    echo "tx_refn_v = $tx_refn"
+  end
+end
+if $?tx2_vdb
+  strcmp blank "$tx2_vdb" ""
+  if $blank <> 0
+    echo "tx2_vdb_v = $tx2_vdb"
   end
 end
 if $?dac_w0

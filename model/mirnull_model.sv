@@ -14,6 +14,7 @@ class model_parameters;
   real cts;             // Ctest, small group of 5 units
   real ctl;             // Ctest, large group of 10 units
   real cu;              // sampling capacitor
+  real cu_x;            // what one sampler puts on X, its top plate's parasitics included (path run)
   real cint_unit;       // integrator unit
   real csh;             // one share capacitor
   // X's other capacitance, F (frontend estimates)
@@ -145,7 +146,7 @@ module mirnull_model (
 
   // Icarus reads a class property far more slowly than a variable, so the fields used in every slot
   // are copied here for each run.
-  real c_r, c_s, cf, cu, latch_noise, latch_offset, path_offset, preamp_gain, preamp_noise, preamp_offset;
+  real c_r, c_s, cf, cu, cu_x, latch_noise, latch_offset, path_offset, preamp_gain, preamp_noise, preamp_offset;
   real q_s, q_x, sample_noise, share_gain, share_noise, vg_start, vmid_r, vmid_s, vmid_x;
 
   // derived per run
@@ -198,7 +199,7 @@ module mirnull_model (
   endfunction
 
   // parameters from a file of 'name value' lines; every field must be given exactly once
-  localparam integer FIELDS = 64;
+  localparam integer FIELDS = 65;
 
   task automatic load(input string path);
     integer fd, got, count;
@@ -216,6 +217,7 @@ module mirnull_model (
         else if (name == "cts") p.cts = value;
         else if (name == "ctl") p.ctl = value;
         else if (name == "cu") p.cu = value;
+        else if (name == "cu_x") p.cu_x = value;
         else if (name == "cint_unit") p.cint_unit = value;
         else if (name == "csh") p.csh = value;
         else if (name == "cpad") p.cpad = value;
@@ -292,6 +294,7 @@ module mirnull_model (
     c_s = p.c_s;
     cf = p.cf;
     cu = p.cu;
+    cu_x = p.cu_x;
     latch_noise = p.latch_noise;
     latch_offset = p.latch_offset;
     path_offset = p.path_offset;
@@ -317,15 +320,15 @@ module mirnull_model (
     ctest = test ? (LOW_SETTING ? p.cts : p.cts + p.ctl) : 0.0;
     c_drive = test ? ctest : ratio * p.cf;
     c_bridge = c_drive + p.cf + cp + p.cpad + p.cwire;
-    cx_on = c_bridge + p.cu;
+    cx_on = c_bridge + p.cu_x;
     cx_off = c_bridge;
     c_share = 1.0 / cx_on;
-    s_share = 1.0 / (p.c_s + p.cu);
+    s_share = 1.0 / (p.c_s + p.cu_x);
     kx_tap = SLOT_S / (p.r_bias * p.c_x);
     vg_decay = $exp(-SLOT_S / p.vg_tau);
     kx_on = 1.0 - $exp(-SLOT_S / (p.r_bias * cx_on));
     kx_off = 1.0 - $exp(-SLOT_S / (p.r_bias * cx_off));
-    ks_on = 1.0 - $exp(-SLOT_S / (p.r_s * (p.c_s + p.cu)));
+    ks_on = 1.0 - $exp(-SLOT_S / (p.r_s * (p.c_s + p.cu_x)));
     ks_off = 1.0 - $exp(-SLOT_S / (p.r_s * p.c_s));
     kr = 1.0 - $exp(-SLOT_S / (p.r_r * p.c_r));
     kxt = 1.0 - $exp(-SLOT_S / (p.r_x * p.c_x));
@@ -445,8 +448,8 @@ module mirnull_model (
     // A new sampler meets X with its top plate reset to VMID_R, and its copy meets VMID_S; the X side
     // relaxes through the bias resistor over the slot.
     if ((PATH_SAMP & ~samp_before) != 6'd0) begin
-      vx = (c_bridge * vx + cu * vr + q_x) * c_share;
-      vs = (c_s * vs + cu * vr + q_s) * s_share;
+      vx = (c_bridge * vx + cu_x * vr + q_x) * c_share;
+      vs = (c_s * vs + cu_x * vr + q_s) * s_share;
     end
     if (PATH_SAMP != 6'd0) begin
       vx = vx + (vxt - vx) * kx_on;

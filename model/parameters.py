@@ -70,7 +70,7 @@ def ideal(temperature_k=300.15):
     """Nominal capacitor ratios, ideal levels and gains, no offsets, kT/C noise only."""
     unit = 100e-15
     parameters = {
-        "cf": 20 * unit, "cts": 5 * unit, "ctl": 10 * unit, "cu": 200e-15, "cint_unit": 200e-15,
+        "cf": 20 * unit, "cts": 5 * unit, "ctl": 10 * unit, "cu": 200e-15, "cu_x": 200e-15, "cint_unit": 200e-15,
         "csh": 1e-12, "cpad": 1e-12, "cwire": 0.25e-12,
         "refn": 0.5, "ref_span": 1.25, "vmid_s": 1.0, "vmid_r": 1.0, "vmid_x": 1.0,
         "r_s": 240e3, "r_r": 6e3, "r_x": 26.4e3, "c_s": 10e-12, "c_r": 20e-12, "c_x": 20e-12,
@@ -113,7 +113,7 @@ def from_blocks(figures, sample=False, frontend=FRONTEND):
     row takes it, which counts the layout's own offset as if it were random.
     """
     parameters = dict(frontend_capacitors(frontend))
-    for name in ("cf", "cu", "csh"):
+    for name in ("cf", "cu", "csh", "cu_x"):
         parameters[name] = need(figures, f"{name}_f")
     parameters["cts"] = need(figures, "cts_f")
     parameters["ctl"] = need(figures, "ctl_f")
@@ -127,7 +127,7 @@ def from_blocks(figures, sample=False, frontend=FRONTEND):
     for k in range(8):
         parameters[f"tx1_level_{k}"] = (need(figures, f"tx1_level_{k}_v") - refn) / (refp - refn)
         parameters[f"tx2_level_{k}"] = (need(figures, f"tx2_level_{k}_v") - refn) / (vdb - refn)
-    dac_span = need(figures, "dac_refp_v") - need(figures, "dac_refn_v")
+    dac_span = need(figures, "dac_span_v")
     parameters["dac_zero"] = need(figures, "dac_zero_v") / dac_span
     for i in range(10):
         parameters[f"dac_weight_{i}"] = need(figures, f"dac_w{i}_v") / dac_span
@@ -196,7 +196,7 @@ def scale(parameters, ratio, cp, test=False, low=False):
     """Window output per code and LSB at X for a setting, from the parameters (for the noise terms)."""
     ctest = (parameters["cts"] + (0.0 if low else parameters["ctl"])) if test else 0.0
     cs = 0.0 if test else ratio * parameters["cf"]
-    ctotal = cs + parameters["cf"] + ctest + cp + parameters["cpad"] + parameters["cwire"] + parameters["cu"]
+    ctotal = cs + parameters["cf"] + ctest + cp + parameters["cpad"] + parameters["cwire"] + parameters["cu_x"]
     step = parameters["ref_span"] * sum(parameters[f"dac_weight_{i}"] * 2**i for i in range(10)) / sum(
         4**i for i in range(10))
     lsb_x = 0.5 * step * parameters["cf"] / ctotal

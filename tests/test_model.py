@@ -99,6 +99,9 @@ def test_field_names_come_from_the_model():
     assert "cf" in names and "tx1_level_7" in names and "dac_weight_9" in names
     assert len(names) == len(set(names))
     assert sorted(parameters.ideal()) == sorted(names)
+    text = parameters.MODEL.read_text()
+    assert f"localparam integer FIELDS = {len(names)};" in text
+    assert all(f'(name == "{name}")' in text for name in names)
 
 
 def test_write_refuses_a_missing_an_unknown_or_a_nan_parameter(tmp_path):
@@ -147,9 +150,9 @@ def block_figures():
     ideal = parameters.ideal()
     figures = {
         "cf_f": ideal["cf"], "cts_f": ideal["cts"], "ctl_f": ideal["ctl"], "cu_f": ideal["cu"],
+        "cu_x_f": ideal["cu_x"],
         "csh_f": ideal["csh"], "cint_unit_f": ideal["cint_unit"], "tx_refn_v": 0.5, "tx_refp_v": 1.75,
-        "rx_ohm": ideal["r_bias"], "tx2_vdb_v": 1.374, "dac_zero_v": 0.0, "dac_refn_v": 0.501,
-        "dac_refp_v": 1.749,
+        "rx_ohm": ideal["r_bias"], "tx2_vdb_v": 1.374, "dac_zero_v": 0.0, "dac_span_v": 1.248,
         "dacbuf_offset_204_v": 1e-3, "dacbuf_offset_819_v": 2.23e-3,
         "path_gain": 0.1, "path_gain7": 0.1 / 0.7, "path_offset_v": 0.0, "q_x_c": 0.0, "q_s_c": 0.0,
         "vg_start_v": 0.0, "vg_p2_v": 0.0, "share_gain": 1.0, "preamp_gain": 40.0,
