@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/mirnull.toml
 CORNER  ?= tt
 
-.PHONY: all rtl model layout extract floorplan test window long crossings signoff check pending clean
+.PHONY: all rtl model layout extract floorplan test window long reach crossings signoff check pending clean
 
 all: rtl
 
@@ -68,6 +68,10 @@ window: rtl
 LONG := testmode testmode_low window_stretch window_polarity interferer interferer_4m convert
 long: rtl
 	$(SIGNOFF) sim benches/long.toml $(LONG) --corner $(CORNER)
+
+# the walk's reach from 492 and from a moved START_CODE with +-3 sigma of offset (model)
+reach: rtl
+	$(SIGNOFF) sim benches/long.toml reach
 
 # each block's short bench once at the crossings of the corner ranges, one folder a bench
 # under build/crossings; offset runs without mismatch

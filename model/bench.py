@@ -26,7 +26,7 @@ INL_CP = (0.0, 10e-12)
 TESTER_CP = 10e-12
 TRIM_CONVERSIONS = 16
 NOISE_RATIOS = (0.5, 1.0)
-NOISE_CONVERSIONS = 16
+NOISE_CONVERSIONS = 64
 START_CODE = 492
 
 
@@ -127,36 +127,66 @@ def block_parameters(workdir):
 
 
 # the model bench
+# The tester trims first: 16 chopped conversions in each test setting at its own Cp. From the same
+# conversions it has the part's offset at polarity 0 (the first walk against the chopped result),
+# and it writes START_CODE so that the first walk reaches the balance plus that offset at any Cp from
+# 0 to 10 pF (design review DR2). The installation then converts with that START_CODE.
 
-def conversion_jobs(seed_base):
+def tester_jobs(seed_base):
     jobs = []
-    for cp in INL_CP:
-        for ratio in INL_RATIOS:
-            jobs.append(convert_job(len(jobs), ratio, cp))
     for low in (1, 0):
         for k in range(TRIM_CONVERSIONS):
             jobs.append(convert_job(len(jobs), 0.0, TESTER_CP, test=1, low=low, noise=1,
                                     seed=seed_base + len(jobs)))
-    for ratio in NOISE_RATIOS:
-        for k in range(NOISE_CONVERSIONS):
-            jobs.append(convert_job(len(jobs), ratio, TESTER_CP, chop=0, noise=1, seed=seed_base + len(jobs)))
+    for chop in (0, 1):
+        for ratio in NOISE_RATIOS:
+            for k in range(NOISE_CONVERSIONS // (1 + chop)):
+                jobs.append(convert_job(len(jobs), ratio, TESTER_CP, chop=chop, noise=1,
+                                        seed=seed_base + len(jobs)))
     return jobs
 
 
-def conversion_figures(results, parameters, temperature_k):
-    count = len(INL_RATIOS)
-    inl_runs = results[:2 * count]
-    trim_runs = results[2 * count:2 * count + 2 * TRIM_CONVERSIONS]
-    noise_runs = results[2 * count + 2 * TRIM_CONVERSIONS:]
-    for run in results[:2 * count + 2 * TRIM_CONVERSIONS]:
+def inl_jobs(start):
+    return [convert_job(k, ratio, cp, start=start)
+            for k, (cp, ratio) in enumerate((cp, ratio) for cp in INL_CP for ratio in INL_RATIOS)]
+
+
+def recentred_start(parameters, offset_codes):
+    """START_CODE that centres the first walk on the balance plus the offset over Cp from 0 to 10 pF.
+
+    The offset is a voltage, so in codes it scales with the capacitance on X: at Cp = 0 it is k times
+    the tester's, and the start moves by the mean of the two.
+    """
+    low_cp = model_parameters.scale(parameters, 0.6, 0.0)[1]
+    tester = model_parameters.scale(parameters, 0.6, TESTER_CP)[1]
+    share = 0.5 * (1.0 + tester / low_cp)
+    start = START_CODE + round(share * offset_codes)
+    if not 0 <= start <= 1023:
+        raise ValueError(f"an offset of {offset_codes:g} codes moves START_CODE to {start}, off the DAC")
+    return start
+
+
+def tester_figures(trim_runs):
+    """The tester's trim coefficients (chopped and plain) and the part's offset at polarity 0, in codes."""
+    for run in trim_runs:
         if run["frames"] != 44:
             raise ValueError(f"a chopped conversion took {run['frames']:g} frames, not 44")
-
-    figures = {}
+    trims = {}
     for label, key in (("", "result"), ("plain_", "walk1")):
         low = [run[key] / 8 for run in trim_runs[:TRIM_CONVERSIONS]]
         full = [run[key] / 8 for run in trim_runs[TRIM_CONVERSIONS:]]
-        coefficients = measure.trim(low, full)
+        trims[label] = measure.trim(low, full)
+    offset = measure.mean((run["walk1"] - run["result"]) / 8 for run in trim_runs)
+    return trims, offset
+
+
+def inl_figures(inl_runs, trims):
+    count = len(INL_RATIOS)
+    if len(inl_runs) != len(INL_CP) * count:
+        raise ValueError(f"{len(inl_runs)} INL conversions, {len(INL_CP) * count} expected")
+    figures = {}
+    for label, key in (("", "result"), ("plain_", "walk1")):
+        coefficients = trims[label]
         worst = (0.0, 0.0)
         for index, cp in enumerate(INL_CP):
             runs = inl_runs[index * count:(index + 1) * count]
@@ -167,14 +197,34 @@ def conversion_figures(results, parameters, temperature_k):
         figures[f"inl_{label}ratio"] = worst[1]
         figures[f"trim_{label}gain"] = coefficients[0]
         figures[f"trim_{label}offset_lsb"] = coefficients[1]
+    return figures
 
-    groups = [[run["result"] / 8 for run in noise_runs[k * NOISE_CONVERSIONS:(k + 1) * NOISE_CONVERSIONS]]
-              for k in range(len(NOISE_RATIOS))]
-    figures["noise_lsb"] = measure.pooled_rms(groups)
-    figures["noise_chopped_lsb"] = measure.pooled_rms(
-        [[run["result"] / 8 for run in trim_runs[:TRIM_CONVERSIONS]],
-         [run["result"] / 8 for run in trim_runs[TRIM_CONVERSIONS:]]])
-    figures.update(noise_terms(parameters, temperature_k))
+
+def leak_lsb(model, parameters, workdir):
+    """The second window's bias after a jump of 64 codes into it, against no jump (DR6), in LSB."""
+    jobs = [window_job(0, 0.8743, TESTER_CP, 650, 714), window_job(1, 0.8743, TESTER_CP, 714, 714)]
+    jumped, held = run_model(model, parameters, jobs, workdir)
+    return (jumped["output_2"] - held["output_2"]) / model_parameters.scale(parameters, 0.8743, TESTER_CP)[1]
+
+
+def noise_figures(noise_runs):
+    """rms code noise of plain and of chopped conversions at each noise ratio, Cp = 10 pF; the row
+    reads the larger."""
+    plain_count, chopped_count = NOISE_CONVERSIONS, NOISE_CONVERSIONS // 2
+    if len(noise_runs) != len(NOISE_RATIOS) * (plain_count + chopped_count):
+        raise ValueError(f"{len(noise_runs)} noise conversions, "
+                         f"{len(NOISE_RATIOS) * (plain_count + chopped_count)} expected")
+    plain = noise_runs[:len(NOISE_RATIOS) * plain_count]
+    chopped = noise_runs[len(NOISE_RATIOS) * plain_count:]
+    figures = {
+        "noise_plain_lsb": measure.pooled_rms(
+            [[run["result"] / 8 for run in plain[k * plain_count:(k + 1) * plain_count]]
+             for k in range(len(NOISE_RATIOS))]),
+        "noise_chopped_lsb": measure.pooled_rms(
+            [[run["result"] / 8 for run in chopped[k * chopped_count:(k + 1) * chopped_count]]
+             for k in range(len(NOISE_RATIOS))]),
+    }
+    figures["noise_lsb"] = max(figures.values())
     return figures
 
 
@@ -207,9 +257,19 @@ def seed_base():
 def model_bench():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp())
     parameters, blocks = block_parameters(workdir)
-    jobs = conversion_jobs(seed_base())
-    results = run_model(verilated(), parameters, jobs, workdir)
-    figures = conversion_figures(results, parameters, blocks["temp_k"])
+    model = verilated()
+
+    tester = run_model(model, parameters, tester_jobs(seed_base()), workdir / "tester")
+    trim_runs, noise_runs = tester[:2 * TRIM_CONVERSIONS], tester[2 * TRIM_CONVERSIONS:]
+    trims, offset = tester_figures(trim_runs)
+    start = recentred_start(parameters, offset)
+
+    figures = inl_figures(run_model(model, parameters, inl_jobs(start), workdir / "inl"), trims)
+    figures["tester_offset_codes"] = offset
+    figures["start_code"] = start
+    figures.update(noise_figures(noise_runs))
+    figures.update(noise_terms(parameters, blocks["temp_k"]))
+    figures["leak_64_lsb"] = leak_lsb(model, parameters, workdir / "leak")
     lsb_x, _ = model_parameters.scale(parameters, 0.8743, TESTER_CP)
     figures["offset_lsb"] = offset_lsb(parameters, lsb_x)
     return figures

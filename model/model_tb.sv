@@ -39,7 +39,8 @@ module model_tb;
     .EMPTY(empty), .SHARE(share), .LATCH(latch), .LOW_SETTING(low_setting), .DEC(dec)
   );
 
-  // 16 MHz, first rising edge 31.25 ns after the start of each job, as in the whole-circuit harness
+  // 16 MHz, first rising edge 31.25 ns after the start of each job, as in the whole-circuit harness;
+  // every input changes on a falling edge
   always #31.25 clk = ~clk;
 
   // frame-end codes of the present job
@@ -114,14 +115,30 @@ module model_tb;
         got = $fscanf(jobs, "%d %f %f %d %d %d %d %d %d %d %f\n", id, ratio, cp, test, low, chop_in,
                       polarity_in, first, noise, seed, offset);
         if (got != 11) $fatal(1, "model_tb: convert job %0d unreadable", id);
-        mode = 1'b1;
         chop = chop_in[0];
         polarity = polarity_in[0];
         start_code = first[9:0];
-        begin_job(ratio, cp, test, low, noise, seed, offset, 1'b1);
-        repeat (2) @(posedge clk);
-        start = 1'b0;
-        // a chopped conversion takes 44 frames and a plain one 24, with one frame to start
+        if (first == 492) begin
+          mode = 1'b1;
+          begin_job(ratio, cp, test, low, noise, seed, offset, 1'b1);
+          repeat (2) @(negedge clk);
+          start = 1'b0;
+        end else begin
+          // A tester writes START_CODE with a START in hold mode, here in a frame at that code, and
+          // the walk then starts at the next frame.
+          mode = 1'b0;
+          code_in = first[9:0];
+          begin_job(ratio, cp, test, low, noise, seed, offset, 1'b1);
+          frames = -1;
+          repeat (2) @(negedge clk);
+          start = 1'b0;
+          mode = 1'b1;
+          repeat (2) @(negedge clk);
+          start = 1'b1;
+          repeat (2) @(negedge clk);
+          start = 1'b0;
+        end
+        // a chopped conversion takes 44 frames and a plain one 24
         limit = 46;
         wait (done || frames >= limit);
         if (!done) $fatal(1, "model_tb: job %0d did not finish in %0d frames", id, limit);
@@ -135,13 +152,15 @@ module model_tb;
         polarity = polarity_in[0];
         code_in = code1[9:0];
         begin_job(ratio, cp, test, low, 0, 1, 0.0, 1'b0);
-        // the output is formed in the middle of the latch slot
+        // the output is formed in the middle of the latch slot, before the next frame takes CODE_IN
         @(posedge latch);
-        @(posedge clk);
+        @(negedge clk);
+        #1;
         out1 = loop.window_out;
         code_in = code2[9:0];
         @(posedge latch);
-        @(posedge clk);
+        @(negedge clk);
+        #1;
         out2 = loop.window_out;
         $fwrite(results, "window %0d output_1 %.9e output_2 %.9e drift_1 %.9e drift_2 %.9e\n", id, out1, out2,
                 drift_sum[1] / drift_count[1] - drift_sum[0] / drift_count[0],

@@ -212,6 +212,58 @@ def test_noise_terms_known_answer():
     assert terms["noise_window_lsb"] == pytest.approx(math.hypot(terms["noise_path_ktc_lsb"], share / lsb_window))
 
 
+# the tester's trim and start code
+
+def trim_run(result, walk1):
+    return {"result": 8 * result, "walk1": 8 * walk1, "frames": 44, "kind": "convert"}
+
+
+def test_tester_offset_is_the_first_walk_against_the_chopped_result():
+    low = [trim_run(204.8, 204.8 + 12)] * bench.TRIM_CONVERSIONS
+    full = [trim_run(614.4, 614.4 + 10)] * bench.TRIM_CONVERSIONS
+    trims, offset = bench.tester_figures(low + full)
+    assert offset == pytest.approx(11.0)
+    assert trims[""] == pytest.approx((1.0, 0.0))
+    assert measure.trimmed(204.8 + 12, trims["plain_"]) == pytest.approx(204.8)
+    with pytest.raises(ValueError):
+        bench.tester_figures(low + [dict(full[0], frames=24)] + full[1:])
+
+
+def test_recentred_start_moves_by_the_mean_offset_over_cp():
+    ideal = parameters.ideal()
+    k = parameters.scale(ideal, 0.6, 10e-12)[1] / parameters.scale(ideal, 0.6, 0.0)[1]
+    assert 0.2 < k < 0.5
+    assert bench.recentred_start(ideal, 20.0) == 492 + round(20.0 * (1 + k) / 2)
+    assert bench.recentred_start(ideal, -20.0) == 492 - round(20.0 * (1 + k) / 2)
+    with pytest.raises(ValueError):
+        bench.recentred_start(ideal, 2000.0)
+
+
+def test_inl_figures_need_every_conversion():
+    runs = [trim_run(819.2 * ratio, 819.2 * ratio) for cp in bench.INL_CP for ratio in bench.INL_RATIOS]
+    runs[5] = trim_run(819.2 * bench.INL_RATIOS[5] + 2.0, 819.2 * bench.INL_RATIOS[5])
+    figures = bench.inl_figures(runs, {"": (1.0, 0.0), "plain_": (1.0, 0.0)})
+    assert figures["inl_lsb"] == pytest.approx(2.0)
+    assert figures["inl_ratio"] == pytest.approx(bench.INL_RATIOS[5])
+    assert figures["inl_plain_lsb"] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        bench.inl_figures(runs[1:], {"": (1.0, 0.0), "plain_": (1.0, 0.0)})
+
+
+def test_noise_figures_take_the_larger_mode():
+    plain = [trim_run(409.5 + (0.5 if k % 2 else -0.5), 0.0) for k in range(bench.NOISE_CONVERSIONS)]
+    chopped = [trim_run(409.5 + (0.25 if k % 2 else -0.25), 0.0) for k in range(bench.NOISE_CONVERSIONS // 2)]
+    runs = plain * len(bench.NOISE_RATIOS) + chopped * len(bench.NOISE_RATIOS)
+    figures = bench.noise_figures(runs)
+    assert figures["noise_plain_lsb"] == pytest.approx(0.5, rel=0.02)
+    assert figures["noise_chopped_lsb"] == pytest.approx(0.25, rel=0.03)
+    assert figures["noise_lsb"] == figures["noise_plain_lsb"]
+    swapped = chopped * 2 * len(bench.NOISE_RATIOS) + plain[: bench.NOISE_CONVERSIONS // 2] * len(bench.NOISE_RATIOS)
+    assert bench.noise_figures(swapped)["noise_lsb"] == bench.noise_figures(swapped)["noise_chopped_lsb"]
+    with pytest.raises(ValueError):
+        bench.noise_figures(runs[1:])
+
+
 # results of a model run
 
 def test_parse_results_refuses_missing_garbled_and_repeated_jobs():
@@ -281,3 +333,16 @@ def test_model_refuses_a_garbled_parameter_file(icarus_model, tmp_path):
         run = subprocess.run([*icarus_model, f"+parameters={parameter_file}", f"+jobs={tmp_path / 'jobs.txt'}",
                               f"+results={tmp_path / 'results.txt'}"], capture_output=True, text=True)
         assert run.returncode != 0 or "FATAL" in run.stdout + run.stderr
+
+
+def test_a_written_start_code_recentres_the_walk(icarus_model, tmp_path):
+    # with 26 LSB of offset the walk from 492 runs out of reach (832 after its 16 steps, then 833 to
+    # 840 in the eight codes of its mean), and one moved by the offset reaches the balance plus the offset
+    _, lsb_window = parameters.scale(parameters.ideal(), 1.0, 10e-12)
+    offset = 26 * lsb_window
+    jobs = [bench.convert_job(0, 1.0, 10e-12, chop=0, offset=offset),
+            bench.convert_job(1, 1.0, 10e-12, chop=0, offset=offset, start=518)]
+    first, moved = bench.run_model(icarus_model, parameters.ideal(), jobs, tmp_path)
+    assert first["result"] / 8 == pytest.approx(836.5, abs=1.0)
+    assert moved["result"] / 8 == pytest.approx(819.2 + 26, abs=1.5)
+    assert moved["frames"] == 24
