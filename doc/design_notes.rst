@@ -518,3 +518,63 @@ plates of the OTA's refresh capacitors float, the sparse solver found the matrix
 The noise bench in the model's block runs (``model/blocks.sp``) now holds PH1 on. Its switches touch
 only the refresh capacitors, which the open PH2 switches keep away from the outputs and CMN, so the
 trap of the fully-on switch's negative thermal noise does not reach the OTA's output.
+
+Icarus was too slow for whole conversions
+-----------------------------------------
+The model bench runs about a million slots a run (64 ratios at two values of Cp in chopped
+conversions, the tester's 32 trim conversions and the noise conversions). Icarus took about 23 us a
+slot for the control alone, most of it in the per-path loop with an automatic variable inside
+``always_ff``; as constant bit selections of the one-hot slot the same lines take 6.5 us, with every
+output equal in 480,001 cycles of random inputs and resets against the old module. The model added
+about 15 us a slot, because Icarus spends about 0.2 us on every real operation and more on every
+function call, so even written out with case statements and levels kept until the code changes, a run
+would still have taken about 25 s of the 24 s that a run may cost. The model bench therefore runs the
+same sources (``model/mirnull_model.sv``, ``model/model_tb.sv`` and ``rtl/control.sv``) built by
+Verilator, which takes about 1.5 s a run. The window bench's agreement and the tests run them in
+Icarus, and ``tests/test_model.py`` holds the two simulators to identical results on plain, chopped,
+noisy and window jobs. That needed our own noise generator (xorshift32), because the two simulators'
+``$random`` gave different sequences.
+
+Icarus has no unpacked structs, and arrays declared inside a class were mixed up (every element read
+as the last one written), so the parameters are the scalar fields of one class, copied into module
+arrays for indexing. A ``case`` on a string did not match either, so the parameter file is read with
+an ``if`` chain.
+
+The model's first threshold lay 2.2 LSB below the transistors'
+--------------------------------------------------------------
+With the first block runs the model put the threshold at 714.19 at tt, against 716.42 from the
+transistors (run C3), so the agreement was 2.3 LSB. Two causes were found.
+
+1. Every block run loads REFP and REFN through the bench's 10 Ohm differently. The transmitter run
+   drove its DAC buffer from an ideal 1.374 V (code 716 above 0.5 V), while its REFN node sat at
+   0.5035 V, so its TX2 span was that of code 713.4, and the model, which took the levels in volts,
+   scaled TX2 0.36% too high (-2.6 LSB). Every level is now a fraction of its own run's span: TX1's
+   of REFP - REFN, TX2's of the buffered DAC output above REFN, and the DAC's bits of REFP - REFN at
+   code 0.
+2. The model added the one simulated path's offset with each path's sign, as independent offsets
+   add. The six paths are one extracted layout, so without mismatch their offsets are equal and cancel
+   where the negative paths cross into the share (+1.5 LSB in the model). The model now carries no
+   path offset at nominal, and in a mismatch sample it takes the path's whole offset as the six
+   paths' random one, as the threshold_offset row does.
+
+The path's gain, read with the offset bench's 1 mV step, also came out 8% low, because the path's
+own offset step is not the same from one period to the next (21.0, 12.8 and 15.9 uV in P1 to P3 at
+tt), against 100 uV of signal a period. The block runs now step X by 10 mV (0.1053 for the 10-unit
+path and 0.1492 for the 7-unit one at tt, against 0.0978 and 0.1344). The stepped path against the
+steady one also gives the capacitance that one sampler puts on X, 0.278 pF at tt against Cu's
+0.200 pF, because the top plate's parasitic and the switches' junctions charge with it. With these
+changes the model's window outputs at 714 and 719 came within 0.12, 0.36 and 0.07 LSB of the
+transistors' of run C3 at tt, ss_hot and ff_cold. The offset bench keeps its 1 mV step. Its LSB at
+the preamplifier's input leaves out the sampler's load and X's relaxation through the bias resistor,
+which lower the window's gain by about as much, and it agrees with the windows' slope within 3%.
+
+Large offsets ran the first walk out of its reach
+-------------------------------------------------
+In the first 30-sample runs of the model bench, two samples of 90 failed inl (2.06 and 2.29 LSB at
+tt and ss_hot, both at Cs/Cf = 1.0), with about 11 LSB of error in their unchopped result. With an
+offset of about +25 LSB the first walk of a chopped conversion must reach 844 from 492, past the
+walk's 840, and chopping cannot mend a walk that never got there. The tester now writes START_CODE
+from its own trim conversions, as the architecture has it: the first walk against the chopped result
+gives the part's offset at polarity 0 at the tester's 10 pF, and START_CODE moves by the mean of that
+offset and the smaller one it becomes at Cp = 0, so that the first walk reaches the balance plus the
+offset over the whole range of Cs/Cf and Cp.

@@ -36,13 +36,29 @@ LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 FAILURES = re.compile(r"^\s*(Error|doAnalyses|.* failed!|.*simulation\(s\) aborted)")
 
 
+# A whole-circuit bench's netlist holds only the cells its deck reaches, and the extracted path has its
+# OTA flattened inside, so the OTA's noise part takes the schematic, as the model bench's netlist has it.
+SCHEMATIC_FALLBACK = ("ota",)
+CELLS = ("dac", "dacbuf", "tx2ladder", "refladder", "txmux", "txbuf", "bridge", "path", "share", "preamp",
+         "latch", "lsup") + SCHEMATIC_FALLBACK
+
+
+def defined_cells(netlist):
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+
+
 def write_deck(header, netlist, workdir):
     """Write the deck into workdir and return its path."""
     deck = Path(workdir) / DECK
+    defined = {name.lower() for name in defined_cells(netlist)}
+    missing = [cell for cell in CELLS if cell not in defined]
+    if [cell for cell in missing if cell not in SCHEMATIC_FALLBACK]:
+        raise ValueError(f"{netlist} lacks the cells {', '.join(missing)}")
     text = [
         "* block runs for the real-number model\n",
         f".include {Path(header).resolve()}\n",
         f".include {Path(netlist).resolve()}\n",
+        *[f".include {ROOT / 'circuits' / (cell + '.sp')}\n" for cell in missing],
         f".include {PHASES}\n",
         f".include {FIXTURES}\n",
         BODY.read_text(),

@@ -61,8 +61,14 @@ def fake_ngspice(folder, body):
     return folder
 
 
+def netlist(folder, cells=blocks.CELLS, name="cells.spice"):
+    path = folder / name
+    path.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
+    return path
+
+
 def test_deck_carries_header_netlist_phases_body_and_fixtures(tmp_path):
-    deck = blocks.write_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    deck = blocks.write_deck(tmp_path / "header.spice", netlist(tmp_path), tmp_path)
     lines = deck.read_text().splitlines()
     assert lines[0].startswith("*")
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
@@ -73,11 +79,20 @@ def test_deck_carries_header_netlist_phases_body_and_fixtures(tmp_path):
     assert "$ROOT" not in deck.read_text()
 
 
+def test_deck_takes_the_ota_schematic_only_where_the_netlist_lacks_it(tmp_path):
+    cells = [cell for cell in blocks.CELLS if cell != "ota"]
+    deck = blocks.write_deck(tmp_path / "header.spice", netlist(tmp_path, cells), tmp_path)
+    assert f".include {ROOT / 'circuits' / 'ota.sp'}" in deck.read_text().splitlines()
+    cells = [cell for cell in blocks.CELLS if cell != "path"]
+    with pytest.raises(ValueError, match="path"):
+        blocks.write_deck(tmp_path / "header.spice", netlist(tmp_path, cells), tmp_path)
+
+
 def test_run_fails_on_exit_status(tmp_path, monkeypatch):
     bin_dir = fake_ngspice(tmp_path, f"cat {CASES / 'blocks_good.txt'}\nexit 1\n")
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(RuntimeError, match="exited with 1"):
-        blocks.run_blocks(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "run")
+        blocks.run_blocks(tmp_path / "h.spice", netlist(tmp_path), tmp_path / "run")
 
 
 def test_run_fails_on_a_failed_measure(tmp_path, monkeypatch):
@@ -85,12 +100,12 @@ def test_run_fails_on_a_failed_measure(tmp_path, monkeypatch):
                            "echo ' meas tran level1 find v(txs) at=9e-07 failed!'\n")
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(RuntimeError, match="failed!"):
-        blocks.run_blocks(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "run")
+        blocks.run_blocks(tmp_path / "h.spice", netlist(tmp_path), tmp_path / "run")
 
 
 def test_run_returns_the_parsed_figures(tmp_path, monkeypatch):
     bin_dir = fake_ngspice(tmp_path, f"cat {CASES / 'blocks_good.txt'}\n")
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    figures = blocks.run_blocks(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "run")
+    figures = blocks.run_blocks(tmp_path / "h.spice", netlist(tmp_path), tmp_path / "run")
     assert figures["share_gain"] == pytest.approx(0.933288, rel=1e-9)
     assert (tmp_path / "run" / "blocks.sp").exists()

@@ -46,12 +46,63 @@ window (DR6 in the design review).
 |---|---|---|
 | TEST | analog (VDD) | test mode: TXS switch open, Ctest on X |
 | TEST_LOW | logic (VDDD) | low test setting, taken at the next frame start |
+| POLARITY | logic (VDDD) | negated transmitter steps and inverted decision, taken at the next frame start |
+| CHOP | logic (VDDD) | in convert mode, a START makes a chopped conversion |
 
 | setting | Ctest on X | null code |
 |---|---|---|
 | normal (TEST = 0) | none | 819.2 Cs/Cf |
 | full (TEST = 1, TEST_LOW = 0) | 15 units, 1.5 pF | 614.4 |
 | low (TEST = 1, TEST_LOW = 1) | 5 units, 0.5 pF | 204.8 |
+
+## Conversions and the trim
+
+In convert mode a START walks the code from START_CODE (492 after reset) in steps of 64, 16, 4 and 1,
+four frames each, and RESULT is the sum of the next eight codes, so RESULT/8 is the mean code. The
+path, preamplifier and latch offsets are voltages, while one LSB at X shrinks as Cp grows, so an offset
+trimmed at the tester's Cp is wrong at any other. POLARITY mirrors the taps (L3 and L1, L4 and L0
+swap), which negates both transmitters' steps, and the control inverts the decision to match: the
+balance stays at the same code while the offsets change sign against it. A chopped conversion (CHOP)
+makes two complete walks, the first at polarity 0 exactly as a plain conversion, the second at
+polarity 1 from the first walk's mean with the steps of 16, 4 and 1 only, and RESULT is the mean of
+both walks' sums, rounded to 13 bits. It takes 44 frames (396 us) against 24.
+
+| mode | MODE | CHOP | frames | RESULT |
+|---|---|---|---|---|
+| hold | 0 | any | each | none; CODE follows CODE_IN and DEC_OUT is each window's decision |
+| convert | 1 | 0 | 24 | sum of the eight codes after the walk, at POLARITY |
+| chopped convert | 1 | 1 | 44 | (S1 + S2 + 1) >> 1 of the two walks' sums, POLARITY ignored |
+
+START_CODE is written by a START in hold mode. The tester's trim, as the model bench runs it:
+
+1. Put 10 pF on both pins and set TEST. Run 16 chopped conversions in the low setting and 16 in the
+   full one, and average RESULT/8 in each (about 204.8 and 614.4).
+2. The trim maps those two means onto 204.8 and 614.4, a gain and an offset. Both points lie inside
+   the range, so an error at them reaches Cs/Cf = 1.0 with a lever of 1.5.
+3. From the same conversions, the first walk's mean against the chopped result is the part's offset
+   at polarity 0, in codes at 10 pF. Write START_CODE = 492 + (1 + k)/2 times that offset, where k
+   (about 0.32) is the offset's share left at Cp = 0, so that the first walk reaches the balance plus
+   the offset at any Cp from 0 to 10 pF.
+
+## The model
+
+``model/mirnull_model.sv`` is a real-number model of the loop, one step a slot, driven by
+``rtl/control.sv`` itself. In each slot it applies both transmitters' steps and the line tone to X by
+charge balance, connects or releases a sampler (its top plate reset to VMID_R, with its net switch
+charge), relaxes X, VMID_S, VMID_R and VMID_X through their resistors, moves each integrator by its
+gain when its transfer starts, and forms and decides the share output in the latch slot. Its
+parameters are the fields of one class, each with its unit and the block run it comes from, and
+``model/blocks.sp`` simulates those blocks at the corner through the sign-off's header and netlist,
+with the sample's mismatch (DAC bits, buffers, ladders, bridge, the extracted path in both
+connections, share, preamplifier, latch, and the noise by `.noise` and kT/C). X's drift comes from
+the same physics with these parameters, never from the window it is compared with.
+
+The `model` bench runs the block runs and then whole conversions: the tester's trim, 64 ratios from
+0.2 to 1.0 at Cp = 0 and 10 pF with the noise terms off (INL is static), and 64 plain and 32 chopped
+noisy conversions at Cs/Cf = 0.5 and 1.0 for the code noise. The window bench's post runs the same block
+runs and the model over the same two windows from the same operating point with its noise off, and
+prints `agreement_lsb`, the larger difference of the two window outputs in LSB of the transistors'
+own slope.
 
 ## Results
 
