@@ -127,26 +127,26 @@ cw_ts3 TS3 VSS 0.071p                    $ 438 um M3 + 52 um M2, logic to the ta
 cw_ts3b TS3B VSS 0.071p                  $ 438 um M3 + 52 um M2, logic to the taps
 cw_ts4 TS4 VSS 0.071p                    $ 438 um M3 + 52 um M2, logic to the taps
 cw_ts4b TS4B VSS 0.071p                  $ 438 um M3 + 52 um M2, logic to the taps
-cw_c0 C0 VSS 0.066p                      $ 316 um M3 + 130 um M2, logic to the DAC shifters
-cw_c0b C0B VSS 0.066p                    $ 316 um M3 + 130 um M2, logic to the DAC shifters
-cw_c1 C1 VSS 0.065p                      $ 312 um M3 + 130 um M2, logic to the DAC shifters
-cw_c1b C1B VSS 0.065p                    $ 312 um M3 + 130 um M2, logic to the DAC shifters
-cw_c2 C2 VSS 0.065p                      $ 309 um M3 + 130 um M2, logic to the DAC shifters
-cw_c2b C2B VSS 0.065p                    $ 309 um M3 + 130 um M2, logic to the DAC shifters
-cw_c3 C3 VSS 0.064p                      $ 305 um M3 + 130 um M2, logic to the DAC shifters
-cw_c3b C3B VSS 0.064p                    $ 305 um M3 + 130 um M2, logic to the DAC shifters
-cw_c4 C4 VSS 0.064p                      $ 302 um M3 + 130 um M2, logic to the DAC shifters
-cw_c4b C4B VSS 0.064p                    $ 302 um M3 + 130 um M2, logic to the DAC shifters
-cw_c5 C5 VSS 0.063p                      $ 298 um M3 + 130 um M2, logic to the DAC shifters
-cw_c5b C5B VSS 0.063p                    $ 298 um M3 + 130 um M2, logic to the DAC shifters
-cw_c6 C6 VSS 0.063p                      $ 294 um M3 + 130 um M2, logic to the DAC shifters
-cw_c6b C6B VSS 0.063p                    $ 294 um M3 + 130 um M2, logic to the DAC shifters
-cw_c7 C7 VSS 0.062p                      $ 291 um M3 + 130 um M2, logic to the DAC shifters
-cw_c7b C7B VSS 0.062p                    $ 291 um M3 + 130 um M2, logic to the DAC shifters
-cw_c8 C8 VSS 0.061p                      $ 287 um M3 + 130 um M2, logic to the DAC shifters
-cw_c8b C8B VSS 0.061p                    $ 287 um M3 + 130 um M2, logic to the DAC shifters
-cw_c9 C9 VSS 0.061p                      $ 284 um M3 + 130 um M2, logic to the DAC shifters
-cw_c9b C9B VSS 0.061p                    $ 284 um M3 + 130 um M2, logic to the DAC shifters
+cw_c0 C0 VSS 0.067p                      $ 244 um M3 + 207 um M2, logic to the DAC shifters
+cw_c0b C0B VSS 0.067p                    $ 244 um M3 + 207 um M2, logic to the DAC shifters
+cw_c1 C1 VSS 0.066p                      $ 237 um M3 + 207 um M2, logic to the DAC shifters
+cw_c1b C1B VSS 0.066p                    $ 237 um M3 + 207 um M2, logic to the DAC shifters
+cw_c2 C2 VSS 0.065p                      $ 230 um M3 + 207 um M2, logic to the DAC shifters
+cw_c2b C2B VSS 0.065p                    $ 230 um M3 + 207 um M2, logic to the DAC shifters
+cw_c3 C3 VSS 0.064p                      $ 222 um M3 + 207 um M2, logic to the DAC shifters
+cw_c3b C3B VSS 0.064p                    $ 222 um M3 + 207 um M2, logic to the DAC shifters
+cw_c4 C4 VSS 0.063p                      $ 215 um M3 + 207 um M2, logic to the DAC shifters
+cw_c4b C4B VSS 0.063p                    $ 215 um M3 + 207 um M2, logic to the DAC shifters
+cw_c5 C5 VSS 0.062p                      $ 208 um M3 + 207 um M2, logic to the DAC shifters
+cw_c5b C5B VSS 0.062p                    $ 208 um M3 + 207 um M2, logic to the DAC shifters
+cw_c6 C6 VSS 0.061p                      $ 201 um M3 + 207 um M2, logic to the DAC shifters
+cw_c6b C6B VSS 0.061p                    $ 201 um M3 + 207 um M2, logic to the DAC shifters
+cw_c7 C7 VSS 0.060p                      $ 194 um M3 + 207 um M2, logic to the DAC shifters
+cw_c7b C7B VSS 0.060p                    $ 194 um M3 + 207 um M2, logic to the DAC shifters
+cw_c8 C8 VSS 0.059p                      $ 186 um M3 + 207 um M2, logic to the DAC shifters
+cw_c8b C8B VSS 0.059p                    $ 186 um M3 + 207 um M2, logic to the DAC shifters
+cw_c9 C9 VSS 0.058p                      $ 179 um M3 + 207 um M2, logic to the DAC shifters
+cw_c9b C9B VSS 0.058p                    $ 179 um M3 + 207 um M2, logic to the DAC shifters
 cw_ph1n PH1N VSS 0.026p                  $ 81 um M3 + 90 um M2, logic to the shared drives
 cw_ph1nb PH1NB VSS 0.026p                $ 81 um M3 + 90 um M2, logic to the shared drives
 cw_ph2 PH2 VSS 0.026p                    $ 81 um M3 + 90 um M2, logic to the shared drives
@@ -185,26 +185,26 @@ cw_top7 top7 VSS 0.010p                  $ 8 um M3 + 54 um M2, shifter to path a
 cw_bot7 bot7 VSS 0.010p                  $ 11 um M3 + 54 um M2, shifter to path and drive
 cw_hsmp7 hsmp7 VSS 0.006p                $ 40 um M3, inside the drive strip
 cw_hxfrb7 hxfrb7 VSS 0.006p              $ 40 um M3, inside the drive strip
-cw_hc0 hc0 VSS 0.009p                    $ 63 um M3, shifter to its DAC switches
-cw_hcb0 hcb0 VSS 0.009p                  $ 63 um M3, shifter to its DAC switches
-cw_hc1 hc1 VSS 0.007p                    $ 49 um M3, shifter to its DAC switches
-cw_hcb1 hcb1 VSS 0.007p                  $ 49 um M3, shifter to its DAC switches
-cw_hc2 hc2 VSS 0.005p                    $ 34 um M3, shifter to its DAC switches
-cw_hcb2 hcb2 VSS 0.005p                  $ 34 um M3, shifter to its DAC switches
-cw_hc3 hc3 VSS 0.003p                    $ 20 um M3, shifter to its DAC switches
-cw_hcb3 hcb3 VSS 0.003p                  $ 20 um M3, shifter to its DAC switches
-cw_hc4 hc4 VSS 0.001p                    $ 5 um M3, shifter to its DAC switches
-cw_hcb4 hcb4 VSS 0.001p                  $ 5 um M3, shifter to its DAC switches
-cw_hc5 hc5 VSS 0.001p                    $ 9 um M3, shifter to its DAC switches
-cw_hcb5 hcb5 VSS 0.001p                  $ 9 um M3, shifter to its DAC switches
-cw_hc6 hc6 VSS 0.003p                    $ 23 um M3, shifter to its DAC switches
-cw_hcb6 hcb6 VSS 0.003p                  $ 23 um M3, shifter to its DAC switches
-cw_hc7 hc7 VSS 0.005p                    $ 38 um M3, shifter to its DAC switches
-cw_hcb7 hcb7 VSS 0.005p                  $ 38 um M3, shifter to its DAC switches
-cw_hc8 hc8 VSS 0.007p                    $ 52 um M3, shifter to its DAC switches
-cw_hcb8 hcb8 VSS 0.007p                  $ 52 um M3, shifter to its DAC switches
-cw_hc9 hc9 VSS 0.010p                    $ 67 um M3, shifter to its DAC switches
-cw_hcb9 hcb9 VSS 0.010p                  $ 67 um M3, shifter to its DAC switches
+cw_hc0 hc0 VSS 0.018p                    $ 126 um M3, shifter to its DAC switches
+cw_hcb0 hcb0 VSS 0.018p                  $ 126 um M3, shifter to its DAC switches
+cw_hc1 hc1 VSS 0.014p                    $ 97 um M3, shifter to its DAC switches
+cw_hcb1 hcb1 VSS 0.014p                  $ 97 um M3, shifter to its DAC switches
+cw_hc2 hc2 VSS 0.010p                    $ 68 um M3, shifter to its DAC switches
+cw_hcb2 hcb2 VSS 0.010p                  $ 68 um M3, shifter to its DAC switches
+cw_hc3 hc3 VSS 0.006p                    $ 40 um M3, shifter to its DAC switches
+cw_hcb3 hcb3 VSS 0.006p                  $ 40 um M3, shifter to its DAC switches
+cw_hc4 hc4 VSS 0.002p                    $ 11 um M3, shifter to its DAC switches
+cw_hcb4 hcb4 VSS 0.002p                  $ 11 um M3, shifter to its DAC switches
+cw_hc5 hc5 VSS 0.003p                    $ 18 um M3, shifter to its DAC switches
+cw_hcb5 hcb5 VSS 0.003p                  $ 18 um M3, shifter to its DAC switches
+cw_hc6 hc6 VSS 0.007p                    $ 47 um M3, shifter to its DAC switches
+cw_hcb6 hcb6 VSS 0.007p                  $ 47 um M3, shifter to its DAC switches
+cw_hc7 hc7 VSS 0.011p                    $ 76 um M3, shifter to its DAC switches
+cw_hcb7 hcb7 VSS 0.011p                  $ 76 um M3, shifter to its DAC switches
+cw_hc8 hc8 VSS 0.015p                    $ 104 um M3, shifter to its DAC switches
+cw_hcb8 hcb8 VSS 0.015p                  $ 104 um M3, shifter to its DAC switches
+cw_hc9 hc9 VSS 0.019p                    $ 133 um M3, shifter to its DAC switches
+cw_hcb9 hcb9 VSS 0.019p                  $ 133 um M3, shifter to its DAC switches
 
 * switch drives
 xph VDD VSS hsmp1 hsmp2 hsmp3 hsmp5 hsmp6 hsmp7 hxfrb1 hxfrb2 hxfrb3 hxfrb5 hxfrb6 hxfrb7
@@ -318,7 +318,7 @@ cw_t3 t3 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
 cw_t4 t4 VSS 0.013p                      $ 78 um M3 + 9 um M2, ladder 2 to mux 2
 cw_tx2in tx2in VSS 0.018p                $ 117 um M3 + 5 um M2, mux to buffer
 cw_tx2 tx2 VSS 0.010p                    $ 55 um M3 + 13 um M2, buffer to bridge
-cw_vd vd VSS 0.043p                      $ 190 um M3 + 102 um M2, DAC to buffer
+cw_vd vd VSS 0.057p                      $ 190 um M3 + 190 um M2, DAC to buffer
 cw_vdb vdb VSS 0.002p                    $ 5 um M3 + 6 um M2, buffer to ladder 2
 
 * bridge, X is the sense pin itself

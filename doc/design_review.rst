@@ -31,8 +31,10 @@ First review
        Cs/Cf = 0.2 and 1.0, so 20 to 35% of parts would saturate.
      - serious
      - A start-code register (492 after reset) that a tester writes, and an offset budget of 10 LSB.
-     - ``tests/test_control.py`` shows the reach from 492 and from a written start code. The model run
-       with +-3 sigma offsets is not built yet (pending).
+     - ``tests/test_control.py`` shows the reach from 492 and from a written start code. The model's
+       reach run (``make reach``) walks plain and chopped conversions over Cs/Cf 0.2 to 1.0 with
+       +-3 sigma of offset, from 492 and from a moved start code (README). The model bench's tester
+       writes START_CODE from its own trim conversions before the INL conversions.
    * - DR3
      - Four corners and about 34 whole-circuit windows came to 290 to 410 CPU-minutes.
      - serious
@@ -44,7 +46,9 @@ First review
      - The 200 fF share capacitors were left out of the noise budget (0.78 LSB a window).
      - major
      - Csh = 1 pF per output and side; every noise term budgeted.
-     - ``share.sp`` has 1 pF per side. The noise estimate (model) is not built yet (pending).
+     - ``share.sp`` has 1 pF per side. The model bench prints each noise term per window from
+       ``.noise`` and kT/C at the corner (paths' kT/C and OTA, share, preamplifier, latch) and the code
+       noise of plain and chopped conversions (code_noise, in CI at all three corners).
    * - DR5
      - The offset budget was written at typical; at bcs the preamplifier's load and offset gave 13 to
        16 LSB against the 16 LSB row.
@@ -57,7 +61,8 @@ First review
      - major
      - Benches start from the operating point at their first code.
      - The whole-circuit harness takes its operating point at the first code, with every switch in
-       its reset state (see the design notes on the co-simulated logic).
+       its reset state (see the design notes on the co-simulated logic). The model bench prints the
+       leak after a 64-code jump into a window (``leak_64_lsb``, about 0.8 LSB, README).
    * - DR7
      - A carrier written as a sine from a slot edge reads 3 dB low, so an ideal filter gives 26.06 dB.
      - major
@@ -91,14 +96,18 @@ Second review
      - major
      - The model takes the DAC bit weights from fixed-seed mismatch samples at each corner and
        reports the worst sample's INL after trim.
-     - Not built yet: the rule stands in the model's pending row.
+     - The model bench takes the ten bit weights from each of 30 fixed-seed samples at each corner
+       (inl, in CI). The first 90 samples gave a midscale DNL sigma of 0.67 LSB, so the R-2R units
+       are now 2 um wide (design notes).
    * - DR10
      - An offset trimmed on the tester (10 pF on its pins) is wrong at any other Cp, because one LSB
        at X scales with Ctot: 10 LSB trimmed at Cp = 10 pF is 3.2 LSB at Cp = 0.
      - major
      - A polarity input that reverses both transmitters' taps and inverts the decision; one
        conversion of each polarity cancels the offset at the actual Cp.
-     - Not built yet (pending).
+     - POLARITY and the chopped conversion are in ``rtl/control.sv``, with the logic bench's cases at
+       both polarities. A window pair at polarity 1 (``window_polarity``, ``make long``) decided up at
+       714 and down at 719 at tt. The model bench prints inl with and without chopping.
    * - DR11
      - One 1.5 pF test capacitor can't separate offset from gain: a reading of 624.4 is either +10 LSB
        of offset or +1.6% of gain.
@@ -260,7 +269,8 @@ in test mode and with the interferer at several corners, and at ff_cold with a 1
        The window bench measures X against VMID_S, which the paths sample it against. In run C3
        that drift is +0.69 to +1.20 mV in the first window and -0.07 to -0.11 mV in the second
        (-0.33 LSB at worst), against +4.2 and -4.3 mV of X alone in C2. What is left is VMID_S and X
-       settling from the operating point; a model of it is in the design notes.
+       settling from the operating point, which the real-number model carries with block-run
+       parameters (window bench, ``model_x_drift_<code>_mv`` beside the transistors' figure).
    * - RV15
      - The offset bench referred its offsets through an assumed 116 uV per code at the preamplifier
        input (tt), while the two windows of run C2 gave about 102.
@@ -290,14 +300,16 @@ hand and with small scripts. Every finding changed the plan.
        walk parks where it first enters the band (400.5 against 409.6 at Cs/Cf = 0.5).
      - serious
      - A chopped conversion is two complete walks, each with its own eight-code mean.
-     - Not built yet: the polarity and the chopped conversion stand in ``signoff/pending``
-       (trim-polarity), with logic bench cases at offsets of +-10 and +-20 LSB to come.
+     - A chopped conversion is two complete walks (``rtl/control.sv``). The control's Icarus bench
+       runs plain conversions at both polarities with offsets of +-10 and +-20 LSB and chopped ones
+       against 0.5625 LSB of N, with a planted second walk left at polarity 0.
    * - DR14
      - Both walks start from one START_CODE but settle at N + delta and N - delta, so the reach from
        492 clips one of them (Cs/Cf = 1.0, delta = 20: -1.7 LSB chopped).
      - serious
      - The second walk starts from the first walk's result with the 16, 4 and 1 steps (reach +-84).
-     - Not built yet (pending, with the model's +-3 sigma reach run).
+     - The second walk starts from the first walk's mean with the 16, 4 and 1 steps. The reach run
+       (README) and the model bench's recentred START_CODE cover the first walk's reach.
    * - DR15
      - The trim points (204.8 and 614.4) lie inside the range, so the trim reaches Cs/Cf = 1.0 with a
        lever of 1.5. Judged on single noisy conversions, all 30 INL samples would hold only about 3%
@@ -305,14 +317,17 @@ hand and with small scripts. Every finding changed the plan.
      - serious
      - INL is static, taken on the model's transfer with its noise terms off. The tester's trim
        averages 16 chopped conversions in each setting.
-     - Not built yet (the model's pending row).
+     - The model bench does so: 64 ratios at Cp = 0 and 10 pF with the noise off, trimmed from 16
+       noisy chopped conversions in each setting.
    * - DR16
      - A seeded-noise model cannot agree with the noiseless transient within 0.5 LSB more than 30 to
        35% of the time, and a drift term fitted to the same run would pass for the wrong reason.
      - major
      - The agreement runs the model with its noise terms off, and its drift term comes from a model
        of the drift's cause with parameters from block runs.
-     - The locked ``model_agreement`` row reads ``window.agreement_lsb``. Not built yet (pending).
+     - The window bench's post runs the block runs and the model over the same two windows with the
+       noise off. X's drift comes from the samplers' charge, the bias resistor and the taps' dividers
+       as block runs give them.
    * - DR17
      - On the CI machine of run C2 the window bench alone takes 114 to 126 CPU-minutes, so testmode
        and the interferer can never join CI within 200.

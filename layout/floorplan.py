@@ -50,7 +50,7 @@ BLOCKS = {
     "txmux2": ([("txmux", 1)], 20, (302, 290)),
     "tx2ladder": ([("tx2ladder", 1)], 30, (385, 260)),
     "dacbuf": ([("dacbuf", 1)], 120, (420, 235)),
-    "dac": ([("dac", 1), ("lsup_bare", 10)], 180, (350, 120)),
+    "dac": ([("dac", 1), ("lsup_bare", 10)], 360, (350, 20)),
     "bias": ([("bias", 1)], 60, (560, 235)),
     "testsel": ([("phases_inv", 3), ("phases_nor", 1), ("lsup", 1)], 8, (121, 280)),
     "central": ([("phases_cmfb", 1), ("phases_drive", 2), ("phases_share", 1), ("phases_inv", 2),
