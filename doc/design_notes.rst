@@ -578,3 +578,15 @@ from its own trim conversions, as the architecture has it: the first walk agains
 gives the part's offset at polarity 0 at the tester's 10 pF, and START_CODE moves by the mean of that
 offset and the smaller one it becomes at Cp = 0, so that the first walk reaches the balance plus the
 offset over the whole range of Cs/Cf and Cp.
+
+The model bench costs more than planned
+---------------------------------------
+A run of the model bench was planned at 0.4 CPU-minutes, and M3 took 0.45 (27 s, with seven runs side
+by side). Verilator's conversions take under 2 s, so nearly all of it is the block runs (about 24 s),
+and 15 s of those are three extracted paths over 1.1 us, each with its own level shifters and drive
+(the 10-unit path on a stepped X, the 7-unit one, and a 10-unit one on a steady X for the samplers'
+charges). Hanging the two extra paths on the first path's drive ran slower (30.6 s at tt) and moved
+the samplers' charge on X from -1.67 to -1.14 fC and the path's offset by 11%, so it was not kept.
+Taking the charge from the stepped path's first period instead of a steady path would save about 5 s,
+but that period still carries the start from the operating point (-0.9 to -1.45 fC against -1.6 in
+P2), and it has not been tried.

@@ -132,6 +132,15 @@ Runs:
   wire estimates (design notes). **W8**: the window bench at the three corners at 1d7c76c, with the
   wire estimates and both test settings but before the mid taps were made stiffer.
 - **D1** to **D6**: the runs that found the cause of X's drift (design notes).
+- **M1** to **M3**: `signoff sim signoff/mirnull.toml model` at the three corners, 30 samples each and
+  nominal: M1 (519fe22 without the recentred start) and M2 (519fe22) with the DAC's 1 um units, M3 at
+  ab5e8ae with its 2 um units (design notes, "Large offsets ran the first walk out of its reach").
+- **A1**: the window bench's post at 25f9f2d, run outside signoff on the windows of C3 (tt) and C4's
+  figures at ss_hot and ff_cold, before the DAC's units were widened; an estimate of the agreement that
+  CI's own window runs replace.
+- **P1**: `signoff sim benches/long.toml window_polarity --corner tt` at ea3d865 (polarity 1).
+- **R1**: `make reach` at ab5e8ae, the model at the three corners with +-26 LSB of offset (3 times the
+  threshold_offset row's worst sigma, 8.66 LSB at ff_cold in C3).
 - **C2**: `.ci/run` on e53c03e, the last circuit without the step limit (the window at ff_cold
   stopped at 12.72 us), on a machine that ran the same decks about half as fast.
 
@@ -158,6 +167,16 @@ Runs:
 | no_clip on the drawn path alone (path_tone) | <= 0.6 V | 0.093 | 0.093 | 0.095 | C3, extracted |
 | pm_path_cm, drawn common-mode loop | >= 45 deg | 88.9 | 89.1 | 89.0 | C3, extracted |
 | DRC errors / LVS | 0 / match | 0 / match | | | C3 |
+| window pair at polarity 1, 714 / 719, mV, threshold | | -0.296 / +0.291, 716.52 (up, down) | | | P1, extracted |
+| inl, worst of 30 samples, chopped and trimmed | <= 1.5 LSB | 0.85 | 0.96 | 0.82 | M3, model |
+| the same without chopping (at Cp = 0) | | 11.3 | 11.0 | 11.9 | M3, model |
+| the same without chopping at Cp = 10 pF alone | | 1.06 | 0.98 | 0.88 | M3, model |
+| code_noise, larger of plain and chopped (estimate from .noise and kT/C) | <= 0.5 LSB | 0.32 | 0.35 | 0.31 | M3, model |
+| code noise of chopped conversions | | 0.24 | 0.24 | 0.24 | M3, model |
+| noise per window: paths kT/C, OTA, share, preamp, latch | | 0.46, 0.11, 0.32, 0.13, 0.14 | 0.48, 0.12, 0.33, 0.15, 0.22 | 0.47, 0.11, 0.33, 0.13, 0.10 | M3, model |
+| the same, total per window | | 0.61 | 0.65 | 0.60 | M3, model |
+| leak: bias of a window after a 64-code jump into it | | 0.83 LSB | 0.83 | 0.80 | M3, model |
+| model_agreement, estimate before CI | <= 0.5 LSB | 0.12 | 0.36 | 0.07 | A1, model and extracted |
 | threshold_offset, sigma over 30 seeds | <= 16 LSB | 8.01 | 7.89 | 8.66 | C3, extracted |
 | one LSB at the preamplifier's input, mean of the 30 offset samples, uV | | 111.6 | 120.9 | 102.1 | C3, extracted |
 | the same from the two windows' slope, uV per code | | 112.6 | 123.5 | 100.5 | C3, extracted |
@@ -190,6 +209,11 @@ process's own CPU time every 5 s, so each run reads up to 5 s low. The other ben
 | supply | 1.8 | 1.7 | 1.8 |
 | path_tone | 0.8 | 0.7 | 0.8 |
 
+M3 took 42.4 CPU-minutes for the model bench's 93 runs at the three corners (from `time` over the
+run, 7 runs side by side), 27 s a run, of which the block runs take about 24 s (three extracted
+paths over 1.1 us take 15 s of it) and Verilator's conversions under 2 s. That is 0.45 CPU-minutes
+a run against the 0.4 planned.
+
 The whole of C3 used 88.0 CPU-minutes with the builds, the tests, DRC, LVS and the extraction, where
 C2 used 155.5 on a machine about half as fast. L1 took 22 CPU-minutes a corner for testmode and
 for testmode_low (from `time` over each bench's three corners), 40 to 43 for each interferer run,
@@ -198,14 +222,33 @@ on 8 cores. On the machine of C2 a two-window run costs 38 to 42 CPU-minutes, so
 settings, the interferer, the stretch windows and the convert frame run through `make long` and their
 rows stay on the open list.
 
-Not built yet: the real-number model (inl, code_noise, model_agreement), the polarity input for
-chopped conversions, the logic bench around the model and the OpenROAD flow (setup_slack, hold_slack,
+The walk's reach under +-3 sigma of offset, as the worst error over Cs/Cf 0.2 to 1.0 at Cp = 10 pF
+against the balance (chopped) or the balance moved by the offset (plain), in LSB (R1, model). From 492
+one walk runs out of reach at one end of the range, and chopping halves the error but cannot mend it.
+A START_CODE moved by the offset leaves only the loop's limit cycle.
+
+| start, offset | plain tt / ss_hot / ff_cold | chopped tt / ss_hot / ff_cold |
+|---|---|---|
+| 492, +26 LSB | 10.1 / 10.1 / 10.1 | 5.2 / 5.2 / 5.2 |
+| 492, -26 LSB | 8.4 / 8.2 / 8.5 | 4.7 / 4.2 / 4.7 |
+| 518, +26 LSB | 1.15 / 1.29 / 1.21 | 0.48 / 0.72 / 0.44 |
+| 466, -26 LSB | 0.81 / 0.81 / 0.92 | 0.48 / 0.72 / 0.44 |
+
+The model's inl misses at first: with the DAC's 1 um units and a start at 492, two of 90 samples (M1:
+2.06 and 2.29 LSB, both at Cs/Cf = 1.0); with the tester's recentred start, one (M2: 1.55 LSB at
+ss_hot, near code 512); with 2 um units, none (M3). The polarity run P1 shows that the decisions keep
+their sense at polarity 1, with the threshold 0.1 LSB from C3's at polarity 0 (different runs, so the
+part of the error that chopping removes is not measured by them). The L1 runs predate the 2 um DAC
+units and their wire estimates, which moved the DAC's code lines by up to 8 fF.
+
+Not built yet: the logic bench around the model and the OpenROAD flow (setup_slack, hold_slack,
 route_clean). Each stands in `signoff/pending` with its reason, as does every row above that CI does
 not run.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with pytest,
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator 5 (for the model
+bench's conversions; `make model`), Python 3 with pytest,
 KLayout (with the kit's PCells), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. gdstk 1.0.2 comes from PyPI into a virtual environment
 under `build/layout/`, which `make layout` and `.ci/run` create. Only a `signoff run`
@@ -227,9 +270,9 @@ Run the tests, the whole sign-off and the list of open items, as CI does:
 transistor's fingers joined, `build/layout/path_extracted.spice`). `make check` runs both first.
 
 `make long` runs the whole-circuit benches that CI has no CPU time for (testmode in both settings,
-the stretch windows, both interferer benches and the convert-mode frame), at typical unless `CORNER` names others.
+the stretch windows, the window pair at polarity 1, both interferer benches and the convert-mode frame), at typical unless `CORNER` names others.
 `make crossings` runs each block's short bench at the crossings of the corner ranges, which
-`doc/crossings.rst` tables.
+`doc/crossings.rst` tables. `make reach` runs the model's reach run with +-3 sigma of offset.
 
 ## Layout of the repository
 
@@ -237,6 +280,7 @@ the stretch windows, both interferer benches and the convert-mode frame), at typ
 |---|---|
 | `circuits/` | one subcircuit per block, hand-written SPICE; `frontend.sp` is the analog top |
 | `rtl/` | `control.sv`, the conversion control and switch-line decoder |
+| `model/` | the real-number model and its testbench, the block runs that give its parameters, and the model bench |
 | `layout/` | the drawn path (`path.py`, gdstk), its PCells (`devices.py`), the snapshot and the finger joining of its extraction, and the front end's floorplan with its wire estimates (`floorplan.py`) |
 | `benches/` | ngspice decks, the whole-circuit harness, the d_cosim wrapper and `figures.py` |
 | `signoff/` | the sign-off configurations (whole circuit, drawn path), the locked limits and the open items |
