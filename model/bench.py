@@ -115,12 +115,31 @@ def run_model(command, parameters, jobs, workdir):
     return parse_results(result_file.read_text(), jobs)
 
 
+def deck_header(deck, header):
+    """The corner's header lines of a deck that signoff ran, ahead of its cells, written to header.
+
+    A deck bench's post is given SIGNOFF_HEADER, but the file is not written for a deck, whose run.sp
+    carries the same lines (models, options, temperature and parameters) ahead of '.include cells.spice'.
+    """
+    lines = Path(deck).read_text().splitlines()
+    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if len(ends) != 1 or not any(line.lower().startswith(".lib ") for line in lines[:ends[0]]):
+        raise ValueError(f"{deck} has no header ahead of one '.include cells.spice'")
+    Path(header).write_text("\n".join(lines[1:ends[0]]) + "\n")
+    return header
+
+
 def block_parameters(workdir):
     import blocks
     Path(workdir).mkdir(parents=True, exist_ok=True)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    if not Path(header).exists():
+        deck = Path(os.environ.get("SIGNOFF_DIR", "")) / "run.sp"
+        if not deck.exists():
+            raise RuntimeError(f"neither {header} nor {deck} exists")
+        header = deck_header(deck, Path(workdir) / "header.spice")
     figures = blocks.run_blocks(header, netlist, workdir)
     sample = bool(os.environ.get("SIGNOFF_SEED", ""))
     return model_parameters.from_blocks(figures, sample=sample), figures

@@ -264,6 +264,22 @@ def test_noise_figures_take_the_larger_mode():
         bench.noise_figures(runs[1:])
 
 
+# the corner's header of a deck bench's post
+
+def test_deck_header_takes_the_lines_ahead_of_the_cells(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt\n.lib /kit/cornerMOShv.lib mos_tt\n.temp 27\n.param vdd=3.3\n"
+                    ".include cells.spice\n.param code1=714\n.end\n")
+    header = bench.deck_header(deck, tmp_path / "header.spice")
+    assert header.read_text().splitlines() == [".lib /kit/cornerMOShv.lib mos_tt", ".temp 27", ".param vdd=3.3"]
+    deck.write_text("* run at tt\n.temp 27\n.include cells.spice\n")
+    with pytest.raises(ValueError):
+        bench.deck_header(deck, tmp_path / "header.spice")
+    deck.write_text("* run at tt\n.lib /kit/a.lib mos_tt\n.include cells.spice\n.include cells.spice\n")
+    with pytest.raises(ValueError):
+        bench.deck_header(deck, tmp_path / "header.spice")
+
+
 # results of a model run
 
 def test_parse_results_refuses_missing_garbled_and_repeated_jobs():
