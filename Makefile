@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/mirnull.toml
 CORNER  ?= tt
 
-.PHONY: all rtl model layout extract floorplan test window long reach crossings signoff check pending clean
+.PHONY: all rtl model layout extract floorplan flow test window long reach crossings signoff check pending clean
 
 all: rtl
 
@@ -58,6 +58,10 @@ build/layout/path_extracted.spice: build/layout/path.gds layout/merge_fingers.py
 # wire estimates: the floorplan's tables for the docs, and its values against the decks
 floorplan:
 	python3 layout/floorplan.py --tables doc/floorplan_tables.rst --check circuits/frontend.sp benches/drive.sp
+
+# the control through the stock ORFS flow, routed and timed at the slow and fast corners (under build/flow)
+flow:
+	python3 flow/flow.py
 
 # one whole-circuit window at a corner, printing the decisions
 window: rtl
