@@ -8,17 +8,17 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # floorplan
-# The die is set by the 130-odd pins along its edge rather than by the cells, so the core is
-# given room and a low density.
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.55
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.65
 
 # repair at both corners
+# A hold margin of 0.1 ns left 0.07 ns at the fast corner once derated; 0.25 ns leaves about 0.2 ns
+# for sign-off's own parasitics, at the cost of about 100 more hold buffers.
 export CORNERS           = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.25
 
-# The platform's tracks miss the cells' 0.48 by 0.42 um grid, and its layer adjustment leaves the
-# global router too little margin; both run-time copies fix that.
+# The platform's tracks miss the cells' 0.48 by 0.42 um grid, so run-time copies of its track and
+# global routing scripts put Metal1 to Metal5 on that grid, with a layer adjustment of 0.3.
 export MAKE_TRACKS   = $(RUN_PLATFORM)/make_tracks.tcl
 export FASTROUTE_TCL = $(RUN_PLATFORM)/fastroute.tcl
 

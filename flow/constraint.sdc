@@ -21,9 +21,9 @@ set_input_delay -clock CLK -min 1.0 [get_ports DEC]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
 
 # level shifter inputs
-# Every output drives one lsup input, a pair of 8 by 0.45 um thick-oxide gates (about 20 fF)
-# with its wire. The phases block times its edges from CLK, so the lines must settle 5 ns ahead
-# of the next edge.
+# Every output drives one lsup input, an 8 by 0.45 um thick-oxide gate (about 20 fF), and its
+# wire. The analog side has no clock of its own, so the 5 ns budget stands for lsup and
+# the phases block settling before the next edge.
 set_load 0.03 [all_outputs]
 set_output_delay -clock CLK -max 5.0 [all_outputs]
 set_output_delay -clock CLK -min 0.0 [all_outputs]
