@@ -48,12 +48,13 @@ all outputs                  5               lsup and the phase logic before the
 Results
 -------
 
-Run F3 is the ``flow`` bench through ``signoff sim`` at tt on the RTL of main at d657119, with the
-committed flow files. Run F2 was the same with a core utilisation of 30%, a placement density of 0.55
-and a hold margin of 0.1 ns.
+Run F4 is the ``flow`` bench through ``signoff sim`` at tt at commit 693aa47 (the RTL of main at
+d657119). Run F3 was the same before comments changed in the SDC and the flow configuration, and gave
+the same figures in 4.9 CPU-minutes. Run F2 was the same with a core utilisation of 30%, a placement
+density of 0.55 and a hold margin of 0.1 ns.
 
 ====================  ======================================  =============================
-figure                run F3                                  run F2
+figure                run F4                                  run F2
 ====================  ======================================  =============================
 cells (without fill)  1356 (125 registers, 200 hold buffers)  1244 (91 hold buffers)
 die                   212 um by 212 um, 63% utilised          252 um by 252 um, 37%
@@ -61,11 +62,11 @@ setup slack           39.807 ns (slow, DEC to code)           40.277 ns
 hold slack            0.215 ns (fast, LATCH to LATCH_N)       0.070 ns (fast, slot to SLOT)
 route violations      0                                       0
 antenna violations    0                                       0
-CPU                   4.9 CPU-minutes                         5.1 CPU-minutes
-wall time             3.4 minutes                             3.7 minutes
+CPU                   5.1 CPU-minutes                         5.1 CPU-minutes
+wall time             3.6 minutes                             3.7 minutes
 ====================  ======================================  =============================
 
-Detailed routing takes most of the CPU (2.8 of 4.9 CPU-minutes in run F3), in four iterations that
+Detailed routing takes most of the CPU (3.0 of 5.1 CPU-minutes in run F4), in four iterations that
 leave 276, 73, 48 and then no violations. CPU time depends on the load of the machine. Run F1, which was
 F2's flow run by ``flow/flow.py`` alone while fewer other jobs ran, took 3.8 CPU-minutes with identical
 figures.

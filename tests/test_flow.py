@@ -126,3 +126,24 @@ def test_platform_without_adjustment(tmp_path):
     (source / "make_tracks.tcl").write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48\n")
     with pytest.raises(flow.FlowError, match="Metal1 to Metal5"):
         flow.write_platform_copies(source, tmp_path / "copy")
+
+
+# a flow that can't run
+def test_no_flow_home_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["flow.py", "--no-flow"])
+    assert flow.main() == 1
+    assert "holds no ORFS Makefile" in capsys.readouterr().err
+
+
+def test_missing_result_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="run the flow first"):
+        flow.check_fresh(tmp_path)
+
+
+def test_stale_result_fails(tmp_path):
+    routed = tmp_path / "6_final.v"
+    routed.write_text("module control;\nendmodule\n")
+    os.utime(routed, (0, 0))
+    with pytest.raises(flow.FlowError, match="older than control.sv"):
+        flow.check_fresh(tmp_path)
