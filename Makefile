@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/mirnull.toml
 CORNER  ?= tt
 
-.PHONY: all rtl model layout extract floorplan test window long reach crossings signoff check pending clean
+.PHONY: all rtl model layout extract floorplan datasheet test window long reach crossings signoff check pending clean
 
 all: rtl
 
@@ -54,6 +54,22 @@ extract: build/layout/path_extracted.spice
 build/layout/path_extracted.spice: build/layout/path.gds layout/merge_fingers.py
 	$(SIGNOFF) extract layout/extract.toml path
 	python3 layout/merge_fingers.py build/extracted/path.spice $@
+
+# the datasheet's tables and plots from one sign-off run's values.csv and the model's parameters at each
+# corner; RUN names that run in every caption (e.g. VALUES=... PARAMETERS=.../parameters_{corner}.txt RUN=C5)
+VALUES      ?= build/signoff/mirnull/spec/values.csv
+PARAMETERS  ?= build/signoff/mirnull/spec/model/{corner}/inl/parameters.txt
+RUN         ?= $(shell git rev-parse --short HEAD)
+PLOT_VENV   := build/datasheet/venv
+
+$(PLOT_VENV)/.matplotlib:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib==3.11.2
+	touch $@
+
+datasheet: model $(PLOT_VENV)/.matplotlib
+	$(PLOT_VENV)/bin/python3 model/datasheet.py --values $(VALUES) --parameters '$(PARAMETERS)' --run '$(RUN)' \
+	  --out doc/datasheet
 
 # wire estimates: the floorplan's tables for the docs, and its values against the decks
 floorplan:

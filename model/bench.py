@@ -64,7 +64,14 @@ def window_job(number, ratio, cp, code1, code2, test=0, low=0, polarity=0):
     return f"window {number} {ratio:.9f} {cp:.6e} {test} {low} {polarity} {code1} {code2}"
 
 
-RESULT_KEYS = {"convert": {"result", "walk1", "frames"}, "window": {"output_1", "output_2", "drift_1", "drift_2"}}
+def tone_job(number, ratio, cp, code, amplitude, hz, phase, windows=1):
+    """Windows at code with a line tone of amplitude (V peak) through Cp, phase in rad at the first edge;
+    the result is the last window's output."""
+    return f"tone {number} {ratio:.9f} {cp:.6e} {code} {amplitude:.9e} {hz:.9e} {phase:.9f} {windows}"
+
+
+RESULT_KEYS = {"convert": {"result", "walk1", "frames"}, "window": {"output_1", "output_2", "drift_1", "drift_2"},
+               "tone": {"output"}}
 
 
 def parse_results(text, jobs):

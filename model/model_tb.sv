@@ -3,6 +3,7 @@
 // Runs the control and the real-number model through a list of jobs, one line each:
 //   convert ID RATIO CP TEST LOW CHOP POLARITY START_CODE NOISE SEED OFFSET
 //   window  ID RATIO CP TEST LOW POLARITY CODE1 CODE2
+//   tone    ID RATIO CP CODE AMPLITUDE HZ PHASE WINDOWS
 // and writes one result line per job. Every job starts from the operating point at its first code.
 
 module model_tb;
@@ -94,8 +95,8 @@ module model_tb;
   endtask
 
   integer jobs, results, got, id, test, low, chop_in, polarity_in, first, code1, code2, noise, seed;
-  integer limit;
-  real ratio, cp, offset, out1, out2;
+  integer limit, count;
+  real ratio, cp, offset, out1, out2, amplitude, hz, phase;
   string kind, path_in, path_out, path_parameters;
 
   initial begin
@@ -165,6 +166,28 @@ module model_tb;
         $fwrite(results, "window %0d output_1 %.9e output_2 %.9e drift_1 %.9e drift_2 %.9e\n", id, out1, out2,
                 drift_sum[1] / drift_count[1] - drift_sum[0] / drift_count[0],
                 drift_sum[3] / drift_count[3] - drift_sum[2] / drift_count[2]);
+
+      end else if (kind == "tone") begin
+        // Windows in hold mode with the line tone through Cp, reporting the last. The tone starts with
+        // the job, and its start leaves a transient on X that decays over a few windows.
+        got = $fscanf(jobs, "%d %f %f %d %f %f %f %d\n", id, ratio, cp, code1, amplitude, hz, phase, count);
+        if (got != 8 || count < 1) $fatal(1, "model_tb: tone job %0d unreadable", id);
+        mode = 1'b0;
+        chop = 1'b0;
+        polarity = 1'b0;
+        code_in = code1[9:0];
+        loop.tone_amp = amplitude;
+        loop.tone_hz = hz;
+        loop.tone_phase = phase;
+        begin_job(ratio, cp, 0, 0, 0, 1, 0.0, 1'b0);
+        repeat (count) begin
+          @(posedge latch);
+          @(negedge clk);
+          #1;
+        end
+        out1 = loop.window_out;
+        loop.tone_amp = 0.0;
+        $fwrite(results, "tone %0d output %.9e\n", id, out1);
 
       end else begin
         $fatal(1, "model_tb: unknown job kind %s", kind);
