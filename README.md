@@ -139,6 +139,12 @@ Runs:
   figures at ss_hot and ff_cold, before the DAC's units were widened; an estimate of the agreement that
   CI's own window runs replace.
 - **P1**: `signoff sim benches/long.toml window_polarity --corner tt` at ea3d865 (polarity 1).
+- **L2**: `signoff sim signoff/mirnull.toml logic --corner tt` at 78f279b, the logic bench around
+  the ideal model (plain and chopped conversions over Cs/Cf 0.2 to 1.0 at Cp = 0 and 10 pF, both
+  polarities with offsets, hold mode, both test settings, a written START_CODE, resets in the middle
+  of a conversion and both ends of the DAC).
+- **F4**: `signoff sim signoff/mirnull.toml flow` at 693aa47, the control through the kit's stock
+  OpenROAD flow on sg13g2_stdcell at 16 MHz (1356 cells, `doc/logic_flow.rst`).
 - **R1**: `make reach` at ab5e8ae, the model at the three corners with +-26 LSB of offset (3 times the
   threshold_offset row's worst sigma, 8.66 LSB at ff_cold in C3).
 - **C2**: `.ci/run` on e53c03e, the last circuit without the step limit (the window at ff_cold
@@ -186,7 +192,10 @@ Runs:
 | pm_ota | >= 60 deg | 91.6 | 91.3 | 91.2 | C3 |
 | pm_ota_cm | >= 45 deg | 96.4 | 96.3 | 96.9 | C3 |
 | bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C3 |
-| logic_reset | 0 | 0 | | | C3 |
+| logic_reset (the control's bench and the bench around the model) | 0 | 0 | | | L2 |
+| logic_bench, failed checks of the bench around the model | 0 | 0 (94 jobs) | | | L2 |
+| setup_slack / hold_slack, worst of slow and fast with 5% derate | >= 0 ns | 39.807 / 0.215 | | | F4, routed |
+| route_clean | 0 | 0 | | | F4, routed |
 
 The whole-circuit decks use trapezoidal integration, reltol 1e-3, chgtol 1e-15, rshunt 1e12, KLU and a
 1 ns step limit. With the limit every whole-circuit run of C3, W7, W8 and L1 reached its end, and no
@@ -241,16 +250,17 @@ their sense at polarity 1, with the threshold 0.1 LSB from C3's at polarity 0 (d
 part of the error that chopping removes is not measured by them). The L1 runs predate the 2 um DAC
 units and their wire estimates, which moved the DAC's code lines by up to 8 fF.
 
-Not built yet: the logic bench around the model and the OpenROAD flow (setup_slack, hold_slack,
-route_clean). Each stands in `signoff/pending` with its reason, as does every row above that CI does
-not run.
+Every row above that CI does not run stands in `signoff/pending` with its reason. The datasheet
+(`doc/datasheet.rst`) gives the IP's use, its tables and its main curves, which `make datasheet`
+makes from one run's `spec/values.csv` and the model.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator 5 (for the model
 bench's conversions; `make model`), Python 3 with pytest,
-KLayout (with the kit's PCells), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. gdstk 1.0.2 comes from PyPI into a virtual environment
+KLayout (with the kit's PCells), Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with
+Yosys, OpenROAD and OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. gdstk 1.0.2 comes from PyPI into a virtual environment
 under `build/layout/`, which `make layout` and `.ci/run` create. Only a `signoff run`
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list
 of open items in `signoff/pending`.
@@ -264,6 +274,11 @@ threshold:
 Run the tests, the whole sign-off and the list of open items, as CI does:
 
     make check
+
+`make datasheet VALUES=... PARAMETERS=... RUN=...` writes the datasheet's tables and plots under
+`doc/datasheet/` from a run's `values.csv` and the model's parameters at each corner; matplotlib
+comes from PyPI into a virtual environment under `build/datasheet/`. `make flow` runs the control
+through OpenROAD (`flow/flow.py`).
 
 `make layout` draws the path into `build/layout/path.gds` and `doc/path_layout.png`, and
 `make extract` writes the netlist that every bench simulates (Magic's extraction with each
@@ -280,9 +295,10 @@ the stretch windows, the window pair at polarity 1, both interferer benches and 
 |---|---|
 | `circuits/` | one subcircuit per block, hand-written SPICE; `frontend.sp` is the analog top |
 | `rtl/` | `control.sv`, the conversion control and switch-line decoder |
+| `flow/` | the control's run through the kit's stock OpenROAD flow: script, configuration, constraints and corner timing |
 | `model/` | the real-number model and its testbench, the block runs that give its parameters, and the model bench |
 | `layout/` | the drawn path (`path.py`, gdstk), its PCells (`devices.py`), the snapshot and the finger joining of its extraction, and the front end's floorplan with its wire estimates (`floorplan.py`) |
 | `benches/` | ngspice decks, the whole-circuit harness, the d_cosim wrapper and `figures.py` |
 | `signoff/` | the sign-off configurations (whole circuit, drawn path), the locked limits and the open items |
-| `tests/` | the logic testbench, tests of `figures.py` and of the finger joining, planted faults and test inputs |
-| `doc/` | design review, design notes, the floorplan, the crossings table and the layout snapshot |
+| `tests/` | the control's testbench and the logic bench around the model, tests of every measurement script, planted faults and test inputs |
+| `doc/` | datasheet (its generated tables and plots under `datasheet/`), design review, design notes, the floorplan, the logic flow, the crossings table and the layout snapshot |
