@@ -590,3 +590,20 @@ the samplers' charge on X from -1.67 to -1.14 fC and the path's offset by 11%, s
 Taking the charge from the stepped path's first period instead of a steady path would save about 5 s,
 but that period still carries the start from the operating point (-0.9 to -1.45 fC against -1.6 in
 P2), and it has not been tried.
+
+The window bench's post had no header
+-------------------------------------
+In CI run C5 every window run reached its end, but its post stopped: ngspice could not find the file
+that SIGNOFF_HEADER named. A command bench gets its corner's header as a file, while a deck bench's
+post is given the same variable but the file is not written; the deck that signoff ran (``run.sp``)
+carries the same lines ahead of ``.include cells.spice``. The post now takes them from there when the
+file is missing (``model/bench.py``, with a test), and in C6 the agreement came to 0.12, 0.37 and
+0.09 LSB at tt, ss_hot and ff_cold.
+
+The DAC fault cost as much as the model bench
+---------------------------------------------
+Planted on the inl row, the DAC fault ran the model bench's 90 mismatch samples again, 35 CPU-minutes,
+and C6 took 206.5 CPU-minutes in all against 200. The fault is now judged on the project's row
+inl_nominal, the same figure on the model bench's nominal run at each corner, which the bench makes
+for code_noise anyway. With the fault that row reads 3.79 LSB at tt (about 2.5 LSB too much on bit 9),
+against 0.53 without it.

@@ -125,6 +125,13 @@ Runs:
 - **C4**: `.ci/run` again on a clean clone of b0fc468 (the same circuit and benches, with later
   documents, the drive bench's solver option and a test clean-up), with nothing else running. It
   gave the same thresholds as C3 and used 80.5 CPU-minutes in 21.1 minutes.
+- **C5**: `.ci/run` on a clean clone of d657119: the window bench's post found no header file and
+  the window rows had no value (design notes), 188.3 CPU-minutes. **C6**: `.ci/run` on a clean clone
+  of 48064a4 (the circuit, model and benches of this README, with the logic bench and the flow),
+  with one helper's model runs beside it for a while. 273 tests passed, `signoff/mirnull.toml`
+  SIGNOFF OPEN with only the rows of `signoff/pending` open and its three planted faults caught,
+  `signoff/path.toml` SIGNOFF PASS, 206.5 CPU-minutes (from `time`) and 50.7 minutes. The DAC fault
+  was then moved to a row on the nominal run (design notes), which C7 checks.
 - **L1**: `signoff sim benches/long.toml` at 4f3b554 (the circuit of C3): testmode, testmode_low,
   interferer and convert at tt, ss_hot and ff_cold, window_stretch and interferer_4m at tt, all 14
   runs side by side on the same machine.
@@ -152,12 +159,15 @@ Runs:
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| main_tt | 1 | 1 | | | C3, extracted |
-| up_714, down_719 (latch fired, decision and sign agree) | 1 | 1, 1 | 1, 1 | 1, 1 | C3, extracted |
-| window at 714 / 719, mV | | +0.272 / -0.291 | +0.348 / -0.269 | +0.227 / -0.276 | C3, extracted |
-| threshold code (ideal 716.2) | | 716.42 | 716.82 | 716.26 | C3, extracted |
-| X's drift against VMID_S over the window at 714 / 719, mV | | +0.80 / -0.11 | +0.69 / -0.07 | +1.20 / -0.10 | C3, extracted |
-| its bias of the window at 714 / 719, LSB (estimate) | | -0.20 / +0.03 | -0.16 / +0.02 | -0.33 / +0.03 | C3, extracted |
+| main_tt | 1 | 1 | | | C6, extracted |
+| up_714, down_719 (latch fired, decision and sign agree) | 1 | 1, 1 | 1, 1 | 1, 1 | C6, extracted |
+| window at 714 / 719, mV | | +0.272 / -0.291 | +0.348 / -0.270 | +0.228 / -0.276 | C6, extracted |
+| threshold code (ideal 716.2) | | 716.41 | 716.82 | 716.26 | C6, extracted |
+| X's drift against VMID_S over the window at 714 / 719, mV | | +0.79 / -0.13 | +0.68 / -0.04 | +1.17 / -0.09 | C6, extracted |
+| its bias of the window at 714 / 719, LSB (estimate) | | -0.20 / +0.03 | -0.16 / +0.01 | -0.32 / +0.03 | C6, extracted |
+| model_agreement: the model's windows against these | <= 0.5 LSB | 0.12 | 0.37 | 0.09 | C6, model and extracted |
+| the model's window at 714 / 719, mV | | +0.259 / -0.288 | +0.303 / -0.286 | +0.219 / -0.271 | C6, model |
+| the model's drift of X against VMID_S at 714 / 719, mV | | +0.62 / -0.24 | +0.72 / -0.25 | +0.84 / -0.21 | C6, model |
 | test_up_609, test_down_620 | 1 | 1, 1 | 1, 1 | 1, 1 | L1, extracted |
 | testmode window at 609 / 620, mV | | +0.662 / -0.592 | +0.799 / -0.568 | +0.570 / -0.562 | L1, extracted |
 | testmode threshold code (ideal 614.4) | | 614.81 | 615.43 | 614.54 | L1, extracted |
@@ -174,28 +184,28 @@ Runs:
 | pm_path_cm, drawn common-mode loop | >= 45 deg | 88.9 | 89.1 | 89.0 | C3, extracted |
 | DRC errors / LVS | 0 / match | 0 / match | | | C3 |
 | window pair at polarity 1, 714 / 719, mV, threshold | | -0.296 / +0.291, 716.52 (up, down) | | | P1, extracted |
-| inl, worst of 30 samples, chopped and trimmed | <= 1.5 LSB | 0.85 | 0.96 | 0.82 | M3, model |
+| inl, worst of 30 samples, chopped and trimmed | <= 1.5 LSB | 0.85 | 0.96 | 0.82 | C6 and M3, model |
+| inl_nominal (the project's row, the nominal run) | <= 1.5 LSB | 0.53 | 0.56 | 0.52 | C6 and M3, model |
 | the same without chopping (at Cp = 0) | | 11.3 | 11.0 | 11.9 | M3, model |
 | the same without chopping at Cp = 10 pF alone | | 1.06 | 0.98 | 0.88 | M3, model |
-| code_noise, larger of plain and chopped (estimate from .noise and kT/C) | <= 0.5 LSB | 0.32 | 0.35 | 0.31 | M3, model |
+| code_noise, larger of plain and chopped (estimate from .noise and kT/C) | <= 0.5 LSB | 0.32 | 0.35 | 0.31 | C6 and M3, model |
 | code noise of chopped conversions | | 0.24 | 0.24 | 0.24 | M3, model |
 | noise per window: paths kT/C, OTA, share, preamp, latch | | 0.46, 0.11, 0.32, 0.13, 0.14 | 0.48, 0.12, 0.33, 0.15, 0.22 | 0.47, 0.11, 0.33, 0.13, 0.10 | M3, model |
 | the same, total per window | | 0.61 | 0.65 | 0.60 | M3, model |
 | leak: bias of a window after a 64-code jump into it | | 0.83 LSB | 0.83 | 0.80 | M3, model |
-| model_agreement, estimate before CI | <= 0.5 LSB | 0.12 | 0.36 | 0.07 | A1, model and extracted |
-| threshold_offset, sigma over 30 seeds | <= 16 LSB | 8.01 | 7.89 | 8.66 | C3, extracted |
+| threshold_offset, sigma over 30 seeds | <= 16 LSB | 8.01 | 7.89 | 8.66 | C6, extracted |
 | one LSB at the preamplifier's input, mean of the 30 offset samples, uV | | 111.6 | 120.9 | 102.1 | C3, extracted |
 | the same from the two windows' slope, uV per code | | 112.6 | 123.5 | 100.5 | C3, extracted |
-| supply_current at 3.3 V, 27 C | <= 5.5 mA | 3.17 | 2.81 | 3.62 | C3 |
-| pm_txbuf, 0.5 pF / 4.2 pF | >= 60 deg | 105.2 / 74.2 | 103.2 / 74.1 | 105.2 / 72.3 | C3 |
-| pm_dacbuf, code 100 / 900 | >= 60 deg | 84.7 / 83.7 | 87.6 / 86.8 | 80.2 / 79.0 | C3 |
-| pm_ota | >= 60 deg | 91.6 | 91.3 | 91.2 | C3 |
-| pm_ota_cm | >= 45 deg | 96.4 | 96.3 | 96.9 | C3 |
-| bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C3 |
-| logic_reset (the control's bench and the bench around the model) | 0 | 0 | | | L2 |
-| logic_bench, failed checks of the bench around the model | 0 | 0 (94 jobs) | | | L2 |
-| setup_slack / hold_slack, worst of slow and fast with 5% derate | >= 0 ns | 39.807 / 0.215 | | | F4, routed |
-| route_clean | 0 | 0 | | | F4, routed |
+| supply_current at 3.3 V, 27 C | <= 5.5 mA | 3.17 | 2.81 | 3.62 | C6 |
+| pm_txbuf, 0.5 pF / 4.2 pF | >= 60 deg | 105.2 / 74.2 | 103.2 / 74.1 | 105.2 / 72.3 | C6 |
+| pm_dacbuf, code 100 / 900 (the DAC's 2 um units raised it) | >= 60 deg | 88.5 / 87.5 | 90.1 / 89.2 | 85.2 / 84.0 | C6 |
+| pm_ota | >= 60 deg | 91.6 | 91.3 | 91.2 | C6 |
+| pm_ota_cm | >= 45 deg | 96.4 | 96.3 | 96.9 | C6 |
+| bias_startup | <= 20 us | 5.40 | 6.21 | 5.37 | C6 |
+| logic_reset (the control's bench and the bench around the model) | 0 | 0 | | | C6 and L2 |
+| logic_bench, failed checks of the bench around the model | 0 | 0 (94 jobs) | | | C6 and L2 |
+| setup_slack / hold_slack, worst of slow and fast with 5% derate | >= 0 ns | 39.807 / 0.215 | | | C6 and F4, routed |
+| route_clean | 0 | 0 | | | C6 and F4, routed |
 
 The whole-circuit decks use trapezoidal integration, reltol 1e-3, chgtol 1e-15, rshunt 1e12, KLU and a
 1 ns step limit. With the limit every whole-circuit run of C3, W7, W8 and L1 reached its end, and no
@@ -208,15 +218,21 @@ with the slope of the two windows within 3% at every corner. Every block bench m
 six crossings of `doc/crossings.rst`, and the drive and offset benches were run there again on the
 circuit of C3.
 
-CPU in C3 on 8 cores, one thread a run, in CPU-minutes. The figures come from polling each ngspice
-process's own CPU time every 5 s, so each run reads up to 5 s low. The other benches took under 0.2.
+CPU in C3 and C6 on 8 cores, one thread a run, in CPU-minutes. The figures come from polling each
+ngspice process's own CPU time every 5 s, so each run reads up to 5 s low. C6 ran everything side by
+side and part of it beside other work, which raises each process's CPU time on this machine (the
+window took 19.8 CPU-minutes at tt in C3 and 24.9 in C6). The other benches took under 0.2.
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| window (two windows) | 19.8 | 18.5 | 20.0 |
-| offset (30 samples) | 4.8 | 4.9 | 5.1 |
-| supply | 1.8 | 1.7 | 1.8 |
-| path_tone | 0.8 | 0.7 | 0.8 |
+| bench | C3 tt | ss_hot | ff_cold | C6 tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| window (two windows, with the post's block runs in C6) | 19.8 | 18.5 | 20.0 | 24.9 | 23.6 | 26.0 |
+| model (31 runs) | | | | 12.8 | 14.2 | 14.2 |
+| the DAC fault on inl (30 runs) | | | | 13.2 | 11.0 | 10.8 |
+| offset (30 samples) | 4.8 | 4.9 | 5.1 | 6.6 | 5.6 | 5.5 |
+| supply | 1.8 | 1.7 | 1.8 | 2.5 | 2.2 | 2.1 |
+| path_tone | 0.8 | 0.7 | 0.8 | 0.8 | 0.7 | 0.8 |
+
+The flow took about 5 CPU-minutes (F4) and the logic bench about half a minute (L2).
 
 M3 took 42.4 CPU-minutes for the model bench's 93 runs at the three corners (from `time` over the
 run, 7 runs side by side), 27 s a run, of which the block runs take about 24 s (three extracted
