@@ -128,10 +128,14 @@ Runs:
 - **C5**: `.ci/run` on a clean clone of d657119: the window bench's post found no header file and
   the window rows had no value (design notes), 188.3 CPU-minutes. **C6**: `.ci/run` on a clean clone
   of 48064a4 (the circuit, model and benches of this README, with the logic bench and the flow),
-  with one helper's model runs beside it for a while. 273 tests passed, `signoff/mirnull.toml`
+  with other model runs beside it for a while. 273 tests passed, `signoff/mirnull.toml`
   SIGNOFF OPEN with only the rows of `signoff/pending` open and its three planted faults caught,
   `signoff/path.toml` SIGNOFF PASS, 206.5 CPU-minutes (from `time`) and 50.7 minutes. The DAC fault
-  was then moved to a row on the nominal run (design notes), which C7 checks.
+  was then moved to a row on the nominal run (design notes). **C7**: `.ci/run` on a clean clone of
+  e0c55b5 (C6 with the DAC fault on inl_nominal, that row, and documents), with nothing else running:
+  287 tests passed, the same two verdicts with every planted fault caught, and every figure of
+  `values.csv` equal to C6's; 161.0 CPU-minutes in 30.3 minutes. Later commits change only
+  documents and the datasheet's generated files (made from C7's `values.csv`).
 - **L1**: `signoff sim benches/long.toml` at 4f3b554 (the circuit of C3): testmode, testmode_low,
   interferer and convert at tt, ss_hot and ff_cold, window_stretch and interferer_4m at tt, all 14
   runs side by side on the same machine.
@@ -185,7 +189,7 @@ Runs:
 | DRC errors / LVS | 0 / match | 0 / match | | | C3 |
 | window pair at polarity 1, 714 / 719, mV, threshold | | -0.296 / +0.291, 716.52 (up, down) | | | P1, extracted |
 | inl, worst of 30 samples, chopped and trimmed | <= 1.5 LSB | 0.85 | 0.96 | 0.82 | C6 and M3, model |
-| inl_nominal (the project's row, the nominal run) | <= 1.5 LSB | 0.53 | 0.56 | 0.52 | C6 and M3, model |
+| inl_nominal (the project's row, the nominal run) | <= 1.5 LSB | 0.53 | 0.56 | 0.52 | C7 and M3, model |
 | the same without chopping (at Cp = 0) | | 11.3 | 11.0 | 11.9 | M3, model |
 | the same without chopping at Cp = 10 pF alone | | 1.06 | 0.98 | 0.88 | M3, model |
 | code_noise, larger of plain and chopped (estimate from .noise and kT/C) | <= 0.5 LSB | 0.32 | 0.35 | 0.31 | C6 and M3, model |
@@ -232,7 +236,9 @@ window took 19.8 CPU-minutes at tt in C3 and 24.9 in C6). The other benches took
 | supply | 1.8 | 1.7 | 1.8 | 2.5 | 2.2 | 2.1 |
 | path_tone | 0.8 | 0.7 | 0.8 | 0.8 | 0.7 | 0.8 |
 
-The flow took about 5 CPU-minutes (F4) and the logic bench about half a minute (L2).
+The flow took about 5 CPU-minutes (F4) and the logic bench about half a minute (L2). In C7 the
+model bench took 12.4, 12.5 and 14.4 CPU-minutes at tt, ss_hot and ff_cold, and the DAC fault 1.3 in
+all, against 35 when it was judged on inl's samples (C6).
 
 M3 took 42.4 CPU-minutes for the model bench's 93 runs at the three corners (from `time` over the
 run, 7 runs side by side), 27 s a run, of which the block runs take about 24 s (three extracted
