@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -13,32 +12,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import bench as model_bench  # noqa: E402
 import parameters as model_parameters  # noqa: E402
 
 SOURCES = [ROOT / "tests" / "control_walk_tb.sv", ROOT / "rtl" / "control.sv"]
 MODEL_SOURCES = [ROOT / "tests" / "logic_model_tb.sv", ROOT / "model" / "mirnull_model.sv", ROOT / "rtl" / "control.sv"]
 
 
-def tools():
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    if not (iverilog and vvp):
-        raise RuntimeError("iverilog and vvp must be installed")
-    return iverilog, vvp
-
-
-def compile_sources(workdir, sources, name):
-    iverilog, vvp = tools()
-    Path(workdir).mkdir(parents=True, exist_ok=True)
-    compiled = Path(workdir) / name
-    run = subprocess.run([iverilog, "-g2012", "-o", str(compiled), *map(str, sources)],
-                         capture_output=True, text=True)
-    if run.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {run.stderr.strip()[-400:]}")
-    return [vvp, "-n", str(compiled)]
-
-
 def run_bench(workdir, sources=SOURCES):
-    command = compile_sources(workdir, sources, "walk.vvp")
+    command = model_bench.icarus(workdir, sources, "walk.vvp")
     run = subprocess.run(command, capture_output=True, text=True, timeout=600)
     return run.stdout
 
@@ -390,22 +372,14 @@ def run_model_bench(workdir, sources=MODEL_SOURCES, items=None):
     """(checks, failed lines, unknown output bits) of the control driving the ideal model."""
     items = with_slopes(cases() if items is None else items)
     workdir = Path(workdir)
-    command = compile_sources(workdir, sources, "logic_model.vvp")
+    command = model_bench.icarus(workdir, sources, "logic_model.vvp")
     parameters = model_parameters.ideal()
     for item in items:
         if item["kind"] == "convert":
             item["volts"] = offset_volts(parameters, item)
-    parameter_file, job_file, result_file = (workdir / name for name in ("parameters.txt", "jobs.txt", "results.txt"))
-    model_parameters.write(parameters, parameter_file)
-    job_file.write_text("\n".join(job_line(number, item, parameters) for number, item in enumerate(items)) + "\n")
-    result_file.unlink(missing_ok=True)
-    run = subprocess.run([*command, f"+parameters={parameter_file}", f"+jobs={job_file}", f"+results={result_file}"],
-                         capture_output=True, text=True, timeout=600)
-    log = run.stdout + run.stderr
-    (workdir / "logic_model.log").write_text(log)
-    if run.returncode != 0 or "FATAL" in log or "ERROR" in log or not result_file.exists():
-        raise RuntimeError(f"the model bench failed: {log.strip()[-400:]}")
-    records, unknowns = parse_model_results(result_file.read_text(), items)
+    lines = [job_line(number, item, parameters) for number, item in enumerate(items)]
+    text = model_bench.run_jobs(command, parameters, lines, workdir, log="logic_model.log", timeout=600)
+    records, unknowns = parse_model_results(text, items)
     return len(items), check_model(items, records, parameters), unknowns
 
 

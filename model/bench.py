@@ -30,17 +30,17 @@ NOISE_CONVERSIONS = 64
 START_CODE = 492
 
 
-def icarus(workdir, sources=SOURCES):
-    """The model compiled by Icarus into workdir, as the command that runs it."""
+def icarus(workdir, sources=SOURCES, name="model.vvp"):
+    """The sources compiled by Icarus into workdir, as the command that runs them."""
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     if not (iverilog and vvp):
         raise RuntimeError("iverilog and vvp must be installed")
     Path(workdir).mkdir(parents=True, exist_ok=True)
-    compiled = Path(workdir) / "model.vvp"
+    compiled = Path(workdir) / name
     run = subprocess.run([iverilog, "-g2012", "-o", str(compiled), *map(str, sources)],
                          capture_output=True, text=True)
     if run.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {run.stderr.strip()}")
+        raise RuntimeError(f"iverilog failed: {run.stderr.strip()[-400:]}")
     return [vvp, "-n", str(compiled)]
 
 
@@ -103,7 +103,8 @@ def parse_results(text, jobs):
     return [results[job] for job in wanted]
 
 
-def run_model(command, parameters, jobs, workdir):
+def run_jobs(command, parameters, jobs, workdir, log="model.log", timeout=900):
+    """Runs a testbench over job lines with a parameter file, and returns its results' text."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     parameter_file = workdir / "parameters.txt"
@@ -114,12 +115,16 @@ def run_model(command, parameters, jobs, workdir):
     result_file.unlink(missing_ok=True)
     run = subprocess.run([*command, f"+parameters={parameter_file}", f"+jobs={job_file}",
                           f"+results={result_file}"],
-                         capture_output=True, text=True, timeout=900)
-    (workdir / "model.log").write_text(run.stdout + run.stderr)
-    log = run.stdout + run.stderr
-    if run.returncode != 0 or "FATAL" in log or "ERROR" in log or not result_file.exists():
-        raise RuntimeError(f"the model run failed: {log.strip()[-400:]}")
-    return parse_results(result_file.read_text(), jobs)
+                         capture_output=True, text=True, timeout=timeout)
+    text = run.stdout + run.stderr
+    (workdir / log).write_text(text)
+    if run.returncode != 0 or "FATAL" in text or "ERROR" in text or not result_file.exists():
+        raise RuntimeError(f"the testbench run failed: {text.strip()[-400:]}")
+    return result_file.read_text()
+
+
+def run_model(command, parameters, jobs, workdir):
+    return parse_results(run_jobs(command, parameters, jobs, workdir), jobs)
 
 
 def deck_header(deck, header):
@@ -296,18 +301,17 @@ def model_bench():
     figures.update(noise_figures(noise_runs))
     figures.update(noise_terms(parameters, blocks["temp_k"]))
     figures["leak_64_lsb"] = leak_lsb(model, parameters, workdir / "leak")
-    lsb_x, _ = model_parameters.scale(parameters, 0.8743, TESTER_CP)
-    figures["offset_lsb"] = offset_lsb(parameters, lsb_x)
+    figures["offset_lsb"] = offset_lsb(parameters)
     return figures
 
 
-def offset_lsb(parameters, lsb_x):
-    """The model's threshold offset (paths, preamplifier and latch) in LSB at X."""
+def offset_lsb(parameters):
+    """The model's threshold offset (paths, preamplifier and latch) in LSB, at the window bench's setting."""
+    lsb_x, lsb_window = model_parameters.scale(parameters, 0.8743, TESTER_CP)
     gains = model_parameters.path_gains(parameters)
     at_x = parameters["path_offset"] * sum(gains) / sum(g * w for g, w in zip(gains, model_parameters.WEIGHTS))
-    lsb_x_window = model_parameters.scale(parameters, 0.8743, TESTER_CP)[1]
     return (at_x / lsb_x + (parameters["preamp_offset"] + parameters["latch_offset"] / parameters["preamp_gain"])
-            / lsb_x_window)
+            / lsb_window)
 
 
 # the walk's reach with the offset at three sigma (design review DR2)
