@@ -101,7 +101,6 @@ module mirnull_model (
   input  logic [5:0]  PATH_SAMP,
   input  logic [5:0]  PATH_XFER,
   input  logic        EMPTY,
-  input  logic        SHARE,
   input  logic        LATCH,
   input  logic        LOW_SETTING,
   output logic        DEC

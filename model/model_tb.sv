@@ -37,7 +37,7 @@ module model_tb;
 
   mirnull_model loop (
     .CLK(clk), .RST_N(rst_n), .CODE(code), .TAP(tap), .PATH_SAMP(path_samp), .PATH_XFER(path_xfer),
-    .EMPTY(empty), .SHARE(share), .LATCH(latch), .LOW_SETTING(low_setting), .DEC(dec)
+    .EMPTY(empty), .LATCH(latch), .LOW_SETTING(low_setting), .DEC(dec)
   );
 
   // 16 MHz, first rising edge 31.25 ns after the start of each job, as in the whole-circuit harness;

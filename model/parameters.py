@@ -193,7 +193,7 @@ def write(parameters, path, model=MODEL):
 
 
 def scale(parameters, ratio, cp, test=False, low=False):
-    """Window output per code and LSB at X for a setting, from the parameters (for the noise terms)."""
+    """LSB at X and the window output per code for a setting, from the parameters (for the noise terms)."""
     ctest = (parameters["cts"] + (0.0 if low else parameters["ctl"])) if test else 0.0
     cs = 0.0 if test else ratio * parameters["cf"]
     ctotal = cs + parameters["cf"] + ctest + cp + parameters["cpad"] + parameters["cwire"] + parameters["cu_x"]

@@ -43,7 +43,7 @@ module logic_model_tb;
 
   mirnull_model loop (
     .CLK(clk), .RST_N(rst_n), .CODE(code), .TAP(tap), .PATH_SAMP(path_samp), .PATH_XFER(path_xfer),
-    .EMPTY(empty), .SHARE(share), .LATCH(latch), .LOW_SETTING(low_setting), .DEC(dec)
+    .EMPTY(empty), .LATCH(latch), .LOW_SETTING(low_setting), .DEC(dec)
   );
 
   always #31.25 clk = ~clk;
