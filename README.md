@@ -134,8 +134,11 @@ Runs:
   was then moved to a row on the nominal run (design notes). **C7**: `.ci/run` on a clean clone of
   e0c55b5 (C6 with the DAC fault on inl_nominal, that row, and documents), with nothing else running:
   287 tests passed, the same two verdicts with every planted fault caught, and every figure of
-  `values.csv` equal to C6's; 161.0 CPU-minutes in 30.3 minutes. Later commits change only
-  documents and the datasheet's generated files (made from C7's `values.csv`).
+  `values.csv` equal to C6's; 161.0 CPU-minutes in 30.3 minutes. **C8**: `.ci/run` on a clean clone
+  of 2cf3ccd (C7 with the logic bench calling the model bench's compile and job runner, an unused
+  model input dropped, and documents), with nothing else running: 287 tests passed, the same two
+  verdicts with every planted fault caught, `values.csv` equal to C7's, 136.3 CPU-minutes in 26.4
+  minutes. Only this README's record of C8 came after it.
 - **L1**: `signoff sim benches/long.toml` at 4f3b554 (the circuit of C3): testmode, testmode_low,
   interferer and convert at tt, ss_hot and ff_cold, window_stretch and interferer_4m at tt, all 14
   runs side by side on the same machine.
@@ -222,23 +225,22 @@ with the slope of the two windows within 3% at every corner. Every block bench m
 six crossings of `doc/crossings.rst`, and the drive and offset benches were run there again on the
 circuit of C3.
 
-CPU in C3 and C6 on 8 cores, one thread a run, in CPU-minutes. The figures come from polling each
-ngspice process's own CPU time every 5 s, so each run reads up to 5 s low. C6 ran everything side by
-side and part of it beside other work, which raises each process's CPU time on this machine (the
-window took 19.8 CPU-minutes at tt in C3 and 24.9 in C6). The other benches took under 0.2.
+CPU in C8 (and C6 for comparison) on 8 cores, one thread a run, in CPU-minutes. The figures come
+from polling each ngspice process's own CPU time every 5 s, so each run reads up to 5 s low. C6 ran
+part of its time beside other work, which raises each process's CPU time on this machine (the window
+took 21.1 CPU-minutes at tt in C8 and 24.9 in C6). The other benches took under 0.2.
 
-| bench | C3 tt | ss_hot | ff_cold | C6 tt | ss_hot | ff_cold |
+| bench | C8 tt | ss_hot | ff_cold | C6 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| window (two windows, with the post's block runs in C6) | 19.8 | 18.5 | 20.0 | 24.9 | 23.6 | 26.0 |
-| model (31 runs) | | | | 12.8 | 14.2 | 14.2 |
-| the DAC fault on inl (30 runs) | | | | 13.2 | 11.0 | 10.8 |
-| offset (30 samples) | 4.8 | 4.9 | 5.1 | 6.6 | 5.6 | 5.5 |
-| supply | 1.8 | 1.7 | 1.8 | 2.5 | 2.2 | 2.1 |
-| path_tone | 0.8 | 0.7 | 0.8 | 0.8 | 0.7 | 0.8 |
+| window (two windows, with the post's block runs) | 21.1 | 19.4 | 21.9 | 24.9 | 23.6 | 26.0 |
+| model (31 runs) | 10.1 | 9.8 | 10.5 | 12.8 | 14.2 | 14.2 |
+| the DAC fault (C8: inl_nominal, 1 run; C6: inl, 30 runs) | 0.4 | 0.4 | 0.4 | 13.2 | 11.0 | 10.8 |
+| offset (30 samples) | 5.1 | 4.4 | 4.5 | 6.6 | 5.6 | 5.5 |
+| supply | 1.7 | 1.7 | 1.9 | 2.5 | 2.2 | 2.1 |
+| path_tone | 0.7 | 0.7 | 0.7 | 0.8 | 0.7 | 0.8 |
 
-The flow took about 5 CPU-minutes (F4) and the logic bench about half a minute (L2). In C7 the
-model bench took 12.4, 12.5 and 14.4 CPU-minutes at tt, ss_hot and ff_cold, and the DAC fault 1.3 in
-all, against 35 when it was judged on inl's samples (C6).
+The flow took 3.8 CPU-minutes in C8 (its own count) and the logic bench about half a minute (L2).
+The whole of C8 came to 136.3 CPU-minutes, of which ngspice took 115.9 by these polls.
 
 M3 took 42.4 CPU-minutes for the model bench's 93 runs at the three corners (from `time` over the
 run, 7 runs side by side), 27 s a run, of which the block runs take about 24 s (three extracted
