@@ -138,7 +138,8 @@ Runs:
   of 2cf3ccd (C7 with the logic bench calling the model bench's compile and job runner, an unused
   model input dropped, and documents), with nothing else running: 287 tests passed, the same two
   verdicts with every planted fault caught, `values.csv` equal to C7's, 136.3 CPU-minutes in 26.4
-  minutes. Only this README's record of C8 came after it.
+  minutes. Only this README's record of C8 and the CPU figure in `signoff/pending`'s cpu-budget reason
+  came after it.
 - **L1**: `signoff sim benches/long.toml` at 4f3b554 (the circuit of C3): testmode, testmode_low,
   interferer and convert at tt, ss_hot and ff_cold, window_stretch and interferer_4m at tt, all 14
   runs side by side on the same machine.
