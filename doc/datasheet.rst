@@ -2,10 +2,13 @@ Mirnull datasheet
 =================
 
 Mirnull is a capacitance-to-digital front end on IHP SG13G2. It measures the ratio of an off-chip
-sensing capacitor Cs to an on-chip 2 pF cap_cmim Cf to 10 bits, and it keeps doing so while a large
-interferer rides on the sensor line. It is meant for sensors that sit beside motor drives and long
-harnesses, where a charge amplifier on a virtual ground would saturate on the tone that the line's
-capacitance Cp conducts.
+sensing capacitor Cs to an on-chip 2 pF cap_cmim Cf to 10 bits. It is meant for sensors that sit
+beside motor drives and long harnesses, where a charge amplifier on a virtual ground would saturate on
+the tone that the line's capacitance Cp conducts. Here a tone of up to 1.6 Vpp clips no integrator,
+and each window rejects it (29 dB at 2.6 MHz against an equal carrier). The conversions keep their
+10 bits only while the tone left in a window is small against one LSB, though. A 1.6 Vpp tone at
+2.6 MHz through 10 pF leaves about 220 LSB, and every window then decides as the tone dictates
+(see Interferer rejection).
 
 A charge-balanced bridge holds the sensor's sense node X at a null. Transmitter TX1 drives Cs with an
 eight-step pseudo-sine (0, +-0.7 and +-1 times 0.5 V about 1.0 V) at 2 MHz, and TX2 drives Cf with the
@@ -34,6 +37,12 @@ Using Mirnull
 -------------
 
 The sensor goes between TXS and SENSE, and its line capacitance Cp (up to 10 pF) hangs on SENSE.
+TXS should carry only Cs and its own pad. TX1's stability is shown with 0.5 pF and 4.2 pF on its
+output (pm_txbuf in the results), and 4.2 pF covers Cs up to 2 pF, the TXS pad with its ESD (about
+1 pF), the TXS switch and the wiring. A line capacitance on TXS, such as the second wire of a
+harness, is not covered. In test mode the TXS switch is open, so the tester's capacitance on TXS does
+not load TX1.
+
 After reset the control is in hold mode. To convert, MODE is set and START is pulsed. The walk starts
 at START_CODE (492 after reset) and steps the code by 64, 16, 4 and 1, four frames each. RESULT is
 then the sum of the next eight codes, so RESULT/8 is the mean code, and DONE rises when it is valid.
@@ -241,7 +250,10 @@ The tester trims each part without a sensor, as the model bench does it:
 2. Map those two means onto 204.8 and 614.4, which gives a gain and an offset. Both points lie inside
    the range, so an error at them reaches Cs/Cf = 1.0 with a lever of 1.5.
 3. From the same conversions, take the first walk's mean against the chopped result. That is the
-   part's offset at polarity 0, in codes at 10 pF.
+   part's offset at polarity 0, in codes at 10 pF. RESULT holds only the chopped mean, so the first
+   walk is read from CODE. Its mean is the sum of CODE in the 17th to 24th frames, read while LATCH
+   is high, divided by 8 (the frame at START_CODE is the first). These are the codes that RESULT sums
+   in a plain conversion.
 4. Write START_CODE = 492 + (1 + k)/2 times that offset, where k (about 0.32) is the offset's share
    left at Cp = 0. The first walk then reaches the balance plus the offset at any Cp from 0 to 10 pF.
 
@@ -277,6 +289,14 @@ Interferer rejection
 
 The window is a band-pass at 2 MHz with nulls every 125 kHz from it. A tone at 2.6 MHz sits near the
 fifth null, and 4 MHz falls on a null.
+
+A tone is best counted in LSB of the bridge. One code moves TX2's peak step by 0.61 mV (0.5 V/819.2),
+which puts 1.22 fC through Cf onto X at the s = +-1 samples. A tone of peak amplitude V through Cp
+puts V Cp onto X, and the window divides that by its rejection at the tone's frequency. At 1.6 Vpp
+and Cp = 10 pF the tone is worth about 6,550 LSB. The 29.3 dB of run L1 (transistors with the
+extracted path, at each corner) then leave up to about 220 LSB in a window, with a size and sign that
+follow the tone's phase in that window. A 2.6 MHz tone through 10 pF leaves one LSB at about 7 mVpp,
+so it must stay well below that for the conversions to keep their 10 bits.
 
 .. include:: datasheet/rejection.rst
 

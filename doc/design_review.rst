@@ -336,3 +336,22 @@ hand and with small scripts. Every finding changed the plan.
        that machine. Until then they run at all three corners through ``make long``.
      - Open: testmode in both settings and the interferer run through ``make long`` at all three
        corners (run L1) and stay pending, with the two-window cost in the README.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 23 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - RV16
+     - Documents claimed 10 bits under the 1.6 Vpp tone (about 220 LSB left a window) and omitted
+       TXS's load and where the first walk is read.
+     - minor
+     - Claim narrowed, both facts stated.
+     - Document text only.

@@ -1,14 +1,20 @@
 # Mirnull
 
 Mirnull is a capacitance-to-digital front end on IHP SG13G2. It measures the ratio of an off-chip
-sensing capacitor Cs to an on-chip 2 pF cap_cmim Cf to 10 bits, while a large interferer rides on the
-sensor line. A charge-balanced bridge holds the sensor's sense node X at a null, an 8-path
-switched-capacitor band-pass with the mixer folded in reads X, one decision is taken per 16-period
-window, and the control logic walks a 10-bit DAC to the balance. X never meets a virtual ground, so a
-tone coupled through the line's capacitance Cp reaches it attenuated by Cp/Ctot and is rejected by the
-window's band-pass. The bridge and the stepped pseudo-sine follow D. G. Muratore, E. Bonizzoni,
-F. Maloberti and C. Fiocchi, "A Capacitive Sensor Interface for High-Resolution Acquisitions in Hostile
-Environments" (Sections III and IV).
+sensing capacitor Cs to an on-chip 2 pF cap_cmim Cf to 10 bits. A charge-balanced bridge holds the
+sensor's sense node X at a null, an 8-path switched-capacitor band-pass with the mixer folded in reads
+X, one decision is taken per 16-period window, and the control logic walks a 10-bit DAC to the
+balance. X never meets a virtual ground, so a tone coupled through the line's capacitance Cp reaches
+it attenuated by Cp/Ctot and is rejected by the window's band-pass. The bridge and the stepped
+pseudo-sine follow D. G. Muratore, E. Bonizzoni, F. Maloberti and C. Fiocchi, "A Capacitive Sensor
+Interface for High-Resolution Acquisitions in Hostile Environments" (Sections III and IV).
+
+A tone of up to 1.6 Vpp on the line clips no integrator, and a window rejects a 2.6 MHz tone by
+29.3 dB against an equal carrier (run L1, extracted path). The conversions keep their 10 bits only
+while the tone left in a window is small against one LSB. One code moves 1.22 fC through Cf onto X at
+the s = +-1 samples (2 pF times 0.5 V/819.2), so a 1.6 Vpp tone through Cp = 10 pF is worth about
+6,550 LSB. It leaves up to about 220 LSB in every window, and the decisions then follow the tone. At
+2.6 MHz through 10 pF, one LSB is left at about 7 mVpp.
 
 ```
  REFP ─┬─ refladder ─ L0..L4 ─► txmux ─► txbuf ─┬─ TXS switch (open in TEST) ─ TXS ─ Cs ───┐
@@ -80,9 +86,12 @@ START_CODE is written by a START in hold mode. The tester's trim, as the model b
 2. The trim maps those two means onto 204.8 and 614.4, a gain and an offset. Both points lie inside
    the range, so an error at them reaches Cs/Cf = 1.0 with a lever of 1.5.
 3. From the same conversions, the first walk's mean against the chopped result is the part's offset
-   at polarity 0, in codes at 10 pF. Write START_CODE = 492 + (1 + k)/2 times that offset, where k
-   (about 0.32) is the offset's share left at Cp = 0, so that the first walk reaches the balance plus
-   the offset at any Cp from 0 to 10 pF.
+   at polarity 0, in codes at 10 pF. RESULT holds only the chopped mean, so the first walk is read
+   from CODE. Its mean is the sum of CODE in the 17th to 24th frames, read while LATCH is high, divided
+   by 8 (the frame at START_CODE is the first), the same codes that RESULT sums in a plain conversion.
+   Write START_CODE = 492 + (1 + k)/2 times that offset, where k (about 0.32) is the offset's share
+   left at Cp = 0, so that the first walk reaches the balance plus the offset at any Cp from 0 to
+   10 pF.
 
 ## The model
 
