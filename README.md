@@ -147,8 +147,11 @@ Runs:
   of 2cf3ccd (C7 with the logic bench calling the model bench's compile and job runner, an unused
   model input dropped, and documents), with nothing else running: 287 tests passed, the same two
   verdicts with every planted fault caught, `values.csv` equal to C7's, 136.3 CPU-minutes in 26.4
-  minutes. Only this README's record of C8 and the CPU figure in `signoff/pending`'s cpu-budget reason
-  came after it.
+  minutes. **C9**: `.ci/run` on a clean clone of 901b802 (C8 with document changes only), with an empty
+  HOME and nothing else running: 287 tests passed, the same two verdicts with every planted fault
+  caught, and the datasheet's tables and plots, made again from its `values.csv`, equal to those from
+  C7. It used 143.5 CPU-minutes (user and system time from `time`) in 27.9 minutes. Only this README's
+  record of C9 and the CPU figure in `signoff/pending`'s cpu-budget reason came after it.
 - **L1**: `signoff sim benches/long.toml` at 4f3b554 (the circuit of C3): testmode, testmode_low,
   interferer and convert at tt, ss_hot and ff_cold, window_stretch and interferer_4m at tt, all 14
   runs side by side on the same machine.
