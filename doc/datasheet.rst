@@ -5,10 +5,10 @@ Mirnull is a capacitance-to-digital front end on IHP SG13G2. It measures the rat
 sensing capacitor Cs to an on-chip 2 pF cap_cmim Cf to 10 bits. It is meant for sensors that sit
 beside motor drives and long harnesses, where a charge amplifier on a virtual ground would saturate on
 the tone that the line's capacitance Cp conducts. Here a tone of up to 1.6 Vpp clips no integrator,
-and each window rejects it (29 dB at 2.6 MHz against an equal carrier). The conversions keep their
-10 bits only while the tone left in a window is small against one LSB, though. A 1.6 Vpp tone at
-2.6 MHz through 10 pF leaves about 220 LSB, and every window then decides as the tone dictates
-(see Interferer rejection).
+and each window rejects it (29 dB at 2.6 MHz against an equal carrier, run L1 on the extracted path).
+The conversions keep their 10 bits only while the tone left in a window is small against one LSB,
+though. A 1.6 Vpp tone at 2.6 MHz through 10 pF leaves far more, and every window then decides as
+the tone dictates (see Interferer rejection).
 
 A charge-balanced bridge holds the sensor's sense node X at a null. Transmitter TX1 drives Cs with an
 eight-step pseudo-sine (0, +-0.7 and +-1 times 0.5 V about 1.0 V) at 2 MHz, and TX2 drives Cf with the
@@ -38,8 +38,8 @@ Using Mirnull
 
 The sensor goes between TXS and SENSE, and its line capacitance Cp (up to 10 pF) hangs on SENSE.
 TXS should carry only Cs and its own pad. TX1's stability is shown with 0.5 pF and 4.2 pF on its
-output (pm_txbuf in the results), and 4.2 pF covers Cs up to 2 pF, the TXS pad with its ESD (about
-1 pF), the TXS switch and the wiring. A line capacitance on TXS, such as the second wire of a
+output (pm_txbuf in the results), and 4.2 pF covers Cs up to 2 pF, the TXS pad with its ESD (estimated
+at 1 pF), the TXS switch and the wiring. A line capacitance on TXS, such as the second wire of a
 harness, is not covered. In test mode the TXS switch is open, so the tester's capacitance on TXS does
 not load TX1.
 
