@@ -150,8 +150,12 @@ Runs:
   minutes. **C9**: `.ci/run` on a clean clone of 901b802 (C8 with document changes only), with an empty
   HOME and nothing else running: 287 tests passed, the same two verdicts with every planted fault
   caught, and the datasheet's tables and plots, made again from its `values.csv`, equal to those from
-  C7. It used 143.5 CPU-minutes (user and system time from `time`) in 27.9 minutes. Only this README's
-  record of C9 and the CPU figure in `signoff/pending`'s cpu-budget reason came after it.
+  C7. It used 143.5 CPU-minutes (user and system time from `time`) in 27.9 minutes. **C10**:
+  `.ci/run` on a clean clone of 46182ea (C9 with two datasheet sentences changed) with an empty HOME,
+  with only a poller of ngspice's CPU beside it: 287 tests passed, the same two verdicts with every
+  planted fault caught, `values.csv` equal to C9's, 176.6 CPU-minutes (user and system time from
+  `time`) in 32.5 minutes. Only this README's record of C10 and its CPU, and the CPU figure in
+  `signoff/pending`'s cpu-budget reason, came after it.
 - **L1**: `signoff sim benches/long.toml` at 4f3b554 (the circuit of C3): testmode, testmode_low,
   interferer and convert at tt, ss_hot and ff_cold, window_stretch and interferer_4m at tt, all 14
   runs side by side on the same machine.
@@ -238,22 +242,25 @@ with the slope of the two windows within 3% at every corner. Every block bench m
 six crossings of `doc/crossings.rst`, and the drive and offset benches were run there again on the
 circuit of C3.
 
-CPU in C8 (and C6 for comparison) on 8 cores, one thread a run, in CPU-minutes. The figures come
-from polling each ngspice process's own CPU time every 5 s, so each run reads up to 5 s low. C6 ran
-part of its time beside other work, which raises each process's CPU time on this machine (the window
-took 21.1 CPU-minutes at tt in C8 and 24.9 in C6). The other benches took under 0.2.
+CPU in C10 (and C8 for comparison) on 8 cores, one thread a run, in CPU-minutes. The figures come
+from polling each ngspice process's own CPU time, every second in C10 and every 5 s in C8, so each
+run reads up to that interval low. The same sources cost more in C10 than in C8 in every bench but
+the DAC fault, from 14% (path_tone) to 84% (offset at ff_cold, whose 30 short runs C8's coarser
+polls read the most low), and the whole run took 176.6 CPU-minutes against 136.3 by `time`, which
+the polls do not touch. Nothing else of ours ran beside C10. The machine is a virtual one whose host
+load cannot be seen from inside, and the cause was not traced. The other benches took under 0.2.
 
-| bench | C8 tt | ss_hot | ff_cold | C6 tt | ss_hot | ff_cold |
+| bench | C10 tt | ss_hot | ff_cold | C8 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| window (two windows, with the post's block runs) | 21.1 | 19.4 | 21.9 | 24.9 | 23.6 | 26.0 |
-| model (31 runs) | 10.1 | 9.8 | 10.5 | 12.8 | 14.2 | 14.2 |
-| the DAC fault (C8: inl_nominal, 1 run; C6: inl, 30 runs) | 0.4 | 0.4 | 0.4 | 13.2 | 11.0 | 10.8 |
-| offset (30 samples) | 5.1 | 4.4 | 4.5 | 6.6 | 5.6 | 5.5 |
-| supply | 1.7 | 1.7 | 1.9 | 2.5 | 2.2 | 2.1 |
-| path_tone | 0.7 | 0.7 | 0.7 | 0.8 | 0.7 | 0.8 |
+| window (two windows, with the post's block runs) | 26.8 | 25.6 | 27.5 | 21.1 | 19.4 | 21.9 |
+| model (31 runs) | 15.7 | 15.1 | 16.4 | 10.1 | 9.8 | 10.5 |
+| the DAC fault (inl_nominal, 1 run) | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 |
+| offset (30 samples) | 8.2 | 7.9 | 8.3 | 5.1 | 4.4 | 4.5 |
+| supply | 2.3 | 2.2 | 2.4 | 1.7 | 1.7 | 1.9 |
+| path_tone | 0.8 | 0.8 | 0.8 | 0.7 | 0.7 | 0.7 |
 
-The flow took 3.8 CPU-minutes in C8 (its own count) and the logic bench about half a minute (L2).
-The whole of C8 came to 136.3 CPU-minutes, of which ngspice took 115.9 by these polls.
+The flow took 4.1 CPU-minutes in C10 (its own count; 3.8 in C8) and the logic bench about half a
+minute (L2). Of C10's 176.6 CPU-minutes, ngspice took 163.0 by these polls (C8: 115.9 of 136.3).
 
 M3 took 42.4 CPU-minutes for the model bench's 93 runs at the three corners (from `time` over the
 run, 7 runs side by side), 27 s a run, of which the block runs take about 24 s (three extracted
